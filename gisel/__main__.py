@@ -1,0 +1,7 @@
+"""Run the gisel command line"""
+
+import sys
+
+from gisel.cli import main
+
+sys.exit(main())

@@ -1,0 +1,23 @@
+"""Cell plans of the library"""
+
+import re
+
+from gisel.cells import fill, inv, tap
+from gisel.cells.plan import CellPlan
+from gisel.tech import GiselError
+
+FAMILIES = {"inv": inv, "tap": tap, "fill": fill}
+CELLS = ("gisel_inv_1", "gisel_inv_2", "gisel_inv_4", "gisel_tap_1", "gisel_fill_1", "gisel_fill_2",
+         "gisel_fill_4")
+
+
+def get(name: str) -> CellPlan:
+    """Return the plan of cell `name`, such as gisel_inv_2."""
+    match = re.fullmatch(r"gisel_([a-z0-9]+)_(\d+)", name)
+    if not match or match.group(1) not in FAMILIES:
+        raise GiselError(f"unknown cell '{name}'; cells are {', '.join(CELLS)}")
+    return FAMILIES[match.group(1)].plan(int(match.group(2)))
+
+
+def all_plans() -> list[CellPlan]:
+    return [get(name) for name in CELLS]

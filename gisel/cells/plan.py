@@ -1,0 +1,175 @@
+"""Cell plans and the row canvas"""
+
+from dataclasses import dataclass, field
+from typing import Callable
+
+import gdsfactory as gf
+
+from gisel import device, tech, template
+from gisel.device import box, snap
+from gisel.tech import LAYER, GiselError
+
+ROUTING_LAYERS = {"li1": LAYER.LI1, "met1": LAYER.MET1, "met2": LAYER.MET2}
+
+
+@dataclass(frozen=True)
+class Port:
+    name: str
+    direction: str
+    use: str
+    layer: str
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    model: str
+    w: float
+    l: float
+    fingers: int
+    drain: str
+    gate: str
+    source: str
+    body: str
+
+
+@dataclass(frozen=True)
+class Shape:
+    layer: str
+    net: str | None
+    rect: tuple[int, int, int, int]
+
+
+@dataclass
+class Canvas:
+    """A cell's top component with every routing shape tagged by its net."""
+
+    name: str
+    width_nm: int
+    component: gf.Component = None
+    shapes: list[Shape] = field(default_factory=list)
+    pins: dict[str, list[Shape]] = field(default_factory=dict)
+
+    def __post_init__(self):
+        self.component = device.new_component(self.name)
+
+    def box(self, layer, x0: int, y0: int, x1: int, y1: int, net: str | None = None) -> None:
+        box(self.component, layer, x0, y0, x1, y1)
+        for name, routing in ROUTING_LAYERS.items():
+            if layer == routing:
+                self.shapes.append(Shape(name, net, (x0, y0, x1, y1)))
+
+    def place(self, mos: device.Mos, x: int, y: int, nets: dict[str, str]) -> None:
+        """Copy a drawn device into the cell at (x, y), tagging its columns with `nets`."""
+        for polygon_layer, x0, y0, x1, y1 in mos.rects():
+            self.box(polygon_layer, x0 + x, y0 + y, x1 + x, y1 + y)
+        for column in mos.columns:
+            li0, li1 = column.li_y
+            self.shapes.append(Shape("li1", nets[column.terminal], (column.x0 + x, li0 + y, column.x1 + x, li1 + y)))
+
+    def pin(self, port: Port, x0: int, y0: int, x1: int, y1: int) -> None:
+        """Mark a pin rectangle and label it at its centre."""
+        pin_layer, label_layer = tech.PIN_LAYERS[port.layer]
+        box(self.component, pin_layer, x0, y0, x1, y1)
+        self.pins.setdefault(port.name, []).append(Shape(port.layer, port.name, (x0, y0, x1, y1)))
+        if len(self.pins[port.name]) == 1:
+            self.component.add_label(port.name, position=(device.um((x0 + x1) // 2), device.um((y0 + y1) // 2)),
+                                     layer=label_layer)
+
+
+@dataclass
+class CellPlan:
+    """Everything that every view of one cell is written from."""
+
+    name: str
+    family: str
+    about: str
+    ports: tuple[Port, ...]
+    devices: tuple[Device, ...]
+    sites: int
+    lef_class: str
+    functions: dict[str, str]
+    draw: Callable[["CellPlan"], Canvas]
+
+    @property
+    def width(self) -> float:
+        return template.width_of(self.sites)
+
+    @property
+    def width_nm(self) -> int:
+        return snap(self.width)
+
+    @property
+    def inputs(self) -> list[Port]:
+        return [port for port in self.ports if port.direction == "input"]
+
+    @property
+    def outputs(self) -> list[Port]:
+        return [port for port in self.ports if port.direction == "output"]
+
+    def port(self, name: str) -> Port:
+        for port in self.ports:
+            if port.name == name:
+                return port
+        raise GiselError(f"{self.name} has no port {name}")
+
+    def layout(self) -> Canvas:
+        tech.activate()
+        canvas = self.draw(self)
+        missing = [port.name for port in self.ports if port.name not in canvas.pins]
+        if missing:
+            raise GiselError(f"{self.name}: no pin drawn for {', '.join(missing)}")
+        return canvas
+
+
+# supply ports shared by the cells
+VGND = Port("VGND", "inout", "ground", "met1")
+VPWR = Port("VPWR", "inout", "power", "met1")
+VNB = Port("VNB", "inout", "ground", "pwell")
+VPB = Port("VPB", "inout", "power", "nwell")
+
+
+def draw_row(canvas: Canvas, plan: CellPlan, tap: bool = False) -> None:
+    """Draw the template's wells, thick oxide, implants, rails and boundary across the cell."""
+    width = canvas.width_nm
+    overhang = snap(template.WELL_OVERHANG_X)
+    height = snap(template.ROW_HEIGHT)
+
+    # wells and thick oxide
+    box(canvas.component, LAYER.NWELL, -overhang, snap(template.NWELL_Y[0]), width + overhang,
+        snap(template.NWELL_Y[1]))
+    box(canvas.component, LAYER.HVI, -overhang, snap(template.HVI_Y[0]), width + overhang, snap(template.HVI_Y[1]))
+    box(canvas.component, LAYER.HVNTM, 0, snap(template.HVNTM_Y[0]), width, snap(template.HVNTM_Y[1]))
+
+    # implants
+    box(canvas.component, LAYER.PSDM, 0, snap(template.PSDM_BOTTOM_Y[0]), width, snap(template.PSDM_BOTTOM_Y[1]))
+    box(canvas.component, LAYER.NSDM, 0, snap(template.NSDM_Y[0]), width, snap(template.NSDM_Y[1]))
+    if tap:
+        box(canvas.component, LAYER.PSDM, 0, snap(template.PSDM_TOP_Y[0]), width, snap(template.TAP_NSDM_Y[0]))
+        box(canvas.component, LAYER.NSDM, 0, snap(template.TAP_NSDM_Y[0]), width, snap(template.TAP_NSDM_Y[1]))
+    else:
+        box(canvas.component, LAYER.PSDM, 0, snap(template.PSDM_TOP_Y[0]), width, snap(template.PSDM_TOP_Y[1]))
+
+    # rails on li1 and met1, stitched at every site centre
+    li_half = snap(template.LI1_RAIL_WIDTH) // 2
+    met_half = snap(template.MET1_RAIL_WIDTH) // 2
+    contact_half = tech.rule("ct.1") // 2
+    for net, y in (("VGND", 0), ("VPWR", height)):
+        canvas.box(LAYER.LI1, 0, y - li_half, width, y + li_half, net)
+        canvas.box(LAYER.MET1, 0, y - met_half, width, y + met_half, net)
+        for site in range(plan.sites):
+            x = snap(template.site_x(site))
+            box(canvas.component, LAYER.MCON, x - contact_half, y - contact_half, x + contact_half,
+                y + contact_half)
+        canvas.pin(VGND if net == "VGND" else VPWR, 0, y - met_half, width, y + met_half)
+
+    box(canvas.component, LAYER.PR_BOUNDARY, 0, 0, width, height)
+
+
+def draw_well_pins(canvas: Canvas) -> None:
+    """Label the n-well VPB and the substrate VNB at the first site, as tapless cells need."""
+    half = tech.rule("ct.1") // 2
+    x = snap(template.site_x(0))
+    canvas.pin(VNB, x - half, -half, x + half, half)
+    top = snap(template.ROW_HEIGHT)
+    canvas.pin(VPB, x - half, top - half, x + half, top + half)

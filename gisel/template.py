@@ -1,0 +1,86 @@
+"""Row template"""
+
+from dataclasses import dataclass
+
+SITE_NAME = "gisel_site"
+SITE_WIDTH = 0.48
+ROW_HEIGHT = 4.07
+SITE_SYMMETRY = "Y"
+
+
+@dataclass(frozen=True)
+class Tracks:
+    layer: str
+    direction: str
+    pitch: float
+    offset: float
+    width: float
+
+
+# routing tracks, one set per metal
+TRACKS = {
+    "li1": Tracks("li1", "VERTICAL", 0.48, 0.24, 0.17),
+    "met1": Tracks("met1", "HORIZONTAL", 0.37, 0.185, 0.14),
+    "met2": Tracks("met2", "VERTICAL", 0.48, 0.24, 0.14),
+    "met3": Tracks("met3", "HORIZONTAL", 0.74, 0.37, 0.30),
+    "met4": Tracks("met4", "VERTICAL", 0.96, 0.48, 0.30),
+    "met5": Tracks("met5", "HORIZONTAL", 3.33, 1.665, 1.60),
+}
+MET1_SIGNAL_TRACKS = tuple(range(1, 10))
+
+# supply rails, centred on the bottom (VGND) and top (VPWR) cell edges
+MET1_RAIL_WIDTH = 0.48
+LI1_RAIL_WIDTH = 0.17
+MCON_PITCH = SITE_WIDTH
+MCON_OFFSET = SITE_WIDTH / 2
+
+# wells, thick oxide and implants (y ranges in the cell's own frame)
+NWELL_Y = (1.92, 4.40)
+WELL_OVERHANG_X = 0.33
+HVI_Y = (0.0, 4.40)
+HVNTM_Y = (0.555, 1.675)
+PSDM_BOTTOM_Y = (0.0, 0.38)
+NSDM_Y = (0.38, 1.92)
+PSDM_TOP_Y = (1.92, ROW_HEIGHT)
+
+# keepouts from the rail lines and the side edges
+POLY_KEEPOUT = 0.105
+DIFF_KEEPOUT = 0.15
+TAP_KEEPOUT = 0.135
+
+# device rows
+NFET_DIFF_Y = (0.74, 1.49)
+PFET_DIFF_Y = (2.25, 3.75)
+NFET_FINGER_MAX = NFET_DIFF_Y[1] - NFET_DIFF_Y[0]
+PFET_FINGER_MAX = PFET_DIFF_Y[1] - PFET_DIFF_Y[0]
+
+# tap strips of gisel_tap_1
+PTAP_Y = (TAP_KEEPOUT, 0.37)
+NTAP_Y = (3.70, ROW_HEIGHT - TAP_KEEPOUT)
+TAP_NSDM_Y = (3.69, ROW_HEIGHT)
+
+# taps in a row
+TAP_PITCH_SITES = 56
+TAP_PITCH = TAP_PITCH_SITES * SITE_WIDTH
+
+
+def met1_track_y(index: int) -> float:
+    """Centre of met1 track `index`, counted from the bottom rail."""
+    met1 = TRACKS["met1"]
+    return round(met1.offset + index * met1.pitch, 3)
+
+
+def site_x(index: int) -> float:
+    """Centre of site `index`, where li1 and met2 tracks lie."""
+    return round(MCON_OFFSET + index * MCON_PITCH, 3)
+
+
+def width_of(sites: int) -> float:
+    return round(sites * SITE_WIDTH, 3)
+
+
+def sites_for(width: float) -> int:
+    """Whole sites that hold `width` um."""
+    nm_width = round(width * 1000)
+    nm_site = round(SITE_WIDTH * 1000)
+    return -(-nm_width // nm_site)

@@ -1,0 +1,75 @@
+"""Cell LEF writer"""
+
+import klayout.db as kdb
+
+from gisel import template
+from gisel.cells.plan import Canvas, CellPlan
+from gisel.device import um
+from gisel.views import header
+
+OBSTRUCTION_LAYERS = ("li1", "met1", "met2")
+WELL_LAYERS = ("nwell", "pwell")
+
+
+def region(rects) -> kdb.Region:
+    result = kdb.Region()
+    for x0, y0, x1, y1 in rects:
+        result.insert(kdb.Box(x0, y0, x1, y1))
+    result.merge()
+    return result
+
+
+def rect_lines(layer: str, boxes: kdb.Region, indent: str) -> list[str]:
+    lines = [f"{indent}LAYER {layer} ;"]
+    pieces = boxes.decompose_trapezoids_to_region(kdb.Polygon.TD_htrapezoids)
+    for box in sorted((polygon.bbox() for polygon in pieces.each()), key=lambda item: (item.bottom, item.left)):
+        lines.append(f"{indent}  RECT {um(box.left):.3f} {um(box.bottom):.3f} {um(box.right):.3f} {um(box.top):.3f} ;")
+    return lines
+
+
+def obstructions(canvas: Canvas) -> dict[str, kdb.Region]:
+    """Routing metal that no pin covers, merged per layer."""
+    result = {}
+    for layer in OBSTRUCTION_LAYERS:
+        drawn = [shape.rect for shape in canvas.shapes if shape.layer == layer]
+        pins = [shape.rect for shapes in canvas.pins.values() for shape in shapes if shape.layer == layer]
+        rest = region(drawn) - region(pins)
+        if not rest.is_empty():
+            result[layer] = rest
+    return result
+
+
+def macro(plan: CellPlan, canvas: Canvas) -> str:
+    height = template.ROW_HEIGHT
+    lines = [
+        header("#"),
+        "VERSION 5.7 ;",
+        'DIVIDERCHAR "/" ;',
+        'BUSBITCHARS "[]" ;',
+        f"MACRO {plan.name}",
+        f"  CLASS {plan.lef_class} ;",
+        f"  FOREIGN {plan.name} ;",
+        "  ORIGIN 0.000 0.000 ;",
+        f"  SIZE {plan.width:.3f} BY {height:.3f} ;",
+        "  SYMMETRY X Y R90 ;",
+        f"  SITE {template.SITE_NAME} ;",
+    ]
+
+    # write pins in port order
+    for port in plan.ports:
+        lines += [f"  PIN {port.name}", f"    DIRECTION {port.direction.upper()} ;", f"    USE {port.use.upper()} ;"]
+        if port.use in ("power", "ground") and port.layer == "met1":
+            lines.append("    SHAPE ABUTMENT ;")
+        lines.append("    PORT")
+        lines += rect_lines(port.layer, region(shape.rect for shape in canvas.pins[port.name]), "      ")
+        lines += ["    END", f"  END {port.name}"]
+
+    # write obstructions
+    blocked = obstructions(canvas)
+    if blocked:
+        lines.append("  OBS")
+        for layer, boxes in blocked.items():
+            lines += rect_lines(layer, boxes, "    ")
+        lines.append("  END")
+    lines += [f"END {plan.name}", "", "END LIBRARY", ""]
+    return "\n".join(lines)

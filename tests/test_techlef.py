@@ -1,0 +1,227 @@
+"""Technology LEF, site LEF and track tests"""
+
+import os
+import re
+import shutil
+import subprocess
+from dataclasses import replace
+from pathlib import Path
+
+import pytest
+
+from gisel import tech, template
+from gisel.tech import GiselError
+from gisel.views import header
+from gisel.views.techlef import site_lef, tech_lef, tracks_tcl
+
+KIT_TECH_LEF = Path("libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef")
+PROBLEM = re.compile(r"warning|error", re.IGNORECASE)
+
+
+def blocks(lef: str, keyword: str) -> dict[str, list[list[str]]]:
+    """Statements of every `keyword NAME ... END NAME` block, split into tokens."""
+    text = re.sub(r"#.*", "", lef)
+    found = {}
+    for match in re.finditer(rf"^\s*{keyword} (\S+)(.*?)^\s*END \1\s*$", text, re.M | re.S):
+        body = match.group(2).split(";")
+        found[match.group(1)] = [statement.split() for statement in body if statement.split()]
+    return found
+
+
+def statement_key(tokens: list[str]) -> str:
+    """Keyword of a statement, with its second word where that names a kind (ENCLOSURE BELOW)."""
+    if len(tokens) > 1 and tokens[0] in ("ENCLOSURE", "RESISTANCE", "CAPACITANCE") \
+            and tokens[1].isalpha():
+        return " ".join(tokens[:2])
+    return tokens[0]
+
+
+def values(tokens: list[str]) -> list:
+    parsed = []
+    for token in tokens:
+        try:
+            parsed.append(round(float(token), 12))
+        except ValueError:
+            parsed.append(token)
+    return parsed
+
+
+def via_rects(statements: list[list[str]]) -> dict[str, list]:
+    """Rectangle of each layer of a fixed via."""
+    assert [tokens[0] for tokens in statements] == ["LAYER", "RECT"] * 3, statements
+    return {layer[1]: values(rect[1:]) for layer, rect in zip(statements[::2], statements[1::2])}
+
+
+def kit_tech_lef() -> str:
+    path = Path(os.environ.get("PDK_ROOT", "")) / tech.KIT / KIT_TECH_LEF
+    assert path.is_file(), f"the kit's technology LEF is missing: {path}"
+    return path.read_text()
+
+
+def run_openroad(script: Path) -> tuple[str, list[str]]:
+    """Run a Tcl script in OpenROAD; return its output and every warning or error line."""
+    binary = shutil.which("openroad")
+    assert binary, "openroad is not on PATH"
+    result = subprocess.run([binary, "-exit", "-no_init", str(script)], cwd=script.parent,
+                            capture_output=True, text=True, timeout=300)
+    output = result.stdout + result.stderr
+    problems = [line for line in output.splitlines() if PROBLEM.search(line)]
+    if result.returncode != 0:
+        problems.append(f"openroad exited with {result.returncode}")
+    return output, problems
+
+
+def write_views(folder: Path) -> None:
+    (folder / "tech.lef").write_text(tech_lef())
+    (folder / "site.lef").write_text(site_lef())
+    (folder / "tracks.tcl").write_text(tracks_tcl())
+
+
+def test_header_lines():
+    print("checking the first line of every view")
+    assert tech_lef().splitlines()[0] == header("#")
+    assert site_lef().splitlines()[0] == header("#")
+    assert tracks_tcl().splitlines()[0] == header("#")
+
+
+def test_tech_lef_tracks_equal_template():
+    print("comparing tech LEF tracks with the row template")
+    layers = blocks(tech_lef(), "LAYER")
+    routing = {name for name, body in layers.items() if ["TYPE", "ROUTING"] in body}
+    assert routing == set(template.TRACKS)
+    for name, tracks in template.TRACKS.items():
+        body = {statement_key(tokens): tokens for tokens in layers[name]}
+        assert body["DIRECTION"] == ["DIRECTION", tracks.direction]
+        assert values(body["PITCH"]) == ["PITCH", tracks.pitch]
+        assert values(body["OFFSET"]) == ["OFFSET", tracks.offset]
+
+
+def test_tracks_tcl_equal_template():
+    print("comparing make_tracks lines with the row template")
+    lines = [line.split() for line in tracks_tcl().splitlines()[1:]]
+    assert [line[1] for line in lines] == list(template.TRACKS)
+    for line in lines:
+        assert line[0] == "make_tracks"
+        tracks = template.TRACKS[line[1]]
+        options = dict(zip(line[2::2], values(line[3::2])))
+        assert options == {"-x_offset": tracks.offset, "-x_pitch": tracks.pitch,
+                           "-y_offset": tracks.offset, "-y_pitch": tracks.pitch}
+
+
+def test_site_lef_holds_the_template_site():
+    print("checking the site LEF")
+    sites = blocks(site_lef(), "SITE")
+    assert list(sites) == [template.SITE_NAME]
+    body = sorted(values(tokens) for tokens in sites[template.SITE_NAME])
+    assert body == sorted([["CLASS", "CORE"], ["SYMMETRY", "Y"],
+                           ["SIZE", template.SITE_WIDTH, "BY", template.ROW_HEIGHT]])
+    assert "SITE" not in tech_lef()
+
+
+def test_layer_names_are_the_kits():
+    print("checking tech LEF layer names against the kit")
+    kit_layers = set(blocks(kit_tech_lef(), "LAYER"))
+    named = set(re.findall(r"^\s*LAYER (\S+)", tech_lef(), re.M))
+    assert named - kit_layers == set()
+    assert {"nwell", "pwell", "li1", "met5", "mcon", "via4"} <= named
+
+
+def test_layer_values_equal_the_kits():
+    print("comparing widths, spacings, areas, R and C with the kit")
+    kit_layers = blocks(kit_tech_lef(), "LAYER")
+    for name, body in blocks(tech_lef(), "LAYER").items():
+        kit = {statement_key(tokens): values(tokens) for tokens in kit_layers[name]}
+        for tokens in body:
+            key = statement_key(tokens)
+            if key not in ("DIRECTION", "PITCH", "OFFSET"):
+                assert values(tokens) == kit[key], f"{name} {key}"
+
+
+def test_fixed_vias_equal_the_kits():
+    print("comparing fixed vias with the kit's vias along the preferred direction")
+    kit_vias = blocks(kit_tech_lef(), "VIA")
+    vias = blocks(tech_lef(), "VIA")
+    assert set(vias) == {cut.via for cut in tech.CUT_LAYERS}
+    for name, body in vias.items():
+        kit = kit_vias[f"{name}_PR"]
+        assert body[0][0] == kit[0][0] == "DEFAULT"
+        assert via_rects([body[0][1:]] + body[1:]) == via_rects([kit[0][1:]] + kit[1:]), name
+
+
+def test_track_limits(monkeypatch):
+    print("checking track width and pitch limits on met1")
+    met1 = template.TRACKS["met1"]
+    width, spacing = tech.RULES["m1.1"].value_um, tech.RULES["m1.2"].value_um
+
+    monkeypatch.setitem(template.TRACKS, "met1", replace(met1, width=width, pitch=width + spacing))
+    tech_lef()
+    tracks_tcl()
+
+    monkeypatch.setitem(template.TRACKS, "met1", replace(met1, pitch=width + spacing - 0.005))
+    with pytest.raises(GiselError, match="pitch"):
+        tech_lef()
+
+    monkeypatch.setitem(template.TRACKS, "met1", replace(met1, width=width - 0.005))
+    with pytest.raises(GiselError, match="width"):
+        tracks_tcl()
+
+
+def test_missing_or_garbled_tracks(monkeypatch):
+    print("checking that missing or garbled tracks are refused")
+    monkeypatch.setitem(template.TRACKS, "met3", replace(template.TRACKS["met3"], direction="VERTICLE"))
+    with pytest.raises(GiselError, match="direction"):
+        tech_lef()
+
+    monkeypatch.delitem(template.TRACKS, "met3")
+    with pytest.raises(GiselError, match="no tracks on met3"):
+        tracks_tcl()
+
+
+def test_openroad_reads_lefs_and_tracks(tmp_path):
+    print("reading tech LEF, site LEF and tracks in OpenROAD")
+    write_views(tmp_path)
+    (tmp_path / "top.v").write_text("module top ();\nendmodule\n")
+    width = template.width_of(10)
+    height = round(10 * template.ROW_HEIGHT, 3)
+    (tmp_path / "read.tcl").write_text(f"""\
+read_lef tech.lef
+read_lef site.lef
+set db [ord::get_db]
+foreach lib [$db getLibs] {{
+  foreach site [$lib getSites] {{
+    puts "site [$site getName] [$site getWidth] [$site getHeight] [$site getClass] [$site getSymmetryY]"
+  }}
+}}
+read_verilog top.v
+link_design top
+initialize_floorplan -die_area {{0 0 {width} {height}}} -core_area {{0 0 {width} {height}}} -site {template.SITE_NAME}
+source tracks.tcl
+foreach grid [[ord::get_db_block] getTrackGrids] {{
+  puts "tracks [[$grid getTechLayer] getName] [$grid getGridPatternX 0] [$grid getGridPatternY 0]"
+}}
+""")
+    output, problems = run_openroad(tmp_path / "read.tcl")
+    assert problems == [], output
+
+    print("checking what OpenROAD read")
+    nm = tech.LEF_DATABASE_UNITS
+    site = f"site {template.SITE_NAME} {round(template.SITE_WIDTH * nm)} {round(template.ROW_HEIGHT * nm)} CORE 1"
+    assert site in output.splitlines(), output
+    found = {line.split()[1]: line.split()[2:] for line in output.splitlines() if line.startswith("tracks ")}
+    assert set(found) == set(template.TRACKS), output
+    for name, tracks in template.TRACKS.items():
+        offset, pitch = round(tracks.offset * nm), round(tracks.pitch * nm)
+        assert [int(found[name][index]) for index in (0, 2, 3, 5)] == [offset, pitch, offset, pitch]
+
+
+def test_openroad_problems_are_caught(tmp_path):
+    print("checking that OpenROAD warnings and errors fail")
+    write_views(tmp_path)
+    (tmp_path / "twice.tcl").write_text("read_lef tech.lef\nread_lef tech.lef\n")
+    output, problems = run_openroad(tmp_path / "twice.tcl")
+    assert any("WARNING" in line for line in problems), output
+
+    (tmp_path / "garbled.lef").write_text(tech_lef().replace("TYPE ROUTING", "TYPE ROUTNG", 1))
+    (tmp_path / "garbled.tcl").write_text("read_lef garbled.lef\nread_lef site.lef\n")
+    output, problems = run_openroad(tmp_path / "garbled.tcl")
+    assert "openroad exited with 1" in problems, output

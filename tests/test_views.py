@@ -1,0 +1,100 @@
+"""Schematic, LEF and Verilog writers"""
+
+import re
+
+import pytest
+
+from gisel import cells, template
+from gisel.views import header, lef, spice, verilog
+
+
+def parse_devices(text: str) -> list[list[str]]:
+    return [line.split() for line in text.splitlines() if line.startswith("X")]
+
+
+@pytest.mark.parametrize("drive", [1, 2, 4])
+def test_inverter_schematic(drive):
+    print(f"writing the schematic of gisel_inv_{drive}")
+    text = spice.schematic(cells.get(f"gisel_inv_{drive}"))
+    assert text.splitlines()[0] == header("*")
+    assert f".subckt gisel_inv_{drive} A VGND VNB VPB VPWR Y" in text
+    devices = parse_devices(text)
+    assert len(devices) == 2 * drive
+    nfets = [line for line in devices if line[5] == "sky130_fd_pr__nfet_g5v0d10v5"]
+    pfets = [line for line in devices if line[5] == "sky130_fd_pr__pfet_g5v0d10v5"]
+    assert [line[0] for line in nfets] == [f"XMN{index}" for index in range(drive)]
+    assert [line[0] for line in pfets] == [f"XMP{index}" for index in range(drive)]
+    assert all(line[1:5] == ["Y", "A", "VGND", "VNB"] and line[6:] == ["w=0.75", "l=0.5"] for line in nfets)
+    assert all(line[1:5] == ["Y", "A", "VPWR", "VPB"] and line[6:] == ["w=1.5", "l=0.5"] for line in pfets)
+
+
+def test_empty_cells_have_no_devices():
+    for name in ("gisel_tap_1", "gisel_fill_1"):
+        print(f"writing the schematic of {name}")
+        assert parse_devices(spice.schematic(cells.get(name))) == []
+    assert ".subckt gisel_tap_1 VGND VPWR" in spice.schematic(cells.get("gisel_tap_1"))
+
+
+def lef_pins(text: str) -> dict[str, list[tuple[float, ...]]]:
+    pins = {}
+    for name, body in re.findall(r"PIN (\w+)\n(.*?)END \1", text, re.S):
+        pins[name] = [tuple(map(float, rect)) for rect in re.findall(r"RECT ([-\d.]+) ([-\d.]+) ([-\d.]+) ([-\d.]+)", body)]
+    return pins
+
+
+@pytest.mark.parametrize("name", cells.CELLS)
+def test_lef_size_site_and_pins(name):
+    print(f"writing the LEF of {name}")
+    plan = cells.get(name)
+    text = lef.macro(plan, plan.layout())
+    assert text.splitlines()[0] == header("#")
+    assert f"SIZE {plan.width:.3f} BY {template.ROW_HEIGHT:.3f} ;" in text
+    assert f"SITE {template.SITE_NAME} ;" in text
+    pins = lef_pins(text)
+    assert set(pins) == {port.name for port in plan.ports}
+    for port in plan.inputs + plan.outputs:
+        for x0, y0, x1, y1 in pins[port.name]:
+            assert 0 <= x0 < x1 <= plan.width and 0 <= y0 < y1 <= template.ROW_HEIGHT
+
+
+@pytest.mark.parametrize("name", ["gisel_inv_1", "gisel_inv_2", "gisel_inv_4"])
+def test_signal_pins_on_grid_and_tracks(name):
+    print(f"checking the pins of {name} against the li1 and met1 tracks")
+    plan = cells.get(name)
+    pins = lef_pins(lef.macro(plan, plan.layout()))
+    half = 0.085
+    tracks = [template.met1_track_y(index) for index in template.MET1_SIGNAL_TRACKS]
+    for port in plan.inputs + plan.outputs:
+        reachable = set()
+        for x0, y0, x1, y1 in pins[port.name]:
+            on_site = [template.site_x(site) for site in range(plan.sites)
+                       if x0 - 1e-9 <= template.site_x(site) - half and template.site_x(site) + half <= x1 + 1e-9]
+            if on_site:
+                reachable |= {track for track in tracks if y0 - 1e-9 <= track - half and track + half <= y1 + 1e-9}
+        assert len(reachable) >= 2, f"{port.name} meets fewer than two met1 tracks on the site grid"
+
+
+def test_lef_obstructions_cover_rails_on_li1():
+    print("checking the li1 obstructions of gisel_inv_1")
+    plan = cells.get("gisel_inv_1")
+    text = lef.macro(plan, plan.layout())
+    obstruction = text[text.index("  OBS"):]
+    assert "LAYER li1" in obstruction
+    assert "RECT 0.000 -0.085 1.440 0.085 ;" in obstruction
+
+
+def test_verilog_function():
+    print("writing the Verilog of gisel_inv_1 and gisel_fill_1")
+    text = verilog.model(cells.get("gisel_inv_1"))
+    assert text.splitlines()[0] == header("//")
+    assert "module gisel_inv_1 (" in text and "assign Y = ~A;" in text
+    assert "`ifdef USE_POWER_PINS" in text
+    fill = verilog.model(cells.get("gisel_fill_1"))
+    assert "assign" not in fill
+
+
+def test_verilog_refuses_strange_function():
+    from gisel.tech import GiselError
+    print("refusing a function with characters outside Liberty's")
+    with pytest.raises(GiselError):
+        verilog.expression("A + B")

@@ -1,0 +1,12 @@
+// written by gisel build (make views); edit the cell plans in gisel/, not this file
+
+`timescale 1ns / 1ps
+
+`celldefine
+module gisel_tap_1 (
+`ifdef USE_POWER_PINS
+    inout VGND, inout VPWR
+`endif
+);
+endmodule
+`endcelldefine
