@@ -135,7 +135,8 @@ RULES = {
         Rule("nsdm.2", 0.38, "nsdm width"),
         Rule("psdm.1", 0.38, "psdm spacing"),
         Rule("psdm.2", 0.38, "psdm width"),
-        Rule("LU.2", 15.0, "any diffusion to a tap contact"),
+        Rule("LU.2", 15.0, "n-diffusion to a p-tap contact"),
+        Rule("LU.3", 15.0, "p-diffusion to an n-tap contact"),
     )
 }
 

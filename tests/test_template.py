@@ -87,9 +87,10 @@ def test_cell_widths_are_whole_sites():
 
 
 def test_tap_pitch_meets_latch_up():
-    print("checking the tap pitch against LU.2")
+    print("checking the tap pitch against LU.2 and LU.3")
     assert template.TAP_PITCH == template.TAP_PITCH_SITES * template.SITE_WIDTH
-    assert snap(template.TAP_PITCH) / 2 <= snap(tech.RULES["LU.2"].value_um)
+    for name in ("LU.2", "LU.3"):
+        assert snap(template.TAP_PITCH) / 2 <= snap(tech.RULES[name].value_um)
 
 
 def test_sites_for_rounds_up():

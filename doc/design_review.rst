@@ -1,0 +1,181 @@
+Design review
+=============
+
+The plan of gisel was reviewed for cases in which the design fails, in ordinary operation, at
+its limits and mode changes, and against its budgets. Each finding below gives the failing case,
+its severity, the fix (or the reason why there is none) and the test or run that covers it.
+
+This release builds only the cells of the row template (gisel_inv_1, gisel_inv_2, gisel_inv_4,
+gisel_tap_1 and the fill cells). Most findings concern the carry stage, the characterisation and
+the 8-bit block, which come with later parts of the project. For those rows the table names the
+part that brings the cover, and nothing in this release covers them yet. Every item that is not
+built or not met is listed in signoff/pending.
+
+Findings of the plan review
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The carry pair CO and CO_N drives unequal loads. In gisel_adder8, CO feeds the next stage's
+       CI, a NAND input and a full adder's carry input, while CO_N feeds less. On the one-LSB
+       vector 0x55 + 0xAA, the review's schematic probes of the unbuffered stage decided stage 0
+       wrongly at all three corners, so the block would return 0x103 instead of 0x0FF.
+     - high
+     - Each latch node of gisel_carry2_1 drives its own non-inverting buffer inside the cell, and
+       only the buffer outputs leave the cell. The latch nodes then carry equal loads whatever is
+       routed outside.
+     - Not covered in this release. The buffered cell comes with the part *Two-bit carry stage
+       gisel_carry2_1*. The bench carry2_lsb, with equal loads and with 20 fF more on either
+       output (row carry2_errors), comes with the part *Carry-stage benches*. The bench
+       adder8_worst (row adder8_errors) comes with the part *Routed 8-bit block gisel_adder8*.
+       Both run on extracted netlists at every corner.
+   * - R2
+     - The planted fault as first worded cannot be caught. A0, B0 and CI have equal weight, so
+       exchanging CI with A0 changes none of the 32 input states. Moving the carry on the true
+       side alone only creates ties of 3 against 3, which parasitics decide.
+     - medium
+     - The fault patch moves the carry pair onto the A0 and A0_N unit devices on both sides, and
+       A0 and A0_N leave the stage. The stage then computes 2a1 + 2b1 + b0 + 2ci and decides 0
+       instead of 1 on (a1, b1, a0, b0, ci) = (1, 0, 1, 1, 0), with no tie. Two [[fault]]
+       entries require the logic check and the row carry2_errors to fail. The exchange is
+       recorded as an equivalent circuit, and the one-sided move is written as a case and listed
+       if it is not caught.
+     - Not covered in this release. The patch and the [[fault]] entry on the logic check come
+       with the part *Two-bit carry stage gisel_carry2_1*. The entry on carry2_errors needs the
+       bench of the part *Carry-stage benches*. Every sign-off run then runs both entries.
+   * - R3
+     - The carry stage was modelled as transparent logic. A transparent model follows inputs
+       that change while CLK is high, but the circuit keeps its decision, because a latch node
+       that has fallen has no pull-up left.
+     - medium
+     - Liberty and Verilog model the stage as a clocked cell that samples at the rising CLK,
+       with both outputs high while CLK is low and with setup and hold constraints on the data
+       pins. The block's benches and logic vectors change A and B only while CLK is low.
+     - Not covered in this release. The Verilog model and the sign-off logic check come with the
+       part *Two-bit carry stage gisel_carry2_1*. The Liberty model and the sign-off liberty and
+       arc checks come with the part *Characteriser, Liberty at three corners*. The block's
+       logic check comes with the part *Routed 8-bit block gisel_adder8*.
+   * - R4
+     - The first precharge bound was shorter than the precharge ripple. The precharge of a
+       four-stage chain passes through three NAND falls and four pull-ups, and in the review's
+       schematic probes it took longer than that bound at the slow corner.
+     - high
+     - The bound of the row adder8_precharge is 4.0 ns at every corner. A stage that also
+       precharges directly from CLK is kept as a later study.
+     - Not covered in this release. The bench adder8_precharge runs on the extracted block at
+       every corner and comes with the part *Routed 8-bit block gisel_adder8*.
+   * - R5
+     - The first energy bound failed at the fast corner. The review's estimate of the energy per
+       addition on 0x55 + 0xAA at that corner was above the bound.
+     - medium
+     - The bound of the row adder8_energy is 10.0 pJ at every corner, on 0x55 + 0xAA with 10 fF
+       on every output. The figure is checked once against the sum of CV² from the Liberty pin
+       capacitances.
+     - Not covered in this release. The bench adder8_energy and its hand-estimate test come with
+       the part *Routed 8-bit block gisel_adder8*, and the estimate needs the Liberty files of
+       the part *Characteriser, Liberty at three corners*.
+   * - R6
+     - The characterisation and CI budgets did not close. One deck per cell and corner put every
+       side state and grid point of the carry stage into one serial process. The review estimated
+       that this exceeds the characterisation budget, and on two cores the CI budget as well.
+     - high on 2 cores, medium on 8
+     - Decks are split by arc. The slowest side state is found at the four corner points and the
+       centre of the grid before the full sweep. CI prints the core count and the time of each
+       stage, so the budget is measured. The first fix also found setup and hold at one grid
+       point, which the third case of the second review below replaces with a grid of slews.
+     - Not covered in this release, because no characterisation is built. The CI stage times and
+       the characteriser's unit tests for the state search come with the part *Characteriser,
+       Liberty at three corners*.
+   * - R7
+     - OpenROAD's ``tapcell -distance`` given the template pitch places taps at twice that
+       distance in interior rows and staggers odd rows. Some cells are then farther than 15 um
+       from any tap contact, which breaks LU.2 and LU.3.
+     - medium
+     - The template sets the tap pitch to 56 sites (26.88 um) at most, start to start, in every
+       row. The block flow is to place the taps itself, evenly in every row at that pitch or
+       less, instead of with ``tapcell``.
+     - Partly covered in this release. The template holds the tap pitch, and the user guide
+       gives it as a placement rule (checked against the template by the user guide test). The
+       full cover is the sign-off of the routed block (DRC with Magic's full rules), which comes
+       with the part *Routed 8-bit block gisel_adder8*.
+   * - R8
+     - The offset margin had no number, and a non-number bound cannot be locked in the limits
+       file. A DC source on the gates of one side also misses any imbalance of the output loads.
+     - medium
+     - The margin is the largest DC source in series with the gate of a deciding LSB input
+       device at which both one-LSB senses still decide right, on the extracted stage with block
+       loads, min 500 mV. Load imbalance is covered by the unequal-load runs of R1.
+     - Not covered in this release. The bench carry2_offset (row carry2_offset_margin) at every
+       corner, carry2_offset_yield over 30 mismatch samples at tt, and the small-signal hand
+       estimate test come with the part *Carry-stage benches*.
+   * - R9
+     - A comparison with the kit's high-voltage cell library cannot be built here, because only its
+       flow configuration is installed, not its cells.
+     - low
+     - None is possible on this machine. The comparison study is to use sky130_fd_sc_hd, which is
+       installed, and the characteriser is to accept a corner of your own, so that you can
+       characterise at your own supply. No comparison with the high-voltage library is claimed.
+     - Nothing covers it, and no claim is made.
+
+Second review of the plan
+-------------------------
+
+A second review of the plan found four more cases. All four concern parts that are not built in
+this release, and no simulation has been run for any of them. The last column states the rule
+that the part must meet when it is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 16 38
+
+   * - Case
+     - Where
+     - Status in this release
+     - What covers it
+   * - Routing beside or over gisel_carry2_1 couples onto one latch node and decides the one-LSB
+       vector wrongly. The buffers isolate the output pins, but the LEF blocks only drawn
+       shapes, so a router can run a net on a free met1 track beside a long latch wire. The
+       benches run the bare cell and one routing of the block, so they can all pass.
+     - the plan, sections Carry stage, Row template (free met1 tracks) and Data flow (LEF)
+     - not built yet, listed in signoff/pending
+     - The LEF of gisel_carry2_1 must block met1 and met2 around and over the latch nodes, or the
+       cell must cover them with a grounded shield. The bench carry2_lsb must also run with a
+       switching wire at the closest position that the LEF still allows. Parts *Two-bit carry
+       stage gisel_carry2_1* and *Carry-stage benches*.
+   * - The row adder8_precharge accepts a CLK low time after which DONE is still high from the
+       previous addition. The sum comes out right, but a user who raises CLK and waits for DONE
+       as the port table says takes a stale sum.
+     - the plan, sections Benches and studies (adder8_precharge), Self-clocked chain and The
+       8-bit block (DONE)
+     - not built yet, listed in signoff/pending
+     - The bench adder8_precharge must also require that DONE has fallen before CLK rises, and
+       must use a next addition that reverses every carry. The port table of gisel_adder8 must
+       state the same rule. The limit of the row is unchanged. Part *Routed 8-bit block
+       gisel_adder8*.
+   * - Setup and hold of the carry stage found at one slew point per pin can be too optimistic
+       at other slews. Timing analysis then passes a path on which the stage samples the old
+       carry, and the Liberty file reports no violation.
+     - the plan, sections Characterisation and Carry stage (setup and hold constraints)
+     - not built yet, listed in signoff/pending
+     - Setup and hold must be found over a grid of data and clock slews that includes both ends
+       of the slew index, with the two pins of each complement pair switching together, and must
+       be written as two-dimensional constraint tables. This adds transients to the
+       characterisation budget of R6. Parts *Characteriser, Liberty at three corners* and
+       *Two-bit carry stage gisel_carry2_1*.
+   * - The load index of the Liberty tables ends below the load of one full-adder carry input,
+       so gisel_fa_1 driving the next gisel_fa_1, and the CO of gisel_carry2_1, lie outside
+       their tables.
+     - the plan, section Characterisation (load index)
+     - not built yet, listed in signoff/pending
+     - The load index must cover the real fan-out and wiring of the cells, max_capacitance must
+       be set from the characterised range, and every net of gisel_adder8 must be checked to lie
+       inside it. Parts *Characteriser, Liberty at three corners* and *Routed 8-bit block
+       gisel_adder8*.

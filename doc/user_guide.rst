@@ -1,0 +1,208 @@
+gisel user guide
+================
+
+gisel cells are thick-oxide standard cells for the SKY130 process (the sky130A PDK). Every
+transistor is a sky130_fd_pr__nfet_g5v0d10v5 or a sky130_fd_pr__pfet_g5v0d10v5 with a gate length
+of 0.5 um or more, so the cells run from supplies of 2.7 V to 3.3 V. All cells are built on one
+row template, and any cell can abut any other in a row of gisel_site sites.
+
+Row template
+------------
+
+Every number of the template is held in one module (gisel/template.py). The cell generators,
+the technology LEF and the routing track set are all written from it. In the table, y is measured
+upwards from the bottom rail line of a cell in its normal orientation, x from its left edge, and W
+is the cell width.
+
+.. list-table:: Row template
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Item
+     - Value
+   * - Row height
+     - 4.07 um, which holds 11 met1 tracks
+   * - Site
+     - gisel_site, 0.48 um wide and 4.07 um high, symmetry Y
+   * - li1 tracks
+     - vertical, pitch 0.48 um, offset 0.24 um, wire width 0.17 um
+   * - met1 tracks
+     - horizontal, pitch 0.37 um, offset 0.185 um, wire width 0.14 um
+   * - met2 tracks
+     - vertical, pitch 0.48 um, offset 0.24 um, wire width 0.14 um
+   * - met3 tracks
+     - horizontal, pitch 0.74 um, offset 0.37 um, wire width 0.30 um
+   * - met4 tracks
+     - vertical, pitch 0.96 um, offset 0.48 um, wire width 0.30 um
+   * - met5 tracks
+     - horizontal, pitch 3.33 um, offset 1.665 um, wire width 1.60 um
+   * - met1 signal tracks
+     - tracks 1 to 9, at y = 0.555 um to 3.515 um, are free for signals. Tracks 0 and 10 lie
+       under the rails.
+   * - met1 rails
+     - VGND centred on the bottom edge and VPWR centred on the top edge, each 0.48 um wide
+   * - li1 rails
+     - 0.17 um wide, centred on each edge, joined to the met1 rail by an mcon at every site
+       centre (x = 0.24 um + k × 0.48 um)
+   * - n-well
+     - y from 1.92 um to 4.40 um, x from -0.33 um to W + 0.33 um
+   * - Thick oxide (hvi)
+     - y from 0 um to 4.40 um, x from -0.33 um to W + 0.33 um
+   * - hvntm
+     - y from 0.555 um to 1.675 um across the whole cell width, in every cell including the
+       tap and the fill
+   * - Implants
+     - psdm from 0 um to 0.38 um along VGND, nsdm from 0.38 um to 1.92 um, psdm from 1.92 um
+       to 4.07 um
+   * - Edge keepouts
+     - poly 0.105 um, diffusion 0.15 um and tap 0.135 um, measured from the rail lines and
+       from the left and right edges
+   * - nfet row
+     - diffusion from 0.74 um to 1.49 um, which limits an nfet finger to 0.75 um
+   * - pfet row
+     - diffusion from 2.25 um to 3.75 um, which limits a pfet finger to 1.5 um
+   * - Tap strips
+     - in gisel_tap_1 only, a p-tap from y = 0.135 um to 0.37 um and an n-tap from y = 3.70 um
+       to 3.935 um, both from x = 0.135 um to W - 0.135 um. Around the n-tap, nsdm replaces psdm
+       from y = 3.69 um to 4.07 um.
+   * - Tap pitch
+     - at most 56 sites (26.88 um) from the start of one tap to the start of the next
+   * - Cell width
+     - a whole number of sites
+
+The edge keepouts hold poly, diffusion and tap back from the cell boundary, so that the shapes of
+two abutting cells keep their spacing in any order of the cells. The implants, wells and rails run
+across the whole cell and join those of the neighbouring cells.
+
+Placing cells
+-------------
+
+Place the cells in rows of gisel_site. Every second row is flipped upside down (orientation FS in
+DEF), so that two neighbouring rows share one VPWR or one VGND rail and the n-wells of a VPWR
+pair merge.
+
+No logic cell contains a tap. The n-well and the substrate under a row are tied to the supplies
+only by gisel_tap_1, and every row therefore needs its own taps:
+
+- Place a gisel_tap_1 in every row at most every 56 sites, counted from the start of one tap to
+  the start of the next. This keeps every diffusion within the latch-up distance of a tap
+  contact (LU.2 and LU.3).
+- Place a tap at the start and at the end of every row, because a cell at either end of a row
+  has a tap on one side only.
+
+Fill every empty site in a row with gisel_fill_1, gisel_fill_2 or gisel_fill_4. The fill cells
+continue the n-well, the thick oxide, hvntm, the implants and the rails. A gap of one site would
+break the hvntm spacing rule (hvntm.2), and a gap of two sites would break the n-well spacing
+rule (nwell.2a).
+
+Cells and pins
+--------------
+
+.. list-table:: Cells
+   :header-rows: 1
+   :widths: 18 32 18 32
+
+   * - Cell
+     - Function
+     - Sites (width)
+     - Pins
+   * - gisel_inv_1
+     - Y = !A
+     - 3 (1.44 um)
+     - A, Y, VPWR, VGND, VPB, VNB
+   * - gisel_inv_2
+     - Y = !A
+     - 5 (2.40 um)
+     - A, Y, VPWR, VGND, VPB, VNB
+   * - gisel_inv_4
+     - Y = !A
+     - 8 (3.84 um)
+     - A, Y, VPWR, VGND, VPB, VNB
+   * - gisel_tap_1
+     - ties the n-well to VPWR and the substrate to VGND
+     - 2 (0.96 um)
+     - VPWR, VGND
+   * - gisel_fill_1
+     - none
+     - 1 (0.48 um)
+     - VPWR, VGND, VPB, VNB
+   * - gisel_fill_2
+     - none
+     - 2 (0.96 um)
+     - VPWR, VGND, VPB, VNB
+   * - gisel_fill_4
+     - none
+     - 4 (1.92 um)
+     - VPWR, VGND, VPB, VNB
+
+.. list-table:: Pins
+   :header-rows: 1
+   :widths: 15 15 20 50
+
+   * - Pin
+     - Direction
+     - Layer
+     - Meaning
+   * - A
+     - input
+     - li1
+     - inverter input
+   * - Y
+     - output
+     - li1
+     - inverter output
+   * - VPWR
+     - inout
+     - met1
+     - supply, the rail on the top edge
+   * - VGND
+     - inout
+     - met1
+     - ground, the rail on the bottom edge
+   * - VPB
+     - inout
+     - n-well
+     - body of the pfets
+   * - VNB
+     - inout
+     - p-substrate
+     - body of the nfets
+
+A and Y are vertical li1 strips on li1 tracks, and each spans met1 signal tracks 1 to 9, so a
+router can reach them from any signal track. VPB and VNB are the n-well and the substrate under
+the cell. They are connected to VPWR and VGND
+only through the taps of the row, and a row without taps leaves them floating.
+
+Devices
+-------
+
+The inverters use the kit's usual thick-oxide ratio. Drive 1 has one pfet of W 1.5 um and one
+nfet of W 0.75 um, both at L 0.5 um. Each device is as wide as its row of the template allows.
+Drives 2 and 4 use two and four fingers of the same devices, and one device generator serves
+every drive.
+
+.. list-table:: Inverter devices
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Cell
+     - pfet (sky130_fd_pr__pfet_g5v0d10v5)
+     - nfet (sky130_fd_pr__nfet_g5v0d10v5)
+     - Fingers
+   * - gisel_inv_1
+     - W 1.5 um, L 0.5 um
+     - W 0.75 um, L 0.5 um
+     - 1
+   * - gisel_inv_2
+     - W 1.5 um, L 0.5 um
+     - W 0.75 um, L 0.5 um
+     - 2
+   * - gisel_inv_4
+     - W 1.5 um, L 0.5 um
+     - W 0.75 um, L 0.5 um
+     - 4
+
+W is the width of one finger. The device generator refuses a gate length below 0.5 um (poly.13),
+a finger narrower than 0.42 um (difftap.2) and any model other than the two above. ``gisel build``
+takes the PDK name from its ``--pdk`` option or from the ``PDK`` environment variable, and refuses
+any PDK but sky130A.

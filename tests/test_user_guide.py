@@ -1,0 +1,191 @@
+"""User guide against the row template"""
+
+import re
+from pathlib import Path
+
+import pytest
+
+from gisel import template
+
+GUIDE = Path(__file__).resolve().parents[1] / "doc" / "user_guide.rst"
+BODY = "   "
+NUMBER = re.compile(r"(?<![\w.])-?\d+(?:\.\d+)?(?!\w|\.\d)")
+
+
+class GuideError(Exception):
+    """A table of the user guide that cannot be read."""
+
+
+def read_table(text: str, title: str, columns: int) -> dict[str, list[str]]:
+    """Return the rows of list-table `title` as {first cell: other cells}, header row dropped."""
+    directive = f".. list-table:: {title}"
+    lines = text.splitlines()
+    if lines.count(directive) != 1:
+        raise GuideError(f"expected one '{directive}', found {lines.count(directive)}")
+    start = lines.index(directive) + 1
+
+    # skip options
+    while start < len(lines) and lines[start].startswith(BODY + ":"):
+        start += 1
+
+    # split rows and cells, up to the first unindented line after a blank line
+    rows: list[list[str]] = []
+    blank = False
+    for number, line in enumerate(lines[start:], start + 1):
+        if not line.strip():
+            blank = True
+            continue
+        if not line.startswith(BODY) and blank and rows:
+            break
+        blank = False
+        if not line.startswith(BODY):
+            raise GuideError(f"line {number}: cannot read {line.strip()!r} in table '{title}'")
+        if line.startswith(BODY + "* - "):
+            rows.append([line[len(BODY) + 4:].strip()])
+        elif line.startswith(BODY + "  - ") and rows:
+            rows[-1].append(line[len(BODY) + 4:].strip())
+        elif line.startswith(BODY + "    ") and rows and not line[len(BODY) + 4].isspace():
+            rows[-1][-1] += " " + line.strip()
+        else:
+            raise GuideError(f"line {number}: cannot read {line.strip()!r} in table '{title}'")
+    if not rows:
+        raise GuideError(f"table '{title}' has no rows")
+
+    # check shape
+    if len(rows[0]) != columns:
+        raise GuideError(f"table '{title}': header {rows[0]!r} does not have {columns} cells")
+    table: dict[str, list[str]] = {}
+    for row in rows[1:]:
+        if len(row) != columns or not all(row):
+            raise GuideError(f"table '{title}': row {row!r} does not have {columns} filled cells")
+        if row[0] in table:
+            raise GuideError(f"table '{title}': row '{row[0]}' appears twice")
+        table[row[0]] = row[1:]
+    return table
+
+
+def numbers(text: str) -> list[float]:
+    return [float(token) for token in NUMBER.findall(text)]
+
+
+def nm(values) -> list[int]:
+    return [round(value * 1000) for value in values]
+
+
+def expected() -> dict[str, tuple[list[float], list[str]]]:
+    """Numbers, in order, and words that each row of the template table must hold."""
+    met1 = template.TRACKS["met1"]
+    track_count = round(template.ROW_HEIGHT / met1.pitch)
+    signal = template.MET1_SIGNAL_TRACKS
+    under_rails = [index for index in range(track_count) if index not in signal]
+    overhang = template.WELL_OVERHANG_X
+    rows = {
+        "Row height": ([template.ROW_HEIGHT, template.ROW_HEIGHT / met1.pitch], []),
+        "Site": ([template.SITE_WIDTH, template.ROW_HEIGHT],
+                 [template.SITE_NAME, f"symmetry {template.SITE_SYMMETRY}"]),
+    }
+    for layer, tracks in template.TRACKS.items():
+        rows[f"{layer} tracks"] = ([tracks.pitch, tracks.offset, tracks.width], [tracks.direction])
+
+    # the guide writes the signal tracks as one range
+    contiguous = list(signal) == list(range(signal[0], signal[-1] + 1))
+    rows["met1 signal tracks"] = (
+        [signal[0], signal[-1], template.met1_track_y(signal[0]), template.met1_track_y(signal[-1]),
+         *under_rails],
+        [] if contiguous else ["signal tracks are not one range"])
+
+    rows.update({
+        "met1 rails": ([template.MET1_RAIL_WIDTH], ["VGND", "bottom", "VPWR", "top"]),
+        "li1 rails": ([template.LI1_RAIL_WIDTH, template.MCON_OFFSET, template.MCON_PITCH], ["mcon"]),
+        "n-well": ([*template.NWELL_Y, -overhang, overhang], []),
+        "Thick oxide (hvi)": ([*template.HVI_Y, -overhang, overhang], []),
+        "hvntm": ([*template.HVNTM_Y], ["whole cell width"]),
+        "Implants": ([*template.PSDM_BOTTOM_Y, *template.NSDM_Y, *template.PSDM_TOP_Y], []),
+        "Edge keepouts": ([template.POLY_KEEPOUT, template.DIFF_KEEPOUT, template.TAP_KEEPOUT], []),
+        "nfet row": ([*template.NFET_DIFF_Y, template.NFET_FINGER_MAX], []),
+        "pfet row": ([*template.PFET_DIFF_Y, template.PFET_FINGER_MAX], []),
+        "Tap strips": ([*template.PTAP_Y, *template.NTAP_Y, template.TAP_KEEPOUT, template.TAP_KEEPOUT,
+                        *template.TAP_NSDM_Y], ["W - "]),
+        "Tap pitch": ([template.TAP_PITCH_SITES, template.TAP_PITCH], ["start"]),
+        "Cell width": ([], ["whole number of sites"]),
+    })
+    return rows
+
+
+def differences(table: dict[str, list[str]]) -> list[str]:
+    """Every way in which the template table differs from the template module."""
+    want = expected()
+    problems = [f"row '{item}' is missing" for item in want if item not in table]
+    problems += [f"row '{item}' is not in the template" for item in table if item not in want]
+    for item in [item for item in table if item in want]:
+        text = table[item][0]
+        print(f"  {item}: {text}")
+        found = numbers(text)
+        if nm(found) != nm(want[item][0]):
+            problems.append(f"{item}: the guide gives {found}, the template {want[item][0]}")
+        for word in want[item][1]:
+            if word.lower() not in text.lower():
+                problems.append(f"{item}: '{word}' is not in {text!r}")
+    return sorted(problems)
+
+
+def guide_copy(tmp_path: Path, old: str, new: str) -> Path:
+    text = GUIDE.read_text()
+    assert text.count(old) == 1, f"{old!r} is not once in the guide"
+    path = tmp_path / "user_guide.rst"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+def test_template_table_matches_template():
+    print(f"reading the template table of {GUIDE}")
+    table = read_table(GUIDE.read_text(), "Row template", 2)
+    problems = differences(table)
+    print(f"{len(table)} rows compared, {len(problems)} differences")
+    assert problems == []
+
+
+def test_cell_widths_are_whole_sites():
+    print("reading the cell table")
+    cells = read_table(GUIDE.read_text(), "Cells", 4)
+    assert cells, "the cell table is empty"
+    for cell, (_, width, _) in cells.items():
+        found = numbers(width)
+        print(f"  {cell}: {width}")
+        assert len(found) == 2 and found[0] == int(found[0]), f"{cell}: cannot read '{width}'"
+        assert nm([found[1]]) == nm([template.width_of(int(found[0]))]), f"{cell}: {width}"
+
+
+@pytest.mark.parametrize("old, new", [
+    ("   * - Tap pitch\n     - at", "   * - Tap pitch\n   at"),
+    ("   * - Tap pitch\n     - at most 56 sites (26.88 um) from the start of one tap to the start of the next\n",
+     "   * - Tap pitch\n"),
+    ("     - tracks 1 to 9, at y = 0.555 um to 3.515 um, are free for signals. Tracks 0 and 10 lie\n       under",
+     "     - tracks 1 to 9, at y = 0.555 um to 3.515 um, are free for signals. Tracks 0 and 10 lie\n under"),
+    ("   * - met2 tracks\n", "   * - met1 tracks\n"),
+    (".. list-table:: Row template\n", ".. list-table:: Row layout\n"),
+], ids=["marker lost", "value cell lost", "misindented line", "row twice", "table lost"])
+def test_garbled_table_fails(tmp_path, old, new):
+    print(f"garbling a copy of the guide: {new.splitlines()[0].strip()!r}")
+    path = guide_copy(tmp_path, old, new)
+    with pytest.raises(GuideError) as error:
+        read_table(path.read_text(), "Row template", 2)
+    print(f"  refused: {error.value}")
+
+
+@pytest.mark.parametrize("old, new", [
+    ("   * - Tap pitch\n     - at most 56 sites (26.88 um) from the start of one tap to the start of the next\n",
+     ""),
+    ("at most 56 sites (26.88 um)", "at most 56 sites (26.885 um)"),
+    ("at most 56 sites (26.88 um)", "at most 57 sites (26.88 um)"),
+    ("y from 1.92 um to 4.40 um, x", "y from 4.40 um to 1.92 um, x"),
+    ("pitch 0.37 um, offset 0.185 um", "pitch 0.37 um, offset 0.185um"),
+    ("     - vertical, pitch 0.48 um, offset 0.24 um, wire width 0.17 um",
+     "     - horizontal, pitch 0.48 um, offset 0.24 um, wire width 0.17 um"),
+], ids=["row missing", "one grid step long", "one site more", "order swapped", "unit run on", "direction wrong"])
+def test_wrong_table_differs(tmp_path, old, new):
+    print(f"changing a copy of the guide: {old.strip()[:40]!r}")
+    path = guide_copy(tmp_path, old, new)
+    problems = differences(read_table(path.read_text(), "Row template", 2))
+    print(f"  differences: {problems}")
+    assert problems

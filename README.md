@@ -1,0 +1,62 @@
+# gisel
+
+gisel generates thick-oxide standard cells for the SKY130 process. Every transistor is a
+sky130_fd_pr__nfet_g5v0d10v5 or sky130_fd_pr__pfet_g5v0d10v5 with a gate length of 0.5 um or
+more, so the cells run from supplies of 2.7 V to 3.3 V. One plan per cell writes every view of
+that cell: the layout (GDS, drawn with gdsfactory 9.45.0), the schematic netlist, the LEF and the
+Verilog model. Liberty files and datasheets are not part of this release.
+
+The cells of this release are the row template cells:
+
+- gisel_inv_1, gisel_inv_2, gisel_inv_4 (inverters)
+- gisel_tap_1 (well and substrate tie)
+- gisel_fill_1, gisel_fill_2, gisel_fill_4 (row fill)
+
+Everything that is not built yet or does not yet meet its limit is listed, with its reason, in
+signoff/pending. The user guide in doc/ describes the row template, the placement rules and the
+pins.
+
+## What you need
+
+- Python 3.11, as `python3.11` on the path
+- the SKY130 PDK, with sky130A under `$PDK_ROOT`
+- Magic, netgen, KLayout, ngspice and OpenROAD, as installed on this machine
+- the `signoff` command, which gives the project's sign-off verdict
+
+A sign-off run ends with a verdict line. Only a last line of `SIGNOFF PASS` means that the
+cells are signed off. `SIGNOFF OPEN` means that every check that failed is on the pending list
+signoff/pending, and that is not a sign-off.
+
+## Set up and build
+
+On a fresh machine you need two commands:
+
+```
+make
+make test
+```
+
+`make` creates the virtual environment `.venv` on first use (`python3.11 -m venv .venv`, then
+`pip install -e '.[test]'` with gdsfactory pinned to 9.45.0). It then builds every view of every
+cell into build/ (build/gds/CELL.gds, build/lef, build/spice and build/verilog). Nothing that
+`make` writes in this release depends on the corner. Sign-off runs at the default corners of the
+specification.
+
+`make test` runs the unit tests with pytest, which take seconds, and then the whole chain
+(`make`, `make extract` and `make signoff`). It fails when the sign-off verdict is FAIL or ERROR,
+or when the run ends without a verdict. An OPEN verdict does not fail `make test`, but it is
+still not a sign-off.
+
+## Other targets
+
+| target | what it does |
+|---|---|
+| `make unit` | runs the unit tests alone |
+| `make views` | rewrites the committed views in lef/, spice/ and verilog/ and the track set flow/tracks.tcl from the cell plans. Each written file starts with a line naming the command that wrote it. |
+| `make extract` | runs `signoff extract signoff/gisel.toml`, which writes build/extracted/CELL.spice |
+| `make signoff` | runs the whole sign-off, `signoff run signoff/gisel.toml` |
+| `make clean` | removes build/ |
+
+## Continuous integration
+
+CI runs `.ci/run`, which installs what it uses and then calls `make test`.
