@@ -160,27 +160,26 @@ def check_kit(kit: str | None = None) -> str:
 
 
 # routing cross-sections
-def xs_poly(width: float | None = None) -> gf.CrossSection:
-    return cross_section(width=width or RULES["poly.1a"].value_um, layer=LAYER.POLY, port_types=("electrical",) * 2,
-                         radius=None, radius_min=None)
+def wire(layer: gf.typings.Layer, width_rule: str):
+    """Cross-section factory for a wire of `layer`, at least as wide as its width rule."""
+
+    def factory(width: float | None = None) -> gf.CrossSection:
+        minimum = RULES[width_rule]
+        width = minimum.value_um if width is None else width
+        if round(width * 1000) < minimum.nm:
+            raise GiselError(f"a wire of {width} um is narrower than {minimum.name} ({minimum.value_um} um)")
+        return cross_section(width=width, layer=layer, port_types=("electrical",) * 2, radius=None,
+                             radius_min=None)
+
+    return factory
 
 
-def xs_li1(width: float | None = None) -> gf.CrossSection:
-    return cross_section(width=width or RULES["li.1"].value_um, layer=LAYER.LI1, port_types=("electrical",) * 2,
-                         radius=None, radius_min=None)
-
-
-def xs_met1(width: float | None = None) -> gf.CrossSection:
-    return cross_section(width=width or RULES["m1.1"].value_um, layer=LAYER.MET1, port_types=("electrical",) * 2,
-                         radius=None, radius_min=None)
-
-
-def xs_met2(width: float | None = None) -> gf.CrossSection:
-    return cross_section(width=width or RULES["m2.1"].value_um, layer=LAYER.MET2, port_types=("electrical",) * 2,
-                         radius=None, radius_min=None)
-
-
-CROSS_SECTIONS = {"poly": xs_poly, "li1": xs_li1, "met1": xs_met1, "met2": xs_met2}
+CROSS_SECTIONS = {
+    "poly": wire(LAYER.POLY, "poly.1a"),
+    "li1": wire(LAYER.LI1, "li.1"),
+    "met1": wire(LAYER.MET1, "m1.1"),
+    "met2": wire(LAYER.MET2, "m2.1"),
+}
 
 PDK = gf.Pdk(name="gisel_sky130", layers=LAYER, cross_sections=CROSS_SECTIONS)
 

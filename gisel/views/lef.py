@@ -8,7 +8,6 @@ from gisel.device import um
 from gisel.views import header
 
 OBSTRUCTION_LAYERS = ("li1", "met1", "met2")
-WELL_LAYERS = ("nwell", "pwell")
 
 
 def region(rects) -> kdb.Region:
