@@ -30,8 +30,7 @@ extract: all
 signoff: all
 	mkdir -p build
 	signoff run $(CONFIG) 2>&1 | tee $(SIGNOFF_LOG); status=$${PIPESTATUS[0]}; \
-	tail -n 1 $(SIGNOFF_LOG) | grep -Eq '^SIGNOFF (PASS|OPEN) ' || { echo "make: sign-off verdict is not PASS or OPEN"; exit 1; }; \
-	exit $$status
+	$(VENV)/bin/python -m gisel.verdict $(SIGNOFF_LOG) && exit $$status
 
 unit: $(VENV)/installed
 	$(VENV)/bin/python -m pytest -q
