@@ -65,7 +65,7 @@ class Canvas:
             self.box(polygon_layer, x0 + x, y0 + y, x1 + x, y1 + y)
         for column in mos.columns:
             li0, li1 = column.li_y
-            self.shapes.append(Shape("li1", nets[column.terminal], (column.x0 + x, li0 + y, column.x1 + x, li1 + y)))
+            self.box(LAYER.LI1, column.x0 + x, li0 + y, column.x1 + x, li1 + y, nets[column.terminal])
 
     def pin(self, port: Port, x0: int, y0: int, x1: int, y1: int) -> None:
         """Mark a pin rectangle and label it at its centre."""
