@@ -5,10 +5,11 @@ The plan of gisel was reviewed for cases in which the design fails, in ordinary 
 its limits and mode changes, and against its budgets. Each finding below gives the failing case,
 its severity, the fix (or the reason why there is none) and the test or run that covers it.
 
-This release builds only the cells of the row template (gisel_inv_1, gisel_inv_2, gisel_inv_4,
-gisel_tap_1 and the fill cells). Most findings concern the carry stage, the characterisation and
-the 8-bit block, which come with later parts of the project. For those rows the table names the
-part that brings the cover, and nothing in this release covers them yet. Every item that is not
+This release builds the cells of the row template (gisel_inv_1, gisel_inv_2, gisel_inv_4,
+gisel_tap_1 and the fill cells) and their characterisation at the three corners. Most findings
+concern the carry stage and the 8-bit block, which come with later parts of the project. For
+those rows the table names the part that brings the cover, and nothing in this release covers
+them yet. Every item that is not
 built or not met is listed in signoff/pending.
 
 Findings of the plan review
@@ -91,9 +92,14 @@ Findings of the plan review
        centre of the grid before the full sweep. CI prints the core count and the time of each
        stage, so the budget is measured. The first fix also found setup and hold at one grid
        point, which the third case of the second review below replaces with a grid of slews.
-     - Not covered in this release, because no characterisation is built. The CI stage times and
-       the characteriser's unit tests for the state search come with the part *Characteriser,
-       Liberty at three corners*.
+     - Partly covered. The characteriser splits decks by cell, corner and arc with at most 150
+       transients each, and finds the slowest side state at the four corner points and the
+       centre of the grid before the full sweep. tests/test_characterise.py tests the pick of the
+       slowest state with unequal delays in both orders, and tests/test_side_states.py runs the
+       search on a three-input test cell and checks, at a grid point that the search skips, that
+       the table holds the slowest of every side state. CI prints the core count and the time of
+       each stage. The carry stage, whose 32 states are the case of the finding, is not built
+       yet, so its budget is not measured.
    * - R7
      - OpenROAD's ``tapcell -distance`` given the template pitch places taps at twice that
        distance in interior rows and staggers odd rows. Some cells are then farther than 15 um
@@ -130,9 +136,8 @@ Findings of the plan review
 Second review of the plan
 -------------------------
 
-A second review of the plan found four more cases. All four concern parts that are not built in
-this release, and no simulation has been run for any of them. The last column states the rule
-that the part must meet when it is built.
+A second review of the plan found four more cases, with no simulation run for any of them. The
+last column states the rule that each part must meet, and what of it is built.
 
 .. list-table::
    :header-rows: 1
@@ -176,8 +181,8 @@ that the part must meet when it is built.
        so gisel_fa_1 driving the next gisel_fa_1, and the CO of gisel_carry2_1, lie outside
        their tables.
      - the plan, section Characterisation (load index)
-     - not built yet, listed in signoff/pending
-     - The load index must cover the real fan-out and wiring of the cells, max_capacitance must
-       be set from the characterised range, and every net of gisel_adder8 must be checked to lie
-       inside it. Parts *Characteriser, Liberty at three corners* and *Routed 8-bit block
-       gisel_adder8*.
+     - partly built, listed in signoff/pending
+     - The load index runs from 1 to 80 fF times the drive, and max_capacitance of every output
+       is the last point, in the Liberty files of every corner (tests/test_liberty.py reads the
+       index of every table). Every net of gisel_adder8 must still be checked to lie inside its
+       driver's range. Part *Routed 8-bit block gisel_adder8*.

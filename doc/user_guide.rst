@@ -273,3 +273,92 @@ W is the width of one finger. The device generator refuses a gate length below 0
 a finger narrower than 0.42 um (difftap.2) and any model other than the two above. ``gisel build``
 takes the PDK name from its ``--pdk`` option or from the ``PDK`` environment variable, and refuses
 any PDK but sky130A.
+
+Timing and power views
+----------------------
+
+The Liberty files are written by gisel's own characteriser, which runs ngspice on the netlists
+with parasitics that ``signoff extract`` writes (build/extracted/CELL.spice). The device models
+are those of the PDK, libs.tech/combined/sky130.lib.spice, in the section of the corner's
+process. There is one Liberty file per corner, lib/gisel__CORNER.lib, and each holds the full
+library header (units, thresholds, operating conditions and the voltage map).
+
+.. list-table:: Corners
+   :header-rows: 1
+   :widths: 30 20 25 25
+
+   * - Corner
+     - Process
+     - Supply (V)
+     - Temperature (C)
+   * - ff_000C_3v30
+     - ff
+     - 3.3
+     - 0
+   * - tt_027C_3v00
+     - tt
+     - 3.0
+     - 27
+   * - ss_085C_2v70
+     - ss
+     - 2.7
+     - 85
+
+``gisel characterise --corner NAME`` takes one of these names, or a corner of your own written
+as process, supply and temperature (for example ``tt,3.3,25``). The process must be tt, ff, ss,
+sf or fs, the supply must lie between 1.62 V and 5.5 V and the temperature between -40 C and
+125 C. Any other corner is refused with a message that names the fault.
+
+.. list-table:: Characterisation
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Item
+     - Method
+   * - Delay
+     - from 50 % of the supply at the input to 50 % at the output
+   * - Transition
+     - from 20 % to 80 % of the supply at the output
+   * - Input waveform
+     - a straight ramp over the full swing, lasting the table's slew divided by 0.6
+   * - Input slew index
+     - 0.05, 0.1, 0.2, 0.5, 1.0 and 2.0 ns
+   * - Load index
+     - 1, 3, 8, 20, 40 and 80 fF, times the drive. max_capacitance is the last point.
+   * - Side states
+     - every state of the other inputs in which the input switches the output. Each arc is run
+       in every such state at the four corner points and the centre point (0.2 ns, 8 fF times
+       the drive) of the grid. The full grid is then run in the states that were slowest at any
+       of those points, and each table entry holds the slowest of them.
+   * - Pin capacitance
+     - the charge that the input source delivers over a full edge, divided by the supply, with
+       the output switching (rise_capacitance and fall_capacitance, the larger over all side
+       states)
+   * - Internal energy
+     - the energy from VPWR and VPB over each edge, less leakage and, on a rising output, the
+       load's C V². rise_power belongs to a rising output and fall_power to a falling one.
+   * - Leakage
+     - the power that all sources deliver at the operating point of every input state, with
+       gmin set to 1e-15 S so that the solver's own conductance does not swamp the devices'
+       leakage. cell_leakage_power is the mean over the states.
+
+Each output is left to settle for 3 ns plus 0.1 ns per fF of load per unit of drive after its
+input ramp. A run in which the output is not within 1 % of the supply of its rail at the end of
+that time stops the characterisation with an error, rather than giving a table entry.
+
+Decks are split by cell, corner and arc, with at most 150 transients each, and run in a pool of
+one ngspice process per core. Each deck loads the models once and steps through its grid points
+and side states with ``alterparam`` and ``reset``. Every figure is written by the deck into a
+results file, and a missing or unreadable figure stops the run.
+
+The tap and fill cells have no signal pins. Their Liberty cells hold the area, the supply pins
+and the leakage, and are marked ``dont_use`` so that synthesis does not pick them.
+
+The Verilog models in verilog/ take their ``specify`` delays from the typical corner, from the
+cell_rise and cell_fall tables at the centre point of the grid (input slew 0.2 ns, load 8 fF
+times the drive). A comment in each model names that entry.
+
+``make datasheets`` writes a one-page datasheet of each cell into build/datasheets. It shows the
+layout, the pins and the function, and, for each corner, the delay, transition and energy of
+every arc at the same centre point, the input capacitance and the leakage. Its footer names the
+Liberty files that the figures were read from.

@@ -6,7 +6,7 @@ from pathlib import Path
 
 from gisel import cells, tech
 from gisel.tech import GiselError
-from gisel.views import lef, spice, techlef, verilog
+from gisel.views import lef, spice, techlef
 
 
 def render(names: list[str]) -> dict[str, str]:
@@ -18,7 +18,6 @@ def render(names: list[str]) -> dict[str, str]:
         canvas = plan.layout()
         views[f"lef/{plan.name}.lef"] = lef.macro(plan, canvas)
         views[f"spice/{plan.name}.spice"] = spice.schematic(plan)
-        views[f"verilog/{plan.name}.v"] = verilog.model(plan)
         views[f"gds/{plan.name}.gds"] = canvas.component
     views["lef/gisel_tech.lef"] = techlef.tech_lef()
     views["lef/gisel_site.lef"] = techlef.site_lef()

@@ -2,9 +2,11 @@
 
 import sys
 
-from gisel import build
+from gisel import build, characterise, datasheet
+from gisel.views import verilog
 
-COMMANDS = {"build": build.main}
+COMMANDS = {"build": build.main, "characterise": characterise.main, "verilog": verilog.main,
+            "datasheet": datasheet.main}
 
 
 def main(argv: list[str] | None = None) -> int:

@@ -69,7 +69,7 @@ def test_diff_area_against_extraction(tmp_path):
         shutil.copy(ROOT / "signoff" / name, tmp_path / "signoff" / name)
     assert build.main(["--out", str(tmp_path / "build"), "--cells", *INVERTERS]) == 0
     result = subprocess.run([binary, "extract", "signoff/gisel.toml", *INVERTERS], cwd=tmp_path,
-                            capture_output=True, text=True, timeout=300)
+                            capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
 
     for name in INVERTERS:

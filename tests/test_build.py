@@ -18,7 +18,7 @@ def test_build_writes_every_view(tmp_path, capsys):
     status, _ = run(tmp_path, capsys, "--cells", "gisel_inv_1", "gisel_tap_1")
     out = tmp_path / "out"
     assert status == 0
-    for path in ("gds/gisel_inv_1.gds", "lef/gisel_inv_1.lef", "spice/gisel_inv_1.spice", "verilog/gisel_inv_1.v",
+    for path in ("gds/gisel_inv_1.gds", "lef/gisel_inv_1.lef", "spice/gisel_inv_1.spice",
                  "lef/gisel_tech.lef", "lef/gisel_site.lef", "flow/tracks.tcl", "gds/gisel_tap_1.gds"):
         assert (out / path).is_file(), path
 

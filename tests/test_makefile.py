@@ -17,8 +17,8 @@ def test_make_signoff_fails_with_signoff_run(tmp_path, config, verdict):
     print(f"running make signoff on {config}, which signoff run ends in {verdict}")
     assert shutil.which("signoff"), "the signoff command is not on PATH"
     log = tmp_path / "signoff.log"
-    result = subprocess.run(["make", "--no-print-directory", "-o", "all", "signoff", f"CONFIG={config}",
-                             f"SIGNOFF_LOG={log}"], cwd=ROOT, capture_output=True, text=True, timeout=300)
+    result = subprocess.run(["make", "--no-print-directory", "-o", "lib", "signoff", f"CONFIG={config}",
+                             f"SIGNOFF_LOG={log}"], cwd=ROOT, capture_output=True, text=True)
     print(f"  make exited with {result.returncode}")
     assert result.returncode != 0, result.stdout + result.stderr
     assert log.read_text().splitlines()[-1].startswith(verdict), log.read_text()

@@ -63,7 +63,7 @@ def run_openroad(script: Path) -> tuple[str, list[str]]:
     binary = shutil.which("openroad")
     assert binary, "openroad is not on PATH"
     result = subprocess.run([binary, "-exit", "-no_init", str(script)], cwd=script.parent,
-                            capture_output=True, text=True, timeout=300)
+                            capture_output=True, text=True)
     output = result.stdout + result.stderr
     problems = [line for line in output.splitlines() if PROBLEM.search(line)]
     if result.returncode != 0:

@@ -226,3 +226,38 @@ def test_antenna_ratios_match_the_rules():
             assert numbers(diode) == [rule.ratio + rule.diode_bonus, rule.diode_factor]
         rules = [tech.ANTENNA_RULES[layer].name for layer in LAYER_ROWS[row]]
         assert names == " to ".join(dict.fromkeys([rules[0], rules[-1]]))
+
+
+def test_corner_table_matches_the_characteriser():
+    from gisel.characterise.corners import SPEC_CORNERS
+    print("reading the corner table")
+    table = read_table(GUIDE.read_text(), "Corners", 4)
+    assert sorted(table) == sorted(SPEC_CORNERS)
+    for name, (process, vdd, temp) in table.items():
+        corner = SPEC_CORNERS[name]
+        print(f"  {name}: {process}, {vdd} V, {temp} C")
+        assert (process, float(vdd), float(temp)) == (corner.process, corner.vdd, corner.temp)
+
+
+def test_characterisation_table_matches_the_characteriser():
+    from gisel.characterise import corners, deck, flow, grid
+    print("reading the characterisation table")
+    text = GUIDE.read_text()
+    table = {item: cells[0] for item, cells in read_table(text, "Characterisation", 2).items()}
+    assert numbers(table["Input slew index"]) == list(grid.SLEWS_NS)
+    assert numbers(table["Load index"]) == list(grid.LOADS_FF)
+    assert numbers(table["Delay"]) == [grid.DELAY_THRESHOLD * 100] * 2
+    assert numbers(table["Transition"]) == [grid.SLEW_LOW * 100, grid.SLEW_HIGH * 100]
+    assert numbers(table["Input waveform"]) == [round(grid.SLEW_HIGH - grid.SLEW_LOW, 3)]
+    centre = grid.grid(1).probes()[-1]
+    assert numbers(table["Side states"]) == [grid.SLEWS_NS[centre[0]], grid.LOADS_FF[centre[1]]]
+    assert centre == grid.STATED
+
+    # settling, deck size and corner limits in the text
+    settle = f"settle for {deck.SETTLE_NS:g} ns plus {deck.SETTLE_NS_PER_FF:g} ns per fF"
+    limits = (f"between {corners.VDD_RANGE[0]:g} V and {corners.VDD_RANGE[1]:g} V and the temperature between "
+              f"{corners.TEMP_RANGE[0]:g} C and")
+    within = f"within {flow.SETTLED * 100:g} % of the supply"
+    for phrase in (settle, within, f"at most {deck.MAX_TRANSIENTS} transients", limits):
+        print(f"  looking for '{phrase}'")
+        assert phrase in " ".join(text.split())

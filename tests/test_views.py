@@ -1,6 +1,7 @@
 """Schematic, LEF and Verilog writers"""
 
 import re
+from pathlib import Path
 
 import pytest
 
@@ -83,14 +84,49 @@ def test_lef_obstructions_cover_rails_on_li1():
     assert "RECT 0.000 -0.085 1.440 0.085 ;" in obstruction
 
 
+def typical_library():
+    from gisel.characterise.corners import TYPICAL
+    from gisel.views import liberty
+    path = Path(__file__).parent.parent / "lib" / f"{liberty.library_name(TYPICAL)}.lib"
+    return liberty.load(path)
+
+
 def test_verilog_function():
     print("writing the Verilog of gisel_inv_1 and gisel_fill_1")
-    text = verilog.model(cells.get("gisel_inv_1"))
-    assert text.splitlines()[0] == header("//")
+    library = typical_library()
+    text = verilog.model(cells.get("gisel_inv_1"), library)
+    assert text.splitlines()[0] == verilog.header()
     assert "module gisel_inv_1 (" in text and "assign Y = ~A;" in text
     assert "`ifdef USE_POWER_PINS" in text
-    fill = verilog.model(cells.get("gisel_fill_1"))
-    assert "assign" not in fill
+    fill = verilog.model(cells.get("gisel_fill_1"), library)
+    assert "assign" not in fill and "specify" not in fill
+
+
+def test_verilog_delays_are_the_stated_table_entries():
+    from gisel.characterise import grid
+    library = typical_library()
+    i, j = grid.STATED
+    for name in ("gisel_inv_1", "gisel_inv_4"):
+        timing = library.cells[name].timings[0]
+        rise = timing.tables["cell_rise"].values[i][j]
+        fall = timing.tables["cell_fall"].values[i][j]
+        print(f"{name}: specify A => Y against cell_rise {rise} and cell_fall {fall} at grid point {i}, {j}")
+        text = verilog.model(cells.get(name), library)
+        assert f"(A => Y) = ({rise:.3f}, {fall:.3f});" in text
+        slew, load = timing.tables["cell_rise"].slews[i], timing.tables["cell_rise"].loads[j]
+        assert f"at input slew {slew:g} ns and load {load:g} fF" in text
+
+
+def test_verilog_refuses_a_cell_missing_from_the_liberty():
+    from dataclasses import replace
+    from gisel.tech import GiselError
+    print("refusing gisel_inv_1 against a library that lacks it")
+    library = typical_library()
+    others = {name: cell for name, cell in library.cells.items() if name != "gisel_inv_1"}
+    with pytest.raises(GiselError, match="not in"):
+        verilog.model(cells.get("gisel_inv_1"), replace(library, cells=others))
+    with pytest.raises(GiselError, match="needs a Liberty file"):
+        verilog.model(cells.get("gisel_inv_1"), None)
 
 
 def test_verilog_refuses_strange_function():

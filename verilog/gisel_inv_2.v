@@ -1,4 +1,4 @@
-// written by gisel build (make views); edit the cell plans in gisel/, not this file
+// written by gisel verilog (make lib); edit the cell plans in gisel/, not this file
 
 `timescale 1ns / 1ps
 
@@ -11,5 +11,10 @@ module gisel_inv_2 (
 `endif
 );
     assign Y = ~A;
+
+    specify
+        // cell_rise and cell_fall of gisel__tt_027C_3v00 at input slew 0.2 ns and load 16 fF
+        (A => Y) = (0.166, 0.136);
+    endspecify
 endmodule
 `endcelldefine

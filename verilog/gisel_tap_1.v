@@ -1,4 +1,4 @@
-// written by gisel build (make views); edit the cell plans in gisel/, not this file
+// written by gisel verilog (make lib); edit the cell plans in gisel/, not this file
 
 `timescale 1ns / 1ps
 

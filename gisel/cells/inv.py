@@ -31,6 +31,7 @@ def plan(drive: int) -> CellPlan:
         lef_class="CORE",
         functions={"Y": "!A"},
         draw=draw,
+        drive=drive,
     )
 
 

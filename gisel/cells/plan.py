@@ -97,6 +97,7 @@ class CellPlan:
     lef_class: str
     functions: dict[str, str]
     draw: Callable[["CellPlan"], Canvas]
+    drive: int = 1
 
     @property
     def width(self) -> float:

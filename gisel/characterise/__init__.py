@@ -1,0 +1,53 @@
+"""Own characterisation of the cells"""
+
+import argparse
+import os
+import sys
+import time
+from pathlib import Path
+
+from gisel import cells, tech
+from gisel.characterise import corners, flow
+from gisel.tech import GiselError
+from gisel.views import liberty
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(prog="gisel characterise",
+                                     description="write Liberty files from ngspice runs on the extracted cells")
+    parser.add_argument("--corner", action="append", required=True,
+                        help="a corner of the specification by name, or process,vdd,temp such as tt,3.3,25 "
+                             "(repeat for several)")
+    parser.add_argument("--cells", nargs="*", default=list(cells.CELLS), help="cells to characterise (default: all)")
+    parser.add_argument("--extracted", default="build/extracted", help="folder of signoff extract's netlists")
+    parser.add_argument("--out", default="build/lib", help="folder for the Liberty files (default: build/lib)")
+    parser.add_argument("--work", default="build/characterise", help="folder for the decks and their logs")
+    parser.add_argument("--workers", type=int, default=os.cpu_count() or 1,
+                        help="ngspice processes at once (default: the core count)")
+    parser.add_argument("--pdk", default=None, help="process kit (default: $PDK, else sky130A)")
+    args = parser.parse_args(argv)
+
+    # check every request before the first run
+    try:
+        tech.check_kit(args.pdk)
+        chosen = [corners.parse(text) for text in args.corner]
+        plans = [cells.get(name) for name in args.cells]
+        if args.workers < 1:
+            raise GiselError(f"--workers {args.workers} must be at least 1")
+    except GiselError as error:
+        print(f"gisel: error: {error}", file=sys.stderr)
+        return 2
+
+    out = Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    for corner in chosen:
+        start = time.monotonic()
+        try:
+            library = flow.characterise(plans, corner, Path(args.extracted), Path(args.work), args.workers)
+        except GiselError as error:
+            print(f"gisel: error: {error}", file=sys.stderr)
+            return 1
+        path = out / f"{liberty.library_name(corner.name)}.lib"
+        path.write_text(liberty.write(library))
+        print(f"wrote {path}; {corner.name} took {time.monotonic() - start:.0f} s", flush=True)
+    return 0

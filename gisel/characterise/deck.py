@@ -1,0 +1,227 @@
+"""ngspice decks of the characteriser"""
+
+import os
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+from gisel.characterise import grid as grids
+from gisel.characterise.corners import Corner
+from gisel.tech import KIT, GiselError
+
+MAX_TRANSIENTS = 150
+START_NS = 0.2
+TAIL_NS = 0.1
+TSTEP_PS = 5
+RESULTS = "results.txt"
+SUPPLIES = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
+POWER = ("VPWR", "VPB")
+
+# output settling after the input ramp: a base time and a share per fF of load per unit of drive
+SETTLE_NS = 3.0
+SETTLE_NS_PER_FF = 0.1
+
+
+@dataclass(frozen=True)
+class Transient:
+    """One transient: the related pin rises, then falls, in a given side state."""
+
+    key: str
+    state: tuple[tuple[str, int], ...]
+    slew_ns: float
+    load_ff: float
+    window_ns: float
+
+    @property
+    def ramp_ns(self) -> float:
+        return self.slew_ns / (grids.SLEW_HIGH - grids.SLEW_LOW)
+
+    @property
+    def edges_ns(self) -> tuple[float, float]:
+        return START_NS, START_NS + self.window_ns
+
+    @property
+    def stop_ns(self) -> float:
+        return START_NS + 2 * self.window_ns + TAIL_NS
+
+
+@dataclass(frozen=True)
+class Deck:
+    """One ngspice deck: a cell at a corner, with transients of one arc or the leakage states."""
+
+    cell: str
+    corner: Corner
+    label: str
+    netlist: Path
+    ports: tuple[str, ...]
+    inputs: tuple[str, ...]
+    outputs: tuple[str, ...]
+    related: str = ""
+    pin: str = ""
+    edges: tuple[tuple[str, str], ...] = ()
+    transients: tuple[Transient, ...] = ()
+    states: tuple[tuple[tuple[str, int], ...], ...] = ()
+
+    def __post_init__(self):
+        if len(self.transients) > MAX_TRANSIENTS:
+            raise GiselError(f"{self.cell} {self.label}: {len(self.transients)} transients in one deck, "
+                             f"more than {MAX_TRANSIENTS}")
+
+    @property
+    def folder(self) -> str:
+        return f"{self.corner.name}/{self.cell}/{re.sub(r'[^A-Za-z0-9_]+', '_', self.label)}"
+
+
+def window_ns(slew_ns: float, load_ff: float, drive: int) -> float:
+    return round(slew_ns / (grids.SLEW_HIGH - grids.SLEW_LOW) + SETTLE_NS + SETTLE_NS_PER_FF * load_ff / drive, 4)
+
+
+def split(transients: list[Transient], limit: int = MAX_TRANSIENTS) -> list[list[Transient]]:
+    """Split transients into even parts of at most `limit` each."""
+    if not transients:
+        return []
+    parts = -(-len(transients) // limit)
+    size = -(-len(transients) // parts)
+    return [transients[k:k + size] for k in range(0, len(transients), size)]
+
+
+def subckt_ports(netlist: Path, cell: str) -> tuple[str, ...]:
+    """Port order of `cell` in an extracted netlist."""
+    if not netlist.is_file():
+        raise GiselError(f"no extracted netlist {netlist}; run make extract first")
+    text = netlist.read_text().replace("\n+", " ")
+    match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+([^\n]*)$", text, re.MULTILINE | re.IGNORECASE)
+    if not match:
+        raise GiselError(f"{netlist} holds no subckt {cell}")
+    return tuple(match.group(1).split())
+
+
+def model_library() -> Path:
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise GiselError("PDK_ROOT is not set, so the kit's models cannot be found")
+    path = Path(root) / KIT / "libs.tech" / "combined" / "sky130.lib.spice"
+    if not path.is_file():
+        raise GiselError(f"no model library {path}")
+    return path
+
+
+def number(value: float) -> str:
+    return f"{value:.6g}"
+
+
+def header(deck: Deck) -> list[str]:
+    corner = deck.corner
+    lines = [
+        f"* characterise {deck.cell} {deck.label} at {corner.name}",
+        f".lib {model_library()} {corner.process}",
+        ".option seed=1",
+        f".temp {number(corner.temp)}",
+        f".param vdd={number(corner.vdd)} slew=1n load=1f window=10n",
+        ".param ramp={slew/" + number(grids.SLEW_HIGH - grids.SLEW_LOW) + "}",
+        f".include {deck.netlist.resolve()}",
+        f"xdut {' '.join(port.lower() for port in deck.ports)} {deck.cell}",
+    ]
+
+    # supplies
+    for port in deck.ports:
+        if port in SUPPLIES:
+            value = "{vdd}" if SUPPLIES[port] == "vdd" else "0"
+            lines.append(f"v{port.lower()} {port.lower()} 0 {value}")
+        elif port not in deck.inputs and port not in deck.outputs:
+            raise GiselError(f"{deck.cell}: port {port} is neither a supply nor a signal pin")
+
+    # drive the related pin with a ramp pair and hold the side pins
+    start = number(START_NS)
+    for port in deck.inputs:
+        name = port.lower()
+        if port == deck.related:
+            lines.append(f"v{name} {name} 0 pwl(0 0 {start}n 0 {{{start}n+ramp}} {{vdd}} {{{start}n+window}} "
+                         f"{{vdd}} {{{start}n+window+ramp}} 0)")
+        else:
+            lines.append(f".param level_{name}=0")
+            lines.append(f"v{name} {name} 0 {{level_{name}*vdd}}")
+
+    # load the outputs
+    for port in deck.outputs:
+        name = port.lower()
+        value = "{load}" if port == deck.pin else "1f"
+        lines.append(f"cload_{name} {name} 0 {value}")
+    lines.append(".option method=gear reltol=1e-4")
+
+    # the solver's default gmin of 1 pS per node would outweigh the devices' own leakage
+    if not deck.transients:
+        lines.append(".option gmin=1e-15")
+    return lines
+
+
+def set_state(state: tuple[tuple[str, int], ...]) -> list[str]:
+    return [f"alterparam level_{name.lower()}={value}" for name, value in state]
+
+
+def measure_edge(deck: Deck, transient: Transient, edge: int, input_edge: str, output_edge: str,
+                 vdd: float) -> list[str]:
+    """Measurements of one input edge: delay, output slew, charges and settled levels."""
+    related, pin = deck.related.lower(), deck.pin.lower()
+    begin = transient.edges_ns[edge]
+    end = begin + transient.window_ns
+    half = number(grids.DELAY_THRESHOLD * vdd)
+    low, high = number(grids.SLEW_LOW * vdd), number(grids.SLEW_HIGH * vdd)
+    first, second = (low, high) if output_edge == "rise" else (high, low)
+    td = f"td={number(begin)}n"
+    lines = [
+        f"meas tran delay{edge} trig v({related}) val={half} {input_edge}=1 {td} "
+        f"targ v({pin}) val={half} {output_edge}=1 {td}",
+        f"meas tran slew{edge} trig v({pin}) val={first} {output_edge}=1 {td} "
+        f"targ v({pin}) val={second} {output_edge}=1 {td}",
+        f"meas tran qin{edge} integ i(v{related}) from={number(begin)}n to={number(end)}n",
+    ]
+    for supply in POWER:
+        lines.append(f"meas tran q{supply.lower()}{edge} integ i(v{supply.lower()}) "
+                     f"from={number(begin)}n to={number(end)}n")
+        lines.append(f"meas tran i{supply.lower()}{edge} find i(v{supply.lower()}) at={number(end)}n")
+    lines.append(f"meas tran vout{edge} find v({pin}) at={number(end)}n")
+    return lines
+
+
+def transient_names(edge: int) -> list[str]:
+    names = [f"delay{edge}", f"slew{edge}", f"qin{edge}", f"vout{edge}"]
+    for supply in POWER:
+        names += [f"q{supply.lower()}{edge}", f"i{supply.lower()}{edge}"]
+    return names
+
+
+def static_names() -> list[str]:
+    return [f"i{supply.lower()}start" for supply in POWER]
+
+
+def control(deck: Deck) -> list[str]:
+    vdd = deck.corner.vdd
+    lines = [".control", "set num_threads=1", f"echo deck {deck.cell} {deck.label} > {RESULTS}"]
+    if deck.transients:
+        for transient in deck.transients:
+            lines += set_state(transient.state)
+            lines += [
+                f"alterparam slew={number(transient.slew_ns)}n",
+                f"alterparam load={number(transient.load_ff)}f",
+                f"alterparam window={number(transient.window_ns)}n",
+                "reset",
+                f"tran {TSTEP_PS}p {number(transient.stop_ns)}n",
+            ]
+            for supply in POWER:
+                lines.append(f"meas tran i{supply.lower()}start find i(v{supply.lower()}) at={number(START_NS)}n")
+            for edge, (input_edge, output_edge) in enumerate(deck.edges):
+                lines += measure_edge(deck, transient, edge, input_edge, output_edge, vdd)
+            names = static_names() + [name for edge in range(len(deck.edges)) for name in transient_names(edge)]
+            lines += [f"echo run {transient.key} >> {RESULTS}", f"print {' '.join(names)} >> {RESULTS}"]
+    else:
+        sources = [f"i(v{port.lower()})" for port in deck.ports if port in SUPPLIES or port in deck.inputs]
+        for index, state in enumerate(deck.states):
+            lines += set_state(state)
+            lines += ["reset", "op", f"echo run {index} >> {RESULTS}", f"print {' '.join(sources)} >> {RESULTS}"]
+    lines += ["quit", ".endc", ".end"]
+    return lines
+
+
+def text(deck: Deck) -> str:
+    return "\n".join(header(deck) + control(deck)) + "\n"

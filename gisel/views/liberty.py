@@ -1,0 +1,310 @@
+"""Liberty writer and reader"""
+
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+from liberty.parser import parse_liberty
+
+from gisel.characterise import grid as grids
+from gisel.characterise.logic import Expression
+from gisel.characterise.results import CellFigures, LibraryFigures, Table
+from gisel.tech import GiselError
+
+GENERATOR = "gisel characterise (make lib)"
+INDENT = "    "
+
+# the library header that every file carries and that the reader requires
+UNITS = {
+    "time_unit": '"1ns"',
+    "voltage_unit": '"1V"',
+    "current_unit": '"1mA"',
+    "pulling_resistance_unit": '"1kohm"',
+    "leakage_power_unit": '"1nW"',
+}
+THRESHOLDS = {
+    "input_threshold_pct_rise": grids.DELAY_THRESHOLD * 100,
+    "input_threshold_pct_fall": grids.DELAY_THRESHOLD * 100,
+    "output_threshold_pct_rise": grids.DELAY_THRESHOLD * 100,
+    "output_threshold_pct_fall": grids.DELAY_THRESHOLD * 100,
+    "slew_lower_threshold_pct_rise": grids.SLEW_LOW * 100,
+    "slew_lower_threshold_pct_fall": grids.SLEW_LOW * 100,
+    "slew_upper_threshold_pct_rise": grids.SLEW_HIGH * 100,
+    "slew_upper_threshold_pct_fall": grids.SLEW_HIGH * 100,
+}
+DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+ENERGY_TABLES = ("rise_power", "fall_power")
+SUPPLY_LEVELS = {"primary_power": "vdd", "nwell": "vdd", "primary_ground": "0", "pwell": "0"}
+
+
+def header() -> str:
+    return f"/* written by {GENERATOR}; edit the cell plans and gisel/characterise, not this file */"
+
+
+def number(value: float) -> str:
+    text = f"{value:.6g}"
+    return "0" if text == "-0" else text
+
+
+def fF_to_pF(value: float) -> float:
+    return value / 1000
+
+
+def index(values) -> str:
+    return '"' + ", ".join(number(value) for value in values) + '"'
+
+
+def template_name(kind: str, table: Table) -> str:
+    loads = "_".join(number(load).replace(".", "p") for load in (table.loads[0], table.loads[-1]))
+    return f"gisel_{kind}_{len(table.slews)}x{len(table.loads)}_{loads}"
+
+
+def table_lines(name: str, template: str, table: Table, depth: int) -> list[str]:
+    pad = INDENT * depth
+    rows = [index(row) for row in table.values]
+    lines = [f"{pad}{name} (\"{template}\") {{",
+             f"{pad}{INDENT}index_1 ({index(table.slews)});",
+             f"{pad}{INDENT}index_2 ({index(fF_to_pF(load) for load in table.loads)});"]
+    lines.append(f"{pad}{INDENT}values ({rows[0]}" + ("," if len(rows) > 1 else ");"))
+    for number_of_row, row in enumerate(rows[1:], start=2):
+        lines.append(f"{pad}{INDENT * 2}{row}" + ("," if number_of_row < len(rows) else ");"))
+    lines.append(f"{pad}}}")
+    return lines
+
+
+def templates(library: LibraryFigures) -> list[str]:
+    seen = {}
+    for cell in library.cells:
+        for arc in cell.arcs:
+            for kind, group in (("delay", "lu_table_template"), ("energy", "power_lut_template")):
+                seen.setdefault(template_name(kind, arc.cell_rise), (group, arc.cell_rise))
+    lines = []
+    for name, (group, table) in seen.items():
+        lines += [f"{INDENT}{group} (\"{name}\") {{",
+                  f"{INDENT * 2}variable_1 : input_net_transition;" if group == "lu_table_template"
+                  else f"{INDENT * 2}variable_1 : input_transition_time;",
+                  f"{INDENT * 2}variable_2 : total_output_net_capacitance;",
+                  f"{INDENT * 2}index_1 ({index(table.slews)});",
+                  f"{INDENT * 2}index_2 ({index(fF_to_pF(load) for load in table.loads)});",
+                  f"{INDENT}}}"]
+    return lines
+
+
+def cell_lines(cell: CellFigures) -> list[str]:
+    pad, inner = INDENT, INDENT * 2
+    lines = [f"{pad}cell (\"{cell.name}\") {{", f"{inner}area : {number(cell.area)};"]
+    if cell.dont_use:
+        lines.append(f"{inner}dont_use : true;")
+    lines.append(f"{inner}cell_leakage_power : {number(cell.cell_leakage)};")
+    for when, value in cell.leakage:
+        if when:
+            lines += [f"{inner}leakage_power () {{", f"{inner}{INDENT}when : \"{when}\";",
+                      f"{inner}{INDENT}value : {number(value)};", f"{inner}}}"]
+
+    # supply pins
+    names = [name for name, _ in cell.supplies]
+    for name, pg_type in cell.supplies:
+        lines += [f"{inner}pg_pin (\"{name}\") {{", f"{inner}{INDENT}pg_type : {pg_type};",
+                  f"{inner}{INDENT}voltage_name : \"{name}\";"]
+        if pg_type == "primary_power" and "VPB" in names:
+            lines.append(f"{inner}{INDENT}related_bias_pin : \"VPB\";")
+        if pg_type == "primary_ground" and "VNB" in names:
+            lines.append(f"{inner}{INDENT}related_bias_pin : \"VNB\";")
+        if pg_type in ("nwell", "pwell"):
+            lines.append(f"{inner}{INDENT}physical_connection : device_layer;")
+        lines.append(f"{inner}}}")
+
+    # signal pins
+    deep = inner + INDENT
+    for pin in cell.pins:
+        lines += [f"{inner}pin (\"{pin.name}\") {{", f"{deep}direction : {pin.direction};",
+                  f"{deep}related_power_pin : \"VPWR\";", f"{deep}related_ground_pin : \"VGND\";"]
+        if pin.direction == "input":
+            lines += [f"{deep}capacitance : {number(fF_to_pF(pin.capacitance))};",
+                      f"{deep}rise_capacitance : {number(fF_to_pF(pin.rise_capacitance))};",
+                      f"{deep}fall_capacitance : {number(fF_to_pF(pin.fall_capacitance))};",
+                      f"{deep}max_transition : {number(pin.max_transition)};"]
+            lines.append(f"{inner}}}")
+            continue
+        lines += [f"{deep}function : \"{pin.function}\";",
+                  f"{deep}max_capacitance : {number(fF_to_pF(pin.max_capacitance))};"]
+        for arc in (arc for arc in cell.arcs if arc.pin == pin.name):
+            delay = template_name("delay", arc.cell_rise)
+            energy = template_name("energy", arc.cell_rise)
+            lines += [f"{deep}timing () {{", f"{deep}{INDENT}related_pin : \"{arc.related}\";",
+                      f"{deep}{INDENT}timing_sense : {arc.sense};", f"{deep}{INDENT}timing_type : combinational;"]
+            for name in DELAY_TABLES:
+                lines += table_lines(name, delay, getattr(arc, name), 4)
+            lines.append(f"{deep}}}")
+            lines += [f"{deep}internal_power () {{", f"{deep}{INDENT}related_pin : \"{arc.related}\";"]
+            lines += table_lines("rise_power", energy, arc.rise_energy, 4)
+            lines += table_lines("fall_power", energy, arc.fall_energy, 4)
+            lines.append(f"{deep}}}")
+        lines.append(f"{inner}}}")
+    lines.append(f"{pad}}}")
+    return lines
+
+
+def library_name(corner_name: str) -> str:
+    return f"gisel__{corner_name}"
+
+
+def write(library: LibraryFigures) -> str:
+    corner = library.corner
+    pad = INDENT
+    lines = [header(), f"library (\"{library_name(corner.name)}\") {{", f"{pad}technology (\"cmos\");",
+             f"{pad}delay_model : table_lookup;"]
+    lines += [f"{pad}{name} : {value};" for name, value in UNITS.items()]
+    lines += [f"{pad}capacitive_load_unit (1, \"pf\");",
+              f"{pad}nom_process : 1;", f"{pad}nom_voltage : {number(corner.vdd)};",
+              f"{pad}nom_temperature : {number(corner.temp)};",
+              f"{pad}operating_conditions (\"{corner.name}\") {{",
+              f"{pad * 2}process : 1;", f"{pad * 2}voltage : {number(corner.vdd)};",
+              f"{pad * 2}temperature : {number(corner.temp)};", f"{pad}}}",
+              f"{pad}default_operating_conditions : \"{corner.name}\";"]
+    lines += [f"{pad}{name} : {number(value)};" for name, value in THRESHOLDS.items()]
+    lines += [f"{pad}slew_derate_from_library : 1;",
+              f"{pad}default_max_transition : {number(grids.SLEW_RANGE_NS[1])};",
+              f"{pad}default_cell_leakage_power : 0;", f"{pad}default_fanout_load : 1;",
+              f"{pad}default_inout_pin_cap : 0;", f"{pad}default_input_pin_cap : 0;",
+              f"{pad}default_output_pin_cap : 0;"]
+    levels = {"vdd": corner.vdd, "0": 0.0}
+    supplies = {}
+    for cell in library.cells:
+        for name, pg_type in cell.supplies:
+            supplies.setdefault(name, levels[SUPPLY_LEVELS[pg_type]])
+    lines += [f"{pad}voltage_map (\"{name}\", {number(value)});" for name, value in supplies.items()]
+    lines += templates(library)
+    for cell in library.cells:
+        lines += cell_lines(cell)
+    lines += ["}", ""]
+    return "\n".join(lines)
+
+
+# reading
+REQUIRED = tuple(UNITS) + tuple(THRESHOLDS) + ("capacitive_load_unit", "nom_voltage", "nom_temperature",
+                                               "default_operating_conditions")
+
+
+@dataclass(frozen=True)
+class Timing:
+    related: str
+    pin: str
+    sense: str
+    tables: dict[str, Table]
+
+
+@dataclass(frozen=True)
+class CellView:
+    name: str
+    area: float
+    leakage: float
+    capacitance: dict[str, float]
+    functions: dict[str, str]
+    timings: tuple[Timing, ...]
+
+
+@dataclass(frozen=True)
+class LibraryView:
+    name: str
+    path: Path
+    vdd: float
+    temp: float
+    cells: dict[str, CellView]
+
+
+def text_of(value) -> str:
+    return str(value).strip().strip('"')
+
+
+def numbers(text) -> tuple[float, ...]:
+    return tuple(float(part) for part in text_of(text).replace("\\", "").split(",") if part.strip())
+
+
+def figure(value, source: str, what: str) -> float:
+    """One number of the file, refusing text that is not a finite number."""
+    try:
+        parsed = float(text_of(value))
+    except ValueError as error:
+        raise GiselError(f"{source}: {what} is '{text_of(value)}', not a number") from error
+    if not math.isfinite(parsed):
+        raise GiselError(f"{source}: {what} is not finite")
+    return parsed
+
+
+def read_table(group, source: str) -> Table:
+    try:
+        slews = numbers(group["index_1"][0])
+        loads = tuple(value * 1000 for value in numbers(group["index_2"][0]))
+        rows = tuple(numbers(row) for row in group["values"])
+    except (KeyError, TypeError, IndexError, ValueError) as error:
+        raise GiselError(f"{source}: a table lacks its indices or values ({error})") from error
+    if not all(math.isfinite(value) for value in slews + loads + tuple(v for row in rows for v in row)):
+        raise GiselError(f"{source}: a table holds a number that is not finite")
+    return Table(slews, loads, rows)
+
+
+def load(path: Path) -> LibraryView:
+    """Read a Liberty file, refusing one that lacks a header attribute, a cell's area or a timing table."""
+    path = Path(path)
+    if not path.is_file():
+        raise GiselError(f"no Liberty file {path}")
+    try:
+        library = parse_liberty(path.read_text())
+    except Exception as error:
+        raise GiselError(f"{path}: not readable as Liberty ({error})") from error
+    missing = [name for name in REQUIRED if library.get(name) is None]
+    if missing:
+        raise GiselError(f"{path}: the library header lacks {', '.join(missing)}")
+    conditions = library.get_groups("operating_conditions")
+    if not conditions:
+        raise GiselError(f"{path}: the library has no operating_conditions")
+    vdd = figure(library["nom_voltage"], str(path), "nom_voltage")
+    temp = figure(library["nom_temperature"], str(path), "nom_temperature")
+    for attribute, nominal in (("voltage", vdd), ("temperature", temp)):
+        if conditions[0].get(attribute) is None:
+            raise GiselError(f"{path}: operating_conditions lacks {attribute}")
+        if figure(conditions[0][attribute], str(path), attribute) != nominal:
+            raise GiselError(f"{path}: operating_conditions and the nominal {attribute} disagree")
+    if not library.get_groups("cell"):
+        raise GiselError(f"{path}: the library has no cell")
+    cells = {}
+    for cell in library.get_groups("cell"):
+        name = text_of(cell.args[0])
+        source = f"{path} cell {name}"
+        for attribute in ("area", "cell_leakage_power"):
+            if cell.get(attribute) is None:
+                raise GiselError(f"{source}: no {attribute}")
+        capacitance, functions, timings = {}, {}, []
+        for pin in cell.get_groups("pin"):
+            pin_name = text_of(pin.args[0])
+            direction = text_of(pin.get("direction"))
+            if direction == "input":
+                if pin.get("capacitance") is None:
+                    raise GiselError(f"{source}: input {pin_name} has no capacitance")
+                capacitance[pin_name] = figure(pin["capacitance"], source, f"capacitance of {pin_name}") * 1000
+            elif direction == "output":
+                if pin.get("function") is None:
+                    raise GiselError(f"{source}: output {pin_name} has no function")
+                functions[pin_name] = text_of(pin["function"])
+                powers = {text_of(group.get("related_pin")): group for group in pin.get_groups("internal_power")}
+                for timing in pin.get_groups("timing"):
+                    related = text_of(timing.get("related_pin"))
+                    if related not in powers:
+                        raise GiselError(f"{source}: the arc {related} to {pin_name} has no internal_power")
+                    tables = {}
+                    for group, names in ((timing, DELAY_TABLES), (powers[related], ENERGY_TABLES)):
+                        for table in names:
+                            found = group.get_groups(table)
+                            if not found:
+                                raise GiselError(f"{source}: the arc {related} to {pin_name} lacks {table}")
+                            tables[table] = read_table(found[0], source)
+                    timings.append(Timing(related, pin_name, text_of(timing.get("timing_sense")), tables))
+                if not pin.get_groups("timing") and Expression(functions[pin_name]).pins():
+                    raise GiselError(f"{source}: output {pin_name} depends on inputs but has no timing")
+            else:
+                raise GiselError(f"{source}: pin {pin_name} has no direction")
+        cells[name] = CellView(name, figure(cell["area"], source, "area"),
+                               figure(cell["cell_leakage_power"], source, "cell_leakage_power"), capacitance,
+                               functions, tuple(timings))
+    return LibraryView(text_of(library.args[0]), path, vdd, temp, cells)

@@ -1,0 +1,46 @@
+"""Bad input to gisel characterise and gisel verilog"""
+
+import pytest
+
+from gisel import cli
+
+
+@pytest.mark.parametrize("corner, message", [
+    ("nokit", "unknown corner 'nokit'"),
+    ("tt,3.3", "must have three fields"),
+    ("tt,3.3V,25", "plain numbers"),
+    ("xx,3.3,25", "process 'xx'"),
+    ("tt,5.6,25", "supply 5.6 V lies outside"),
+    ("tt,3.3,126", "temperature 126.0 C lies outside"),
+])
+def test_bad_corner_runs_nothing(tmp_path, capsys, corner, message):
+    print(f"refusing the corner {corner!r}")
+    status = cli.main(["characterise", "--corner", corner, "--out", str(tmp_path / "lib"),
+                       "--work", str(tmp_path / "work")])
+    error = capsys.readouterr().err
+    assert status == 2 and message in error
+    assert not (tmp_path / "lib").exists() and not (tmp_path / "work").exists()
+
+
+def test_bad_cell_and_kit_run_nothing(tmp_path, capsys):
+    for arguments, message in ((["--cells", "gisel_nor3_1"], "unknown cell"), (["--pdk", "nokit"], "nokit"),
+                               (["--workers", "0"], "at least 1")):
+        print(f"refusing {' '.join(arguments)}")
+        status = cli.main(["characterise", "--corner", "tt_027C_3v00", "--out", str(tmp_path / "lib"), *arguments])
+        assert status == 2 and message in capsys.readouterr().err
+        assert not (tmp_path / "lib").exists()
+
+
+def test_missing_netlist_fails(tmp_path, capsys):
+    print("characterising against a folder with no extracted netlists")
+    status = cli.main(["characterise", "--corner", "tt_027C_3v00", "--cells", "gisel_inv_1", "--extracted",
+                       str(tmp_path / "none"), "--out", str(tmp_path / "lib"), "--work", str(tmp_path / "work")])
+    assert status == 1 and "no extracted netlist" in capsys.readouterr().err
+    assert not list((tmp_path / "lib").glob("*.lib"))
+
+
+def test_verilog_without_liberty_fails(tmp_path, capsys):
+    print("writing Verilog from a Liberty file that does not exist")
+    status = cli.main(["verilog", "--liberty", str(tmp_path / "none.lib"), "--out", str(tmp_path / "verilog")])
+    assert status == 2 and "no Liberty file" in capsys.readouterr().err
+    assert not (tmp_path / "verilog").exists()

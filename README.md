@@ -3,8 +3,10 @@
 gisel generates thick-oxide standard cells for the SKY130 process. Every transistor is a
 sky130_fd_pr__nfet_g5v0d10v5 or sky130_fd_pr__pfet_g5v0d10v5 with a gate length of 0.5 um or
 more, so the cells run from supplies of 2.7 V to 3.3 V. One plan per cell writes every view of
-that cell: the layout (GDS, drawn with gdsfactory 9.45.0), the schematic netlist, the LEF and the
-Verilog model. Liberty files and datasheets are not part of this release.
+that cell: the layout (GDS, drawn with gdsfactory 9.45.0), the schematic netlist and the LEF.
+The package's own characteriser then runs ngspice on the netlists that `signoff extract` writes
+and gives a Liberty file for each corner of the specification, the Verilog models with delays
+taken from the typical corner, and a one-page datasheet of each cell.
 
 The cells of this release are the row template cells:
 
@@ -44,26 +46,43 @@ make test
 ```
 
 `make` creates the virtual environment `.venv` on first use (`python3.11 -m venv .venv`, then
-`pip install -e '.[test]'` with gdsfactory pinned to 9.45.0). It then builds every view of every
-cell into build/ (build/gds/CELL.gds, build/lef, build/spice and build/verilog). Nothing that
-`make` writes in this release depends on the corner. Sign-off runs at the default corners of the
-specification.
+`pip install -e '.[test]'` with gdsfactory 9.45.0, liberty-parser 0.0.29, matplotlib 3.11.2 and
+klayout 0.30.12 pinned). It then runs the whole chain into build/:
 
-`make test` runs the unit tests with pytest, which take seconds, and then the whole chain
-(`make`, `make extract` and `make signoff`). `make signoff` keeps the run's output in
-build/signoff.log and fails exactly when `signoff run` exits with a non-zero status, so
-`make test` fails on FAIL and ERROR. An OPEN verdict does not fail `make test`, but it is still
-not a sign-off.
+1. `gisel build` draws every cell and writes build/gds/CELL.gds, build/lef and build/spice.
+2. `signoff extract` writes the netlists with parasitics, build/extracted/CELL.spice.
+3. `gisel characterise` writes build/lib/gisel__CORNER.lib for ff_000C_3v30, tt_027C_3v00 and
+   ss_085C_2v70, running one ngspice process per core.
+4. `gisel verilog` writes build/verilog/CELL.v with the delays of the typical corner.
+
+Each step runs again only when the package's sources have changed since the last one.
+
+`make test` runs the unit tests with pytest, and then the chain step by step (`make build`,
+`make extract`, `make lib`, `make datasheets` and `make signoff`), printing the time of each.
+`make signoff` keeps the run's output in build/signoff.log and fails exactly when `signoff run`
+exits with a non-zero status, so `make test` fails on FAIL and ERROR. An OPEN verdict does not
+fail `make test`, but it is still not a sign-off.
 
 ## Other targets
 
 | target | what it does |
 |---|---|
 | `make unit` | runs the unit tests alone |
-| `make views` | rewrites the committed views in lef/, spice/ and verilog/ and the track set flow/tracks.tcl from the cell plans. Each written file starts with a line naming the command that wrote it. |
+| `make build` | draws the cells and writes their layout, LEF and schematic into build/ |
 | `make extract` | runs `signoff extract signoff/gisel.toml`, which writes build/extracted/CELL.spice |
+| `make lib` | characterises every cell at the three corners and writes the Verilog models |
+| `make datasheets` | writes build/datasheets/CELL.pdf, one page per cell |
+| `make views` | rewrites the committed views in lef/, spice/, verilog/ and lib/ and the track set flow/tracks.tcl from the build. Each written file starts with a line naming the command that wrote it. |
 | `make signoff` | runs the whole sign-off, `signoff run signoff/gisel.toml` |
 | `make clean` | removes build/ |
+
+To characterise at a corner of your own, give its process, supply in V and temperature in C:
+
+```
+.venv/bin/gisel characterise --corner tt,3.3,25 --out mylib
+```
+
+This writes mylib/gisel__tt_025C_3v30.lib. Only the corners of the specification run in CI.
 
 ## Continuous integration
 
