@@ -42,24 +42,19 @@ class Expression:
 
     # Liberty binds ^ tighter than &, and & tighter than |
     def parse_or(self):
-        node = self.parse_and()
-        while self.peek() == "|":
-            self.take()
-            node = ("|", node, self.parse_and())
-        return node
+        return self.parse_binary("|", self.parse_and)
 
     def parse_and(self):
-        node = self.parse_xor()
-        while self.peek() == "&":
-            self.take()
-            node = ("&", node, self.parse_xor())
-        return node
+        return self.parse_binary("&", self.parse_xor)
 
     def parse_xor(self):
-        node = self.parse_not()
-        while self.peek() == "^":
+        return self.parse_binary("^", self.parse_not)
+
+    def parse_binary(self, operator: str, operand):
+        node = operand()
+        while self.peek() == operator:
             self.take()
-            node = ("^", node, self.parse_not())
+            node = (operator, node, operand())
         return node
 
     def parse_not(self):
