@@ -495,3 +495,56 @@ def test_table_of_the_wrong_shape_refused():
     print("refusing a table whose values do not fit its indices")
     with pytest.raises(GiselError, match="do not fit"):
         Table((0.05, 2.0), (1.0, 80.0), ((0.1, 0.2),))
+
+
+# tables of the swept states
+
+def oai21_task() -> flow.Task:
+    ports = (Port("A", "input", "signal", "li1"), Port("B", "input", "signal", "li1"),
+             Port("C", "input", "signal", "li1"), VGND, VNB, VPB, VPWR, Port("Y", "output", "signal", "li1"))
+    plan = CellPlan("probe_oai21", "probe", "test cell", ports, (), 4, "CORE", {"Y": "!(A&(B|C))"}, None)
+    return flow.Task(plan, TYPICAL, Path("probe_oai21.spice"), tuple(port.name for port in ports),
+                     grid.grid(1, slews=(0.05, 2.0), loads=(1.0, 80.0)), [oai21_arc()])
+
+
+@pytest.mark.parametrize("first", [0, 1])
+def test_tables_take_the_slowest_state_at_each_point(first):
+    print(f"sweeping two states over a 2 x 2 grid, state {first} slower at (0, 0) and the other at (1, 1)")
+    other = 1 - first
+    delays = {}
+    for i, j in ((0, 0), (0, 1), (1, 0), (1, 1)):
+        slow = first if (i, j) == (0, 0) else other
+        for state in (0, 1):
+            delay_ns = 0.1 * (1 + i + j) + (0.05 if state == slow else 0.0)
+            delays[(i, j, state)] = (delay_ns, delay_ns + 0.01)
+    items = probe(delays)
+    for (i, j, state), _ in delays.items():
+        items[0][1][f"{i}_{j}_{state}"]["qin0"] = -(4.0 + state) * 1e-15 * TYPICAL.vdd
+        items[0][1][f"{i}_{j}_{state}"]["qin1"] = (3.0 + 2 * state) * 1e-15 * TYPICAL.vdd
+    figures, charges = flow.tables(oai21_task(), oai21_arc(), items)
+    for i, j in ((0, 0), (0, 1), (1, 0), (1, 1)):
+        expected = max(delays[(i, j, state)][0] for state in (0, 1))
+        assert figures.cell_rise.values[i][j] == pytest.approx(expected)
+        assert figures.cell_fall.values[i][j] == pytest.approx(expected + 0.01)
+    assert figures.states == ("!B&C", "B&!C")
+    print(f"  input charges at (0, 0): {charges}")
+    assert charges["rise"] == pytest.approx(5.0 * TYPICAL.vdd) and charges["fall"] == pytest.approx(5.0 * TYPICAL.vdd)
+
+
+def test_tables_refuse_a_missing_point():
+    print("refusing a sweep that lacks grid point (1, 1)")
+    delays = {(i, j, 0): (0.1, 0.1) for i, j in ((0, 0), (0, 1), (1, 0))}
+    with pytest.raises(GiselError, match="lacks grid points"):
+        flow.tables(oai21_task(), oai21_arc(), probe(delays))
+
+
+@pytest.mark.parametrize("share, settled", [(0.0099, True), (0.0101, False)])
+def test_settling_limit(share, settled):
+    print(f"an output {share * 100:.2f} % of the supply short of its rail is {'taken' if settled else 'refused'}")
+    items = probe({(0, 0, 0): (0.1, 0.1), (0, 0, 1): (0.2, 0.2)})
+    items[0][1]["0_0_1"]["vout1"] = (1 - share) * TYPICAL.vdd
+    if settled:
+        assert flow.keep_states(oai21_arc(), items) == [1]
+    else:
+        with pytest.raises(GiselError, match="not settled"):
+            flow.keep_states(oai21_arc(), items)
