@@ -33,10 +33,6 @@ class Transient:
     window_ns: float
 
     @property
-    def ramp_ns(self) -> float:
-        return self.slew_ns / (grids.SLEW_HIGH - grids.SLEW_LOW)
-
-    @property
     def edges_ns(self) -> tuple[float, float]:
         return START_NS, START_NS + self.window_ns
 
@@ -72,8 +68,13 @@ class Deck:
         return f"{self.corner.name}/{self.cell}/{re.sub(r'[^A-Za-z0-9_]+', '_', self.label)}"
 
 
+def ramp_ns(slew_ns: float) -> float:
+    """Full-swing duration of a straight ramp whose 20 to 80 % slew is `slew_ns`."""
+    return slew_ns / (grids.SLEW_HIGH - grids.SLEW_LOW)
+
+
 def window_ns(slew_ns: float, load_ff: float, drive: int) -> float:
-    return round(slew_ns / (grids.SLEW_HIGH - grids.SLEW_LOW) + SETTLE_NS + SETTLE_NS_PER_FF * load_ff / drive, 4)
+    return round(ramp_ns(slew_ns) + SETTLE_NS + SETTLE_NS_PER_FF * load_ff / drive, 4)
 
 
 def split(transients: list[Transient], limit: int = MAX_TRANSIENTS) -> list[list[Transient]]:
@@ -195,6 +196,13 @@ def static_names() -> list[str]:
     return [f"i{supply.lower()}start" for supply in POWER]
 
 
+def run_names(deck: Deck) -> list[str]:
+    """The figures that every run of `deck` prints."""
+    if deck.transients:
+        return static_names() + [name for edge in range(len(deck.edges)) for name in transient_names(edge)]
+    return [f"i(v{port.lower()})" for port in deck.ports if port in SUPPLIES or port in deck.inputs]
+
+
 def control(deck: Deck) -> list[str]:
     vdd = deck.corner.vdd
     lines = [".control", "set num_threads=1", f"echo deck {deck.cell} {deck.label} > {RESULTS}"]
@@ -212,13 +220,11 @@ def control(deck: Deck) -> list[str]:
                 lines.append(f"meas tran i{supply.lower()}start find i(v{supply.lower()}) at={number(START_NS)}n")
             for edge, (input_edge, output_edge) in enumerate(deck.edges):
                 lines += measure_edge(deck, transient, edge, input_edge, output_edge, vdd)
-            names = static_names() + [name for edge in range(len(deck.edges)) for name in transient_names(edge)]
-            lines += [f"echo run {transient.key} >> {RESULTS}", f"print {' '.join(names)} >> {RESULTS}"]
+            lines += [f"echo run {transient.key} >> {RESULTS}", f"print {' '.join(run_names(deck))} >> {RESULTS}"]
     else:
-        sources = [f"i(v{port.lower()})" for port in deck.ports if port in SUPPLIES or port in deck.inputs]
         for index, state in enumerate(deck.states):
             lines += set_state(state)
-            lines += ["reset", "op", f"echo run {index} >> {RESULTS}", f"print {' '.join(sources)} >> {RESULTS}"]
+            lines += ["reset", "op", f"echo run {index} >> {RESULTS}", f"print {' '.join(run_names(deck))} >> {RESULTS}"]
     lines += ["quit", ".endc", ".end"]
     return lines
 

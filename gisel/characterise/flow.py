@@ -81,8 +81,7 @@ def arc_decks(job: Task, arc: logic.Arc, states: list[int], points: list[tuple[i
             label = name + (f" {number + 1} of {len(parts)}" if len(parts) > 1 else "")
             deck = decks.Deck(job.plan.name, job.corner, label, job.netlist, job.ports, job.inputs, job.outputs,
                               arc.related, arc.pin, pattern, tuple(part))
-            names = decks.static_names() + [name for edge in range(2) for name in decks.transient_names(edge)]
-            found.append((deck, {transient.key: names for transient in part}))
+            found.append((deck, {transient.key: decks.run_names(deck) for transient in part}))
     return found
 
 
@@ -90,8 +89,7 @@ def leakage_deck(job: Task) -> tuple[decks.Deck, dict[str, list[str]]]:
     states = tuple(tuple(sorted(state.items())) for state in logic.states(list(job.inputs)))
     deck = decks.Deck(job.plan.name, job.corner, "leakage", job.netlist, job.ports, job.inputs, job.outputs,
                       states=states)
-    sources = [f"i(v{port.lower()})" for port in job.ports if port in decks.SUPPLIES or port in job.inputs]
-    return deck, {str(index): sources for index in range(len(states))}
+    return deck, {str(index): decks.run_names(deck) for index in range(len(states))}
 
 
 @dataclass(frozen=True)

@@ -9,6 +9,7 @@ from gisel.cells.plan import CellPlan
 from gisel.characterise import grid as grids
 from gisel.characterise.corners import TYPICAL
 from gisel.tech import GiselError
+from gisel import views
 from gisel.views import liberty
 
 SUPPLY_USES = ("power", "ground")
@@ -16,7 +17,7 @@ GENERATOR = "gisel verilog (make lib)"
 
 
 def header() -> str:
-    return f"// written by {GENERATOR}; edit the cell plans in gisel/, not this file"
+    return views.header("//", GENERATOR)
 
 
 def expression(function: str) -> str:
