@@ -6,11 +6,10 @@ its limits and mode changes, and against its budgets. Each finding below gives t
 its severity, the fix (or the reason why there is none) and the test or run that covers it.
 
 This release builds the cells of the row template (gisel_inv_1, gisel_inv_2, gisel_inv_4,
-gisel_tap_1 and the fill cells) and their characterisation at the three corners. Most findings
-concern the carry stage and the 8-bit block, which come with later parts of the project. For
-those rows the table names the part that brings the cover, and nothing in this release covers
-them yet. Every item that is not
-built or not met is listed in signoff/pending.
+gisel_tap_1 and the fill cells) and their characterisation at the three corners, and adds the
+carry stage gisel_carry2_1. Most findings concern the carry stage and the 8-bit block. For each
+row the table names what covers it now and the part that brings the rest of the cover. Every
+item that is not built or not met is listed in signoff/pending.
 
 Findings of the plan review
 ---------------------------
@@ -33,11 +32,16 @@ Findings of the plan review
      - Each latch node of gisel_carry2_1 drives its own non-inverting buffer inside the cell, and
        only the buffer outputs leave the cell. The latch nodes then carry equal loads whatever is
        routed outside.
-     - Not covered in this release. The buffered cell comes with the part *Two-bit carry stage
-       gisel_carry2_1*. The bench carry2_lsb, with equal loads and with 20 fF more on either
-       output (row carry2_errors), comes with the part *Carry-stage benches*. The bench
-       adder8_worst (row adder8_errors) comes with the part *Routed 8-bit block gisel_adder8*.
-       Both run on extracted netlists at every corner.
+     - Partly covered. gisel_carry2_1 gives each latch node its own two-inverter buffer, and
+       test_latch_nodes_carry_equal_loads in tests/test_carry2.py checks that the latch nodes Q
+       and QN are no ports and carry equal gate area and equal device width in the plan. The two
+       halves of the layout are mirror images, and each latch wire runs half its length on each
+       gap track. test_sides_carry_equal_wiring in tests/test_carry2_layout.py extracts the cell
+       with ``signoff extract`` and requires the wiring of Q and QN, XN and XP, and QB and QNB to
+       agree within 5 %. Still open are the bench carry2_lsb, with equal loads and with 20 fF
+       more on either output (row carry2_errors), which comes with the part *Carry-stage
+       benches*, and the bench adder8_worst (row adder8_errors), which comes with the part
+       *Routed 8-bit block gisel_adder8*. Both run on extracted netlists at every corner.
    * - R2
      - The planted fault as first worded cannot be caught. A0, B0 and CI have equal weight, so
        exchanging CI with A0 changes none of the 32 input states. Moving the carry on the true
@@ -49,9 +53,25 @@ Findings of the plan review
        entries require the logic check and the row carry2_errors to fail. The exchange is
        recorded as an equivalent circuit, and the one-sided move is written as a case and listed
        if it is not caught.
-     - Not covered in this release. The patch and the [[fault]] entry on the logic check come
-       with the part *Two-bit carry stage gisel_carry2_1*. The entry on carry2_errors needs the
-       bench of the part *Carry-stage benches*. Every sign-off run then runs both entries.
+     - Partly covered. The fault patch moves the carry pair in the cell plan, and two [[fault]]
+       entries of the sign-off configuration apply it, carry_on_lsb_device_logic (logic check)
+       and carry_on_lsb_device_errors (row carry2_errors). The module gisel.cells.weights counts
+       each input's unit devices on each side and judges every legal state by the difference.
+       In tests/test_carry2.py, test_plan_decides_every_state_right finds the plan right on all
+       32 legal states by at least one unit, and three tests apply the patches to a copy of the
+       package. test_fault_decides_wrongly finds (1, 0, 1, 1, 0) decided wrongly by one unit
+       and no tie. test_exchange_keeps_every_margin finds every margin of the plan unchanged.
+       test_true_side_only_ties finds no wrong state but four ties, 3 against 3 on
+       (1, 0, 1, 1, 0) and (0, 1, 1, 1, 0), and 4 against 4 on (1, 0, 0, 0, 1) and
+       (0, 1, 0, 0, 1). These tests count units and simulate nothing. The patch also drops the LEF
+       writer's refusal of an input that reaches no gate, so the faulty cell builds with A0 and
+       A0_N as unconnected pins. Every sign-off run applies it, and the sign-off logic check
+       fails on the faulty cell, so carry_on_lsb_device_logic is caught. The entry on
+       carry2_errors needs the bench carry2_lsb of the part *Carry-stage benches*, and is listed
+       in signoff/pending until then. Both case patches were run once through the sign-off logic
+       check on a copy of the project. The one-sided move fails it, because the stage settles
+       the 4 against 4 tie on (1, 0, 0, 0, 1) the wrong way. The exchange passes it, as an
+       equivalent circuit must, and is listed with its reason in tests/misses.toml.
    * - R3
      - The carry stage was modelled as transparent logic. A transparent model follows inputs
        that change while CLK is high, but the circuit keeps its decision, because a latch node
@@ -60,10 +80,16 @@ Findings of the plan review
      - Liberty and Verilog model the stage as a clocked cell that samples at the rising CLK,
        with both outputs high while CLK is low and with setup and hold constraints on the data
        pins. The block's benches and logic vectors change A and B only while CLK is low.
-     - Not covered in this release. The Verilog model and the sign-off logic check come with the
-       part *Two-bit carry stage gisel_carry2_1*. The Liberty model and the sign-off liberty and
-       arc checks come with the part *Characteriser, Liberty at three corners*. The block's
-       logic check comes with the part *Routed 8-bit block gisel_adder8*.
+     - Partly covered. The cell plan holds the stage as a clocked cell that samples the carry
+       function at the rising CLK and holds both outputs high while CLK is low, and
+       test_carry_truth_table in tests/test_carry2.py checks that function against
+       2a1 + 2b1 + a0 + b0 + ci >= 4 on all 32 legal states. The Liberty files hold one preset ff
+       group for each output, and the Verilog model sets both outputs at the falling CLK and the
+       carry pair at the rising CLK. The sign-off configuration lists gisel_carry2_1 with its
+       legal complement pairs and precharge = "!CLK", and the sign-off logic, liberty and arcs
+       checks pass on it at every corner, with the setup and hold of every data pin simulated at
+       one grid point. The block's logic check comes with the part *Routed 8-bit block
+       gisel_adder8*.
    * - R4
      - The first precharge bound was shorter than the precharge ripple. The precharge of a
        four-stage chain passes through three NAND falls and four pull-ups, and in the review's
@@ -98,8 +124,11 @@ Findings of the plan review
        slowest state with unequal delays in both orders, and tests/test_side_states.py runs the
        search on a three-input test cell and checks, at a grid point that the search skips, that
        the table holds the slowest of every side state. CI prints the core count and the time of
-       each stage. The carry stage, whose 32 states are the case of the finding, is not built
-       yet, so its budget is not measured.
+       each stage. For the carry stage, the probe runs all 16 legal states in which an output
+       falls, and the sweep keeps two or three of them. In one ``make lib`` run on 8 cores the
+       three corners took 257, 258 and 301 s (13 min 54 s in all, within the 15-minute
+       budget). About 1,900 of the roughly 2,300 transients of each corner are the carry
+       stage's setup and hold searches, which are the lever if the budget tightens.
    * - R7
      - OpenROAD's ``tapcell -distance`` given the template pitch places taps at twice that
        distance in interior rows and staggers odd rows. Some cells are then farther than 15 um
@@ -152,11 +181,11 @@ last column states the rule that each part must meet, and what of it is built.
        shapes, so a router can run a net on a free met1 track beside a long latch wire. The
        benches run the bare cell and one routing of the block, so they can all pass.
      - the plan, sections Carry stage, Row template (free met1 tracks) and Data flow (LEF)
-     - not built yet, listed in signoff/pending
-     - The LEF of gisel_carry2_1 must block met1 and met2 around and over the latch nodes, or the
-       cell must cover them with a grounded shield. The bench carry2_lsb must also run with a
-       switching wire at the closest position that the LEF still allows. Parts *Two-bit carry
-       stage gisel_carry2_1* and *Carry-stage benches*.
+     - partly built, listed in signoff/pending
+     - The LEF of gisel_carry2_1 blocks met1 tracks 3 to 6 and met2 over the whole length of the
+       latch wires (test_lef_blocks_routing_over_and_beside_the_latch in
+       tests/test_carry2_layout.py). The bench carry2_lsb must still run with a switching wire
+       at the closest position that the LEF allows. Part *Carry-stage benches*.
    * - The row adder8_precharge accepts a CLK low time after which DONE is still high from the
        previous addition. The sum comes out right, but a user who raises CLK and waits for DONE
        as the port table says takes a stale sum.
@@ -171,12 +200,13 @@ last column states the rule that each part must meet, and what of it is built.
        at other slews. Timing analysis then passes a path on which the stage samples the old
        carry, and the Liberty file reports no violation.
      - the plan, sections Characterisation and Carry stage (setup and hold constraints)
-     - not built yet, listed in signoff/pending
-     - Setup and hold must be found over a grid of data and clock slews that includes both ends
-       of the slew index, with the two pins of each complement pair switching together, and must
-       be written as two-dimensional constraint tables. This adds transients to the
-       characterisation budget of R6. Parts *Characteriser, Liberty at three corners* and
-       *Two-bit carry stage gisel_carry2_1*.
+     - built
+     - Setup and hold are found over a grid of 0.05, 0.5 and 2.0 ns of data slew and of CLK
+       slew, with the two pins of each complement pair switching together, and are written as
+       two-dimensional constraint tables. tests/test_clocked.py checks that the grid holds both
+       ends of the slew index and refuses one that does not, and compares one setup with a
+       second ngspice run. The sign-off arcs check simulates every setup and hold at one grid
+       point.
    * - The load index of the Liberty tables ends below the load of one full-adder carry input,
        so gisel_fa_1 driving the next gisel_fa_1, and the CO of gisel_carry2_1, lie outside
        their tables.

@@ -62,9 +62,9 @@ is the cell width.
    * - pfet row
      - diffusion from 2.25 um to 3.75 um, which limits a pfet finger to 1.5 um
    * - Tap strips
-     - in gisel_tap_1 only, a p-tap from y = 0.135 um to 0.37 um and an n-tap from y = 3.70 um
-       to 3.935 um, both from x = 0.135 um to W - 0.135 um. Around the n-tap, nsdm replaces psdm
-       from y = 3.69 um to 4.07 um.
+     - in gisel_tap_1 only, a p-tap from y = 0.135 um to 0.37 um and an n-tap from y = 3.33 um
+       to 3.565 um, both from x = 0.135 um to W - 0.135 um. Around the n-tap, nsdm replaces psdm
+       from y = 3.205 um to 3.69 um, so psdm still runs along the top edge.
    * - Tap pitch
      - at most 56 sites (26.88 um) from the start of one tap to the start of the next
    * - Row ends
@@ -274,6 +274,120 @@ a finger narrower than 0.42 um (difftap.2) and any model other than the two abov
 takes the PDK name from its ``--pdk`` option or from the ``PDK`` environment variable, and refuses
 any PDK but sky130A.
 
+Carry stage
+-----------
+
+gisel_carry2_1 is the two-bit carry stage of the self-clocked differential adder described in
+"A Simple Ratioed Self-Clocked Regenerative Differential Multistate Adder" (section II). It
+decides the carry c(2k+2) from bit pair 2k+1 (weight 2), bit 2k (weight 1) and the incoming carry
+c(2k) (weight 1). The carry is 1 when 2a1 + 2b1 + a0 + b0 + ci is 4 or more. The complement
+inputs sum to 7 minus the true sum, so the stage compares two weighted sums that never tie, and
+the closest decision is one unit apart.
+
+The circuit is a StrongARM sense amplifier. Each side holds seven nfet input units of one size
+between the tail node and its inner node, two for each bit of weight 2 and one for each input of
+weight 1. The true side discharges the latch node QN, and the complement side the latch node Q.
+A clocked nfet tail sits below both sides, a cross-coupled inverter pair above them, and four
+pfets precharge the latch nodes and the inner nodes while CLK is low. Each latch node drives its
+own buffer of two inverters, and only the buffer outputs leave the cell, so the two latch nodes
+carry the same load whatever is routed outside.
+
+.. list-table:: Carry stage pins
+   :header-rows: 1
+   :widths: 25 15 60
+
+   * - Pin
+     - Direction
+     - Function
+   * - A1, B1, A1_N, B1_N
+     - input
+     - bit 2k+1 and its complements (weight 2)
+   * - A0, B0, A0_N, B0_N
+     - input
+     - bit 2k and its complements (weight 1)
+   * - CI, CI_N
+     - input
+     - carry pair c(2k) from the stage below
+   * - CLK
+     - input
+     - evaluates while high, precharges while low
+   * - CO, CO_N
+     - output
+     - carry pair c(2k+2), both high while CLK is low, and one falls in evaluation
+
+The stage samples its data pins at the rising edge of CLK and holds its decision until CLK falls.
+The Liberty and Verilog models are therefore those of a clocked cell. Both outputs are high while
+CLK is low, and at the rising CLK, CO takes A1&B1 | (A1|B1)&(A0&B0 | A0&CI | B0&CI) and CO_N
+its complement. Each complement pair must be in opposite states, and the data pins may change
+only while CLK is low, outside the setup and hold window of the Liberty file. A change while CLK
+is high is not seen, because a latch node that has fallen has no pull-up left.
+
+.. list-table:: Carry stage devices
+   :header-rows: 1
+   :widths: 30 25 15 30
+
+   * - Devices
+     - Model
+     - W (um)
+     - Fingers
+   * - input units (MT0 to MT6, MC0 to MC6)
+     - nfet
+     - 0.75
+     - 1 each
+   * - tail (MTAIL)
+     - nfet
+     - 0.75
+     - 4
+   * - cross-coupled nfets (MNQ, MNQN)
+     - nfet
+     - 0.75
+     - 2 each
+   * - cross-coupled pfets (MPQ, MPQN)
+     - pfet
+     - 0.75
+     - 1 each
+   * - latch precharge (MRQ, MRQN)
+     - pfet
+     - 0.75
+     - 1 each
+   * - inner precharge (MRXN, MRXP)
+     - pfet
+     - 0.42
+     - 1 each
+   * - first buffer inverters (MNQB, MNQNB)
+     - nfet
+     - 0.42
+     - 1 each
+   * - first buffer inverters (MPQB, MPQNB)
+     - pfet
+     - 1.5
+     - 1 each
+   * - output inverters (MNCO, MNCO_N)
+     - nfet
+     - 0.75
+     - 2 each
+   * - output inverters (MPCO, MPCO_N)
+     - pfet
+     - 0.84
+     - 1 each
+
+Every gate length is 0.5 um. The first inverter of each buffer has a strong pfet and a weak
+nfet, so that it switches early on a falling latch node. The tail has four fingers and the
+cross-coupled pfets 0.75 um, less than the first sizing of the stage scaled to the 0.75 um unit
+(4.5 um of tail and 1.125 um of cross-coupled pfet). The smaller devices keep the cell at 53
+sites (25.44 um), so that it fits between two taps of a row, which are at most 54 free sites
+apart.
+
+The layout consists of two halves that are mirror images about the centre of the cell. From
+each edge inward, a half holds the tail fingers and the input units in one diffusion, the buffer,
+and one cross-coupled nfet with its pfets above it, so the two cross-coupled nfets meet at the
+centre. The input pins are li1 strips on the pin grid in the upper half of the cell, where a
+router reaches them from met1 tracks 5 to 8. Each latch node runs on the lower gap track (met1
+track 4) in its own half and on the upper one (track 5) in the other half, and the two wires
+cross at the centre, so both see the same neighbours. The cell's LEF blocks met1 tracks 3 to 6
+and met2 over the whole length of the latch wires, so that no routed net runs beside one latch
+node only.
+
 Timing and power views
 ----------------------
 
@@ -362,3 +476,118 @@ times the drive). A comment in each model names that entry.
 layout, the pins and the function, and, for each corner, the delay, transition and energy of
 every arc at the same centre point, the input capacitance and the leakage. Its footer names the
 Liberty files that the figures were read from.
+
+Clocked cells
+~~~~~~~~~~~~~
+
+gisel_carry2_1 samples its inputs at the rising CLK, so its Liberty cell holds two ``ff`` groups
+instead of a function of the inputs, one for each output:
+
+.. code-block:: text
+
+   ff ("IQ", "IQ_B") {
+       clocked_on : "CLK";
+       next_state : "A1&B1 | (A1|B1)&(A0&B0 | A0&CI | B0&CI)";
+       preset : "!CLK";
+   }
+   ff ("IQN", "IQN_B") {
+       clocked_on : "CLK";
+       next_state : "!(A1&B1 | (A1|B1)&(A0&B0 | A0&CI | B0&CI))";
+       preset : "!CLK";
+   }
+
+CO has the function IQ and CO_N the function IQN, and CLK is marked ``clock : true``. While CLK
+is low, both groups are preset and both outputs are high. At the rising CLK, CO takes the carry
+and CO_N its complement, and only the output that falls moves. One ``ff`` group with clear and
+preset both on !CLK and both clear_preset_var values H describes the same behaviour, but with
+it sign-off's liberty check could not follow the cell's state, and its arcs check simulated
+neither the arcs of the rising CLK nor the setup and hold. With the two groups it checks them
+all.
+
+.. list-table:: Clocked tables
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Group
+     - Contents
+   * - rising_edge from CLK (cell_fall, fall_transition)
+     - the output that falls at the rising CLK, in the slowest legal state
+   * - preset from CLK (cell_rise, rise_transition)
+     - the precharge of the same output at the falling CLK, in the slowest legal state
+   * - internal_power from CLK (fall_power, rise_power)
+     - the energy of the rising and of the falling CLK edge in a state in which this output
+       switches
+   * - setup_rising and hold_rising on each data pin (rise_constraint, fall_constraint)
+     - the constraint of a rising and of a falling data pin against the rising CLK, over the CLK
+       slew (index_1) and the data slew (index_2)
+
+Each CLK arc is run in the 16 legal states in which its output falls, with the side-state search
+described above, so the precharge arc also holds the slowest state. Both outputs carry the
+table's load, and the data pins are held at the state's levels.
+
+The setup time is the time from the data pin crossing 50 % of the supply to CLK crossing 50 %,
+the least for which the stage still decides on the new data. The hold time is the time from CLK
+crossing 50 % to the data pin crossing 50 % towards its other level, the least for which the
+stage still decides on the old data. Either can be negative. The two pins of a complement pair
+always switch together in opposite directions, so the rise_constraint of A1_N belongs to the
+pair edge in which A1 falls.
+
+.. list-table:: Setup and hold
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Item
+     - Method
+   * - Grid
+     - 0.05, 0.5 and 2.0 ns on both axes, so both ends of the slew index are included
+   * - States
+     - the one-LSB states in which the pin decides, which are the legal states with
+       2a1 + 2b1 + a0 + b0 + ci equal to 3 or 4 in which flipping the pin's pair changes the
+       carry. Each pin has 4 such states for each data edge.
+   * - Trial
+     - passes when, 1 ns after the end of the CLK ramp, the output that must fall is within 10 %
+       of the supply of ground and the other output has stayed within 10 % of the supply. Both
+       outputs carry 8 fF.
+   * - Search
+     - widens from a start value, doubling its step, until one trial passes and one fails, then
+       halves the bracket until it is no wider than a tenth of the bound, but at most 5 ps and
+       at least 0.5 ps
+   * - Table entry
+     - the least passing time plus the bracket width, in the slowest of the states
+
+The weights that define the one-LSB states are found from next_state, as the smallest whole
+weights that make it a comparison of the true inputs against their complements. The added
+bracket width covers the effect of the solver's 5 ps time step. In a probe of an earlier sizing
+of the stage's schematic at tt_027C_3v00, with the CI pair bisected to 1 ps at four grid points,
+the 5 ps step gave bounds up to 4.7 ps below those of a 1 ps step, on the 2.0 ns data slew. The width also keeps the entry
+well inside the 30 % by which a shorter time must upset the stage.
+
+Every search runs inside the ngspice control script (``while``, ``if``, ``let``, ``alterparam``
+and ``reset``), so a deck loads the models once. The first state of each edge at a grid point
+is searched in full. Every other state first runs one trial at the largest bound found so far
+and is searched in full only when that trial fails, so each entry is the bound of the slowest
+state. A deck holds one pin pair at up to two grid points of one CLK slew and stops at 150
+transients. A search that finds no bracket within 24 trials and within 10 ns of the CLK edge, a
+failed measure, a bracket that did not close or a deck that ran out of transients stops the
+characterisation with an error.
+
+The capacitance of a data pin is the charge over swing of a pair edge while CLK is low, because
+a pair may only switch during precharge (one of its pins falls). The capacitance of CLK comes
+from its arcs, as for other inputs. Leakage is taken in the 32 legal states with CLK low and
+with CLK high. With CLK high the latch holds whichever side the solver happens to settle on, so
+the state is reached by a transient through the rising CLK, and the currents are read 20 ns
+after it, where they must agree within 2 % with those at 15 ns. In every state the outputs must
+be at the levels that the ff group gives.
+
+The Verilog model of a clocked cell sets both outputs to 1 on the falling CLK and takes the
+carry and its complement on the rising CLK (``always @(posedge CLK or negedge CLK)``). Its
+``specify`` block gives each output the preset cell_rise as rise delay and the rising_edge
+cell_fall as fall delay, at the centre point of the delay grid, and a ``$setup`` and a ``$hold``
+for both edges of every data pin at the centre of the constraint grid (0.5 ns CLK slew, 0.5 ns
+data slew), all from the typical corner. Comments name the table entries. Note that a negative
+limit is written as it is, although the Verilog standard allows negative limits only in
+``$setuphold``.
+
+The datasheet of a clocked cell shows the ff group, the CLK-to-output figures (the rise at the
+falling CLK and the fall at the rising CLK) and the setup and hold of every true data pin at the
+centre of the constraint grid.

@@ -12,6 +12,7 @@ from matplotlib.figure import Figure
 from matplotlib.patches import Rectangle
 
 from gisel import cells, template
+from gisel.characterise import clocked
 from gisel.characterise import grid as grids
 from gisel.characterise.corners import SPEC_CORNERS
 from gisel.tech import LAYER, PIN_LAYERS, GiselError
@@ -59,19 +60,82 @@ def cell_view(name: str, library: liberty.LibraryView) -> liberty.CellView:
     return view
 
 
+@dataclass(frozen=True)
+class ConstraintRow:
+    """Setup and hold of one data pin at one corner, at the stated point of the constraint tables."""
+
+    corner: str
+    pin: str
+    clock_slew: float
+    data_slew: float
+    setup_rise: float
+    setup_fall: float
+    hold_rise: float
+    hold_fall: float
+
+
+def arc_tables(view: liberty.CellView) -> dict[tuple[str, str], dict[str, liberty.Table]]:
+    """The tables of each arc, those of a clocked output's rising-edge and preset groups joined."""
+    found: dict[tuple[str, str], dict[str, liberty.Table]] = {}
+    for timing in view.timings:
+        found.setdefault((timing.related, timing.pin), {}).update(timing.tables)
+    return found
+
+
 def figures(name: str, libraries: list[liberty.LibraryView]) -> list[Row]:
-    """Every arc at every corner, read from the tables at the stated grid point."""
+    """Every arc at every corner, read from the tables at the stated grid point.
+
+    A clocked output's rise is its precharge at the falling clock and its fall the decision at the rising clock.
+    """
     i, j = grids.STATED
     rows = []
     for library in libraries:
-        for timing in cell_view(name, library).timings:
-            tables = timing.tables
-            rows.append(Row(library.name.removeprefix("gisel__"), f"{timing.related} to {timing.pin}",
-                            tables["cell_rise"].slews[i], tables["cell_rise"].loads[j],
-                            tables["cell_rise"].values[i][j], tables["cell_fall"].values[i][j],
-                            tables["rise_transition"].values[i][j], tables["fall_transition"].values[i][j],
-                            tables["rise_power"].values[i][j] + tables["fall_power"].values[i][j]))
+        for (related, pin), tables in arc_tables(cell_view(name, library)).items():
+            missing = [table for table in liberty.DELAY_TABLES + liberty.ENERGY_TABLES if table not in tables]
+            if missing:
+                raise GiselError(f"{library.path}: the arc {related} to {pin} of {name} lacks {', '.join(missing)}")
+            entry = {table: liberty.stated(tables[table], i, j, str(library.path))
+                     for table in liberty.DELAY_TABLES + liberty.ENERGY_TABLES}
+            rows.append(Row(library.name.removeprefix("gisel__"), f"{related} to {pin}",
+                            tables["cell_rise"].slews[i], tables["cell_rise"].loads[j], entry["cell_rise"],
+                            entry["cell_fall"], entry["rise_transition"], entry["fall_transition"],
+                            entry["rise_power"] + entry["fall_power"]))
     return rows
+
+
+def constraints(name: str, libraries: list[liberty.LibraryView]) -> list[ConstraintRow]:
+    """Setup and hold of every data pin that has them, at every corner, at the stated constraint point."""
+    i, j = grids.CONSTRAINT_STATED
+    rows = []
+    for library in libraries:
+        view = cell_view(name, library)
+        pins = dict.fromkeys(constraint.pin for constraint in view.constraints)
+        for pin in pins:
+            found = {constraint.timing_type: constraint.tables for constraint in view.constraints
+                     if constraint.pin == pin}
+            if set(found) != set(liberty.CONSTRAINT_TYPES):
+                raise GiselError(f"{library.path}: {pin} of {name} lacks a setup or a hold")
+            setup, hold = found["setup_rising"], found["hold_rising"]
+            table = setup["rise_constraint"]
+            where = str(library.path)
+            rows.append(ConstraintRow(library.name.removeprefix("gisel__"), pin, table.related_slews[i],
+                                      table.data_slews[j], liberty.stated(setup["rise_constraint"], i, j, where),
+                                      liberty.stated(setup["fall_constraint"], i, j, where),
+                                      liberty.stated(hold["rise_constraint"], i, j, where),
+                                      liberty.stated(hold["fall_constraint"], i, j, where)))
+    return rows
+
+
+def function_text(plan) -> str:
+    """The outputs' functions, and for a clocked cell the ff group that they read."""
+    lines = [f"{pin} = {function}" for pin, function in plan.functions.items()]
+    if plan.clocked:
+        clocked = plan.clocked
+        lines += [f"IQ and IQN sampled at the rising {clocked.clock}:",
+                  f"    IQ = {clocked.next_state}",
+                  f"    IQN = !IQ, and IQ = IQN = 1 while {clocked.clear}",
+                  f"legal inputs: {plan.legal}" if plan.legal else "every input state is legal"]
+    return "\n".join(lines)
 
 
 def statics(name: str, libraries: list[liberty.LibraryView]) -> list[tuple[str, float, dict[str, float]]]:
@@ -139,33 +203,94 @@ def draw_layout(axes, polygons, labels, boundary) -> None:
 
 
 def draw_table(figure: Figure, box: tuple[float, float, float, float], title: str, header: list[str],
-               body: list[list[str]]) -> None:
+               body: list[list[str]], fontsize: int = 8, stretch: float = 1.3) -> None:
     axes = figure.add_axes(box)
     axes.axis("off")
-    axes.set_title(title, loc="left", fontsize=10, weight="bold")
+    axes.set_title(title, loc="left", fontsize=10 if fontsize >= 8 else 9, weight="bold")
     table = axes.table(cellText=body, colLabels=header, loc="upper left", cellLoc="left")
     table.auto_set_font_size(False)
-    table.set_fontsize(8)
+    table.set_fontsize(fontsize)
     table.auto_set_column_width(range(len(header)))
-    table.scale(1, 1.3)
+    table.scale(1, stretch)
+
+
+def titled_page(plan) -> Figure:
+    """An A4 page with the cell's name, description and size at the top."""
+    number = liberty.number
+    figure = Figure(figsize=A4)
+    FigureCanvasPdf(figure)
+    height = template.ROW_HEIGHT
+    figure.text(0.07, 0.955, plan.name, fontsize=18, weight="bold")
+    figure.text(0.07, 0.935, plan.about, fontsize=11)
+    figure.text(0.07, 0.915, f"{number(plan.width)} × {number(height)} µm, area {number(plan.width * height)} µm²",
+                fontsize=10)
+    return figure
+
+
+def clocked_page(name: str, libraries: list[liberty.LibraryView], gds: Path) -> Figure:
+    """Lay out the one page of a clocked cell: its ff function, clock-to-output figures, setup and hold."""
+    plan = cells.get(name)
+    rows = figures(name, libraries)
+    limits = constraints(name, libraries)
+    found = statics(name, libraries)
+    layout = read_layout(name, gds)
+    number = liberty.number
+    figure = titled_page(plan)
+
+    # layout picture, pins and function
+    draw_layout(figure.add_axes((0.09, 0.77, 0.45, 0.12)), *layout)
+    draw_table(figure, (0.70, 0.62, 0.24, 0.27), "Pins", ["pin", "direction", "use"],
+               [[port.name, port.direction, port.use] for port in plan.ports], fontsize=7, stretch=1.0)
+    figure.text(0.07, 0.725, "Function", fontsize=10, weight="bold")
+    figure.text(0.07, 0.71, function_text(plan), fontsize=8, va="top", linespacing=1.4)
+
+    # clock to output
+    i, j = grids.STATED
+    title = (f"{plan.clocked.clock} to output at grid point {grids.STATED} of the tables: rise at the falling "
+             f"{plan.clocked.clock} (precharge), fall at the rising {plan.clocked.clock}")
+    header = ["corner", "arc", "slew (ns)", "load (fF)", "rise (ns)", "fall (ns)", "rise tran. (ns)",
+              "fall tran. (ns)", "energy (pJ)"]
+    body = [[row.corner, row.arc, number(row.slew), number(row.load), number(row.rise), number(row.fall),
+             number(row.rise_transition), number(row.fall_transition), number(row.energy)] for row in rows]
+    draw_table(figure, (0.07, 0.50, 0.86, 0.08), title, header, body, fontsize=7, stretch=1.1)
+
+    # setup and hold of the true pins, whose complements take the opposite edge
+    true_pins = [pin for pin, _ in clocked.pairs(plan)]
+    title = (f"Setup and hold against the rising {plan.clocked.clock} at grid point {grids.CONSTRAINT_STATED}; "
+             "a complement pin takes the opposite edge")
+    header = ["corner", "pin", f"{plan.clocked.clock} slew (ns)", "data slew (ns)", "setup rise (ns)",
+              "setup fall (ns)", "hold rise (ns)", "hold fall (ns)"]
+    body = [[row.corner, row.pin, number(row.clock_slew), number(row.data_slew), number(row.setup_rise),
+             number(row.setup_fall), number(row.hold_rise), number(row.hold_fall)]
+            for row in limits if row.pin in true_pins]
+    draw_table(figure, (0.07, 0.15, 0.86, 0.28), title, header, body, fontsize=7, stretch=1.0)
+
+    # leakage and input capacitance
+    inputs = [port.name for port in plan.inputs]
+    header = ["corner", "leakage (nW)"] + [f"C({pin})" for pin in inputs]
+    body = [[corner, number(leakage)] + [f"{capacitance[pin]:.2f}" for pin in inputs]
+            for corner, leakage, capacitance in found]
+    draw_table(figure, (0.07, 0.07, 0.86, 0.05), "Leakage and input capacitance (fF)", header, body, fontsize=6,
+               stretch=1.1)
+
+    # footer
+    lines = [f"Figures from {SOURCE}, libraries:"]
+    lines += [f"    {library.name}  {library.path}" for library in libraries]
+    lines.append(f"Layout from {Path(gds) / f'{name}.gds'}")
+    figure.text(0.07, 0.005, "\n".join(lines), fontsize=6, va="bottom", linespacing=1.4)
+    return figure
 
 
 def page(name: str, libraries: list[liberty.LibraryView], gds: Path) -> Figure:
     """Lay out the one page of a cell's datasheet."""
     plan = cells.get(name)
+    if plan.clocked:
+        return clocked_page(name, libraries, gds)
     rows = figures(name, libraries)
     found = statics(name, libraries)
     layout = read_layout(name, gds)
     number = liberty.number
-    figure = Figure(figsize=A4)
-    FigureCanvasPdf(figure)
-
-    # title and size
-    height = template.ROW_HEIGHT
-    figure.text(0.07, 0.955, name, fontsize=18, weight="bold")
-    figure.text(0.07, 0.935, plan.about, fontsize=11)
-    figure.text(0.07, 0.915, f"{number(plan.width)} × {number(height)} µm, area {number(plan.width * height)} µm²",
-                fontsize=10)
+    figure = titled_page(plan)
 
     # layout picture
     draw_layout(figure.add_axes((0.09, 0.5, 0.4, 0.39)), *layout)

@@ -58,8 +58,10 @@ PFET_FINGER_MAX = PFET_DIFF_Y[1] - PFET_DIFF_Y[0]
 
 # tap strips of gisel_tap_1
 PTAP_Y = (TAP_KEEPOUT, 0.37)
-NTAP_Y = (3.70, ROW_HEIGHT - TAP_KEEPOUT)
-TAP_NSDM_Y = (3.69, ROW_HEIGHT)
+# the n-tap's nsdm keeps off the top edge, so that psdm runs along every VPWR rail line and two taps
+# meeting corner to corner across that line leave no checkerboard of implants
+NTAP_Y = (3.33, 3.565)
+TAP_NSDM_Y = (3.205, 3.69)
 
 # taps in a row: one at each end, starts at most TAP_PITCH_SITES apart
 TAP_SITES = 2

@@ -20,6 +20,7 @@ SUPPLIES = (("VGND", "primary_ground"), ("VNB", "pwell"), ("VPB", "nwell"), ("VP
 # grid of the specification: slews in ns, loads in fF per unit of drive
 SPEC_SLEWS = (0.05, 0.1, 0.2, 0.5, 1.0, 2.0)
 SPEC_LOADS = (1.0, 3.0, 8.0, 20.0, 40.0, 80.0)
+SPEC_CONSTRAINT_SLEWS = (0.05, 0.5, 2.0)
 ROW_HEIGHT = 4.07
 
 
@@ -276,12 +277,26 @@ def test_typical_library_holds_every_cell_on_the_grid():
             assert cell.area == pytest.approx(plan.width * ROW_HEIGHT, abs=1e-4)
         assert set(cell.capacitance) == {port.name for port in plan.inputs}
         assert cell.functions == plan.functions
-        assert len(cell.timings) == len(plan.inputs) * len(plan.outputs)
+        if plan.clocked:
+            clock = plan.clocked.clock
+            assert sorted((timing.related, timing.pin, timing.timing_type) for timing in cell.timings) == sorted(
+                (clock, port.name, kind) for port in plan.outputs for kind in ("rising_edge", "preset"))
+            assert sorted((item.pin, item.timing_type) for item in cell.constraints) == sorted(
+                (port.name, kind) for port in plan.inputs if port.name != clock for kind in liberty.CONSTRAINT_TYPES)
+            for item in cell.constraints:
+                for table_name, read in item.tables.items():
+                    assert read.related_slews == pytest.approx(SPEC_CONSTRAINT_SLEWS), table_name
+                    assert read.data_slews == pytest.approx(SPEC_CONSTRAINT_SLEWS), table_name
+            print(f"  {name}: rising-edge and preset arcs of {len(plan.outputs)} outputs, setup and hold of "
+                  f"{len(cell.constraints) // 2} inputs on a 3 x 3 grid")
+        else:
+            assert len(cell.timings) == len(plan.inputs) * len(plan.outputs)
         for timing in cell.timings:
-            assert set(timing.tables) == set(liberty.DELAY_TABLES + liberty.ENERGY_TABLES)
+            assert set(timing.tables) == set(liberty.TIMING_TABLES[timing.timing_type] + liberty.ENERGY_TABLES)
             for table_name, read in timing.tables.items():
                 assert len(read.values) == 6 and all(len(row) == 6 for row in read.values), table_name
                 assert read.slews == pytest.approx(SPEC_SLEWS)
                 assert read.loads == pytest.approx(tuple(load * plan.drive for load in SPEC_LOADS))
-            print(f"  {name} {timing.related}-{timing.pin}: 6 x 6 tables, loads {timing.tables['cell_rise'].loads[0]:g}"
-                  f" to {timing.tables['cell_rise'].loads[-1]:g} fF")
+            loads = next(iter(timing.tables.values())).loads
+            print(f"  {name} {timing.related}-{timing.pin} {timing.timing_type}: 6 x 6 tables, loads {loads[0]:g} "
+                  f"to {loads[-1]:g} fF")

@@ -271,7 +271,8 @@ foreach grid [[ord::get_db_block] getTrackGrids] {{
     print("checking what OpenROAD read")
     lines = output.splitlines()
     models = sorted(line.split()[2:] for line in lines if line.startswith("antenna model "))
-    assert models == [[name, "A"] for name in ("gisel_inv_1", "gisel_inv_2", "gisel_inv_4")], output
+    inputs = sorted([plan.name, port.name] for plan in cells.all_plans() for port in plan.inputs)
+    assert models == inputs, output
     rules = sorted(line.split()[2] for line in lines if line.startswith("antenna rule "))
     assert rules == sorted(tech.ANTENNA_RULES), output
     nm = tech.LEF_DATABASE_UNITS

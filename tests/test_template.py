@@ -133,3 +133,21 @@ def test_tap_rule_refuses_impossible_rows():
 def test_tap_cell_is_template_width():
     print("checking gisel_tap_1 against the template's tap width")
     assert cells.get("gisel_tap_1").sites == template.TAP_SITES
+
+
+@pytest.mark.parametrize("name", cells.CELLS)
+def test_implant_along_each_rail_line_is_psdm(name):
+    """Two cells that meet corner to corner across a rail line then leave no checkerboard of implants."""
+    import klayout.db as kdb
+
+    plan = cells.get(name)
+    component = plan.layout().component
+    top = snap(template.ROW_HEIGHT)
+    band = tech.rule("psdm.2")
+    print(f"{name}: implants within {band} nm of both rail lines")
+    for y0, y1 in ((0, band), (top - band, top)):
+        window = kdb.Region(kdb.Box(0, y0, plan.width_nm, y1))
+        psdm = kdb.Region(component.begin_shapes_rec(component.kcl.layer(*tech.LAYER.PSDM))) & window
+        nsdm = kdb.Region(component.begin_shapes_rec(component.kcl.layer(*tech.LAYER.NSDM))) & window
+        assert (window - psdm).is_empty(), (name, y0)
+        assert nsdm.is_empty(), (name, y0)

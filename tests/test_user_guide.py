@@ -261,3 +261,32 @@ def test_characterisation_table_matches_the_characteriser():
     for phrase in (settle, within, f"at most {deck.MAX_TRANSIENTS} transients", limits):
         print(f"  looking for '{phrase}'")
         assert phrase in " ".join(text.split())
+
+
+def table_devices(cell: str) -> list[str]:
+    """Device names in a cell of the carry device table, with ranges such as MT0 to MT6 expanded."""
+    names = []
+    for match in re.finditer(r"\b(M[A-Z]+)(\d+) to (M[A-Z]+)(\d+)|\b(M[A-Z_]+)\b", cell):
+        if match.group(5):
+            names.append(match.group(5))
+        else:
+            names += [f"{match.group(1)}{k}" for k in range(int(match.group(2)), int(match.group(4)) + 1)]
+    return names
+
+
+def test_carry_device_table_matches_plan():
+    plan = cells.get("gisel_carry2_1")
+    devices = {device.name: device for device in plan.devices}
+    rows = read_table(GUIDE.read_text(), "Carry stage devices", 4)
+    listed = []
+    for first, (model, width, fingers) in rows.items():
+        names = table_devices(first)
+        assert names, first
+        for name in names:
+            print(f"checking {name} against the plan")
+            device = devices[name]
+            assert device.model.split("__")[1].startswith(model), (name, model)
+            assert float(width) == pytest.approx(device.w), name
+            assert int(fingers.split()[0]) == device.fingers, name
+        listed += names
+    assert sorted(listed) == sorted(devices)

@@ -2,12 +2,12 @@
 
 import re
 
-from gisel.cells import fill, inv, tap
+from gisel.cells import carry2, fill, inv, tap
 from gisel.cells.plan import CellPlan
 from gisel.tech import GiselError
 
-FAMILIES = {"inv": inv, "tap": tap, "fill": fill}
-CELLS = ("gisel_inv_1", "gisel_inv_2", "gisel_inv_4", "gisel_tap_1", "gisel_fill_1", "gisel_fill_2",
+FAMILIES = {"carry2": carry2, "inv": inv, "tap": tap, "fill": fill}
+CELLS = ("gisel_carry2_1", "gisel_inv_1", "gisel_inv_2", "gisel_inv_4", "gisel_tap_1", "gisel_fill_1", "gisel_fill_2",
          "gisel_fill_4")
 
 

@@ -40,6 +40,16 @@ class Shape:
     rect: tuple[int, int, int, int]
 
 
+@dataclass(frozen=True)
+class Clocked:
+    """A cell that samples `next_state` at the rising `clock` and holds both outputs high while `clear` is true."""
+
+    clock: str
+    next_state: str
+    clear: str
+    outputs: dict[str, str]
+
+
 @dataclass
 class Canvas:
     """A cell's top component with every routing shape tagged by its net."""
@@ -50,6 +60,7 @@ class Canvas:
     shapes: list[Shape] = field(default_factory=list)
     pins: dict[str, list[Shape]] = field(default_factory=dict)
     diffusion_nm2: dict[str, int] = field(default_factory=dict)
+    keepouts: list[Shape] = field(default_factory=list)
 
     def __post_init__(self):
         self.component = device.new_component(self.name)
@@ -59,6 +70,12 @@ class Canvas:
         for name, routing in ROUTING_LAYERS.items():
             if layer == routing:
                 self.shapes.append(Shape(name, net, (x0, y0, x1, y1)))
+
+    def keepout(self, layer: str, x0: int, y0: int, x1: int, y1: int) -> None:
+        """Block a routing layer in the LEF where nothing is drawn."""
+        if layer not in ROUTING_LAYERS:
+            raise GiselError(f"{self.name}: no keepout on {layer}")
+        self.keepouts.append(Shape(layer, None, (x0, y0, x1, y1)))
 
     def place(self, mos: device.Mos, x: int, y: int, nets: dict[str, str]) -> None:
         """Copy a drawn device into the cell at (x, y), tagging its columns with `nets`."""
@@ -98,6 +115,8 @@ class CellPlan:
     functions: dict[str, str]
     draw: Callable[["CellPlan"], Canvas]
     drive: int = 1
+    clocked: Clocked | None = None
+    legal: str | None = None
 
     @property
     def width(self) -> float:
@@ -159,6 +178,7 @@ def draw_row(canvas: Canvas, plan: CellPlan, tap: bool = False) -> None:
     if tap:
         box(canvas.component, LAYER.PSDM, 0, snap(template.PSDM_TOP_Y[0]), width, snap(template.TAP_NSDM_Y[0]))
         box(canvas.component, LAYER.NSDM, 0, snap(template.TAP_NSDM_Y[0]), width, snap(template.TAP_NSDM_Y[1]))
+        box(canvas.component, LAYER.PSDM, 0, snap(template.TAP_NSDM_Y[1]), width, snap(template.PSDM_TOP_Y[1]))
     else:
         box(canvas.component, LAYER.PSDM, 0, snap(template.PSDM_TOP_Y[0]), width, snap(template.PSDM_TOP_Y[1]))
 

@@ -21,6 +21,11 @@ POWER = ("VPWR", "VPB")
 SETTLE_NS = 3.0
 SETTLE_NS_PER_FF = 0.1
 
+# a clocked cell's state with the clock high is reached by a transient through the rising clock, whose currents
+# are read at the end and compared with an earlier time
+CLOCKED_LEAKAGE_NS = 20.0
+CLOCKED_LEAKAGE_CHECK_NS = 15.0
+
 
 @dataclass(frozen=True)
 class Transient:
@@ -57,6 +62,9 @@ class Deck:
     edges: tuple[tuple[str, str], ...] = ()
     transients: tuple[Transient, ...] = ()
     states: tuple[tuple[tuple[str, int], ...], ...] = ()
+    equal_loads: bool = False
+    watch: tuple[str, ...] = ()
+    clock: str = ""
 
     def __post_init__(self):
         if len(self.transients) > MAX_TRANSIENTS:
@@ -65,7 +73,19 @@ class Deck:
 
     @property
     def folder(self) -> str:
-        return f"{self.corner.name}/{self.cell}/{re.sub(r'[^A-Za-z0-9_]+', '_', self.label)}"
+        return folder(self.corner, self.cell, self.label)
+
+    def render(self) -> str:
+        return text(self)
+
+    def summary(self, runs: dict) -> str:
+        if self.transients:
+            return f"{len(self.transients)} transients"
+        return f"{len(self.states)} operating points"
+
+
+def folder(corner: Corner, cell: str, label: str) -> str:
+    return f"{corner.name}/{cell}/{re.sub(r'[^A-Za-z0-9_]+', '_', label)}"
 
 
 def ramp_ns(slew_ns: float) -> float:
@@ -111,15 +131,15 @@ def number(value: float) -> str:
     return f"{value:.6g}"
 
 
-def header(deck: Deck) -> list[str]:
+def opening(deck, parameters: list[str]) -> list[str]:
+    """Title, models, corner, parameter lines, the cell and its supplies."""
     corner = deck.corner
     lines = [
         f"* characterise {deck.cell} {deck.label} at {corner.name}",
         f".lib {model_library()} {corner.process}",
         ".option seed=1",
         f".temp {number(corner.temp)}",
-        f".param vdd={number(corner.vdd)} slew=1n load=1f window=10n",
-        ".param ramp={slew/" + number(grids.SLEW_HIGH - grids.SLEW_LOW) + "}",
+        *parameters,
         f".include {deck.netlist.resolve()}",
         f"xdut {' '.join(port.lower() for port in deck.ports)} {deck.cell}",
     ]
@@ -131,6 +151,12 @@ def header(deck: Deck) -> list[str]:
             lines.append(f"v{port.lower()} {port.lower()} 0 {value}")
         elif port not in deck.inputs and port not in deck.outputs:
             raise GiselError(f"{deck.cell}: port {port} is neither a supply nor a signal pin")
+    return lines
+
+
+def header(deck: Deck) -> list[str]:
+    lines = opening(deck, [f".param vdd={number(deck.corner.vdd)} slew=1n load=1f window=10n",
+                           ".param ramp={slew/" + number(grids.SLEW_HIGH - grids.SLEW_LOW) + "}"])
 
     # drive the related pin with a ramp pair and hold the side pins
     start = number(START_NS)
@@ -139,6 +165,9 @@ def header(deck: Deck) -> list[str]:
         if port == deck.related:
             lines.append(f"v{name} {name} 0 pwl(0 0 {start}n 0 {{{start}n+ramp}} {{vdd}} {{{start}n+window}} "
                          f"{{vdd}} {{{start}n+window+ramp}} 0)")
+        elif port == deck.clock:
+            lines.append(f".param level_{name}=0")
+            lines.append(f"v{name} {name} 0 pwl(0 0 {start}n 0 {{{start}n+ramp}} {{level_{name}*vdd}})")
         else:
             lines.append(f".param level_{name}=0")
             lines.append(f"v{name} {name} 0 {{level_{name}*vdd}}")
@@ -146,7 +175,7 @@ def header(deck: Deck) -> list[str]:
     # load the outputs
     for port in deck.outputs:
         name = port.lower()
-        value = "{load}" if port == deck.pin else "1f"
+        value = "{load}" if port == deck.pin or deck.equal_loads else "1f"
         lines.append(f"cload_{name} {name} 0 {value}")
     lines.append(".option method=gear reltol=1e-4")
 
@@ -200,7 +229,38 @@ def run_names(deck: Deck) -> list[str]:
     """The figures that every run of `deck` prints."""
     if deck.transients:
         return static_names() + [name for edge in range(len(deck.edges)) for name in transient_names(edge)]
-    return [f"i(v{port.lower()})" for port in deck.ports if port in SUPPLIES or port in deck.inputs]
+    sources = [port for port in deck.ports if port in SUPPLIES or port in deck.inputs]
+    if deck.clock:
+        return [f"i_{port.lower()}" for port in sources] + [f"v_{port.lower()}" for port in deck.watch]
+    return [f"i(v{port.lower()})" for port in sources] + [f"v({port.lower()})" for port in deck.watch]
+
+
+def current_name(deck: Deck, port: str) -> str:
+    return f"i_{port.lower()}" if deck.clock else f"i(v{port.lower()})"
+
+
+def level_name(deck: Deck, port: str) -> str:
+    return f"v_{port.lower()}" if deck.clock else f"v({port.lower()})"
+
+
+def clocked_state_lines(deck: Deck, state: tuple[tuple[str, int], ...]) -> list[str]:
+    """An operating point of a clocked cell: with the clock low, the solver's own; with the clock high, the end of a
+    transient through the rising clock, because the latch holds whichever side the solver happens to settle."""
+    sources = [port for port in deck.ports if port in SUPPLIES or port in deck.inputs]
+    if not dict(state)[deck.clock]:
+        lines = ["reset", "op"]
+        lines += [f"let i_{port.lower()} = i(v{port.lower()})" for port in sources]
+        return lines + [f"let v_{port.lower()} = v({port.lower()})" for port in deck.watch]
+    end, check = number(CLOCKED_LEAKAGE_NS), number(CLOCKED_LEAKAGE_CHECK_NS)
+    lines = ["reset", f"tran {TSTEP_PS * 2}p {number(CLOCKED_LEAKAGE_NS + TAIL_NS)}n 0 50p"]
+    lines += [f"meas tran i_{port.lower()} find i(v{port.lower()}) at={end}n" for port in sources]
+    lines += [f"meas tran v_{port.lower()} find v({port.lower()}) at={end}n" for port in deck.watch]
+    lines += [f"meas tran early_{port.lower()} find i(v{port.lower()}) at={check}n" for port in POWER]
+    return lines
+
+
+def settled_names() -> list[str]:
+    return [f"early_{port.lower()}" for port in POWER]
 
 
 def control(deck: Deck) -> list[str]:
@@ -221,6 +281,12 @@ def control(deck: Deck) -> list[str]:
             for edge, (input_edge, output_edge) in enumerate(deck.edges):
                 lines += measure_edge(deck, transient, edge, input_edge, output_edge, vdd)
             lines += [f"echo run {transient.key} >> {RESULTS}", f"print {' '.join(run_names(deck))} >> {RESULTS}"]
+    elif deck.clock:
+        for index, state in enumerate(deck.states):
+            lines += set_state(state)
+            lines += clocked_state_lines(deck, state)
+            names = run_names(deck) + (settled_names() if dict(state)[deck.clock] else [])
+            lines += [f"echo run {index} >> {RESULTS}", f"print {' '.join(names)} >> {RESULTS}", "destroy all"]
     else:
         for index, state in enumerate(deck.states):
             lines += set_state(state)

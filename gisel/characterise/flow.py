@@ -1,22 +1,32 @@
 """Characterisation of cells at corners"""
 
 import time
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 from gisel import template
 from gisel.cells.plan import CellPlan
 from gisel.characterise import deck as decks
 from gisel.characterise import grid as grids
-from gisel.characterise import logic, pool
+from gisel.characterise import bisection, clocked, logic, pool
 from gisel.characterise.corners import Corner
-from gisel.characterise.results import ArcFigures, CellFigures, LibraryFigures, PinFigures, Table
+from gisel.characterise.results import (ArcFigures, CellFigures, ConstraintFigures, ConstraintTable,
+                                        LibraryFigures, PinFigures, Table)
 from gisel.tech import GiselError
 
 PG_TYPES = {"VPWR": "primary_power", "VGND": "primary_ground", "VPB": "nwell", "VNB": "pwell"}
 
 # an output has settled once it lies within this share of the supply from its rail
 SETTLED = 0.01
+
+# a leakage current has settled once it moves by less than this share between the two times that are read
+LEAKAGE_SETTLED = 0.02
+
+# a clocked cell has few arcs of many long transients, so its arc decks are split finer to keep the pool busy
+CLOCKED_ARC_TRANSIENTS = 20
+
+# grid points of one clock slew in one setup and hold deck
+CONSTRAINT_POINTS = 2
 
 State = tuple[tuple[str, int], ...]
 
@@ -31,6 +41,7 @@ class Task:
     ports: tuple[str, ...]
     grid: grids.Grid
     arcs: list[logic.Arc]
+    constraint_slews: tuple[float, ...] = grids.CONSTRAINT_SLEWS_NS
 
     @property
     def inputs(self) -> tuple[str, ...]:
@@ -41,17 +52,24 @@ class Task:
         return tuple(port.name for port in self.plan.outputs)
 
 
-def task(plan: CellPlan, corner: Corner, extracted: Path) -> Task:
+def task(plan: CellPlan, corner: Corner, extracted: Path, slews: tuple[float, ...] = grids.SLEWS_NS,
+         loads: tuple[float, ...] = grids.LOADS_FF,
+         constraint_slews: tuple[float, ...] = grids.CONSTRAINT_SLEWS_NS) -> Task:
     netlist = extracted / f"{plan.name}.spice"
     ports = decks.subckt_ports(netlist, plan.name)
     expected = sorted(port.name for port in plan.ports)
     if sorted(ports) != expected:
         raise GiselError(f"{netlist}: ports {' '.join(ports)} differ from the plan's {' '.join(expected)}")
     inputs = [port.name for port in plan.inputs]
-    return Task(plan, corner, netlist, ports, grids.grid(plan.drive), logic.arcs(plan.functions, inputs))
+    arcs = clocked.arcs(plan) if plan.clocked else logic.arcs(plan.functions, inputs)
+    return Task(plan, corner, netlist, ports, grids.grid(plan.drive, slews, loads), arcs,
+                grids.constraint_slews(constraint_slews))
 
 
-def edge_pattern(arc: logic.Arc, state: State, function: logic.Expression) -> tuple[tuple[str, str], ...]:
+def edge_pattern(job: Task, arc: logic.Arc, state: State) -> tuple[tuple[str, str], ...]:
+    if job.plan.clocked:
+        return clocked.EDGES
+    function = logic.Expression(job.plan.functions[arc.pin])
     return tuple((edge, arc.output_edge(state, edge, function)) for edge in ("rise", "fall"))
 
 
@@ -62,7 +80,6 @@ def arc_label(arc: logic.Arc) -> str:
 def arc_decks(job: Task, arc: logic.Arc, states: list[int], points: list[tuple[int, int]],
               stage: str) -> list[tuple[decks.Deck, dict[str, list[str]]]]:
     """Decks for `arc` in the given side states at the given grid points, one deck per edge pattern and part."""
-    function = logic.Expression(job.plan.functions[arc.pin])
     groups: dict[tuple, list[decks.Transient]] = {}
     for index in states:
         state = arc.states[index]
@@ -70,26 +87,196 @@ def arc_decks(job: Task, arc: logic.Arc, states: list[int], points: list[tuple[i
             slew, load = job.grid.slews[i], job.grid.loads[j]
             transient = decks.Transient(f"{i}_{j}_{index}", state, slew, load,
                                         decks.window_ns(slew, load, job.plan.drive))
-            groups.setdefault(edge_pattern(arc, state, function), []).append(transient)
+            groups.setdefault(edge_pattern(job, arc, state), []).append(transient)
     found = []
+    limit = CLOCKED_ARC_TRANSIENTS if job.plan.clocked else decks.MAX_TRANSIENTS
     for pattern, transients in groups.items():
-        parts = decks.split(transients)
+        parts = decks.split(transients, limit)
         name = f"{arc_label(arc)} {stage}"
         if len(groups) > 1:
             name += " " + " ".join(f"{edge}-{output}" for edge, output in pattern)
         for number, part in enumerate(parts):
             label = name + (f" {number + 1} of {len(parts)}" if len(parts) > 1 else "")
             deck = decks.Deck(job.plan.name, job.corner, label, job.netlist, job.ports, job.inputs, job.outputs,
-                              arc.related, arc.pin, pattern, tuple(part))
+                              arc.related, arc.pin, pattern, tuple(part), equal_loads=bool(job.plan.clocked))
             found.append((deck, {transient.key: decks.run_names(deck) for transient in part}))
     return found
 
 
+def leakage_states(job: Task) -> list[dict[str, int]]:
+    """Every input state, or for a clocked cell every legal data state with the clock low and high."""
+    if not job.plan.clocked:
+        return logic.states(list(job.inputs))
+    return [{**state, job.plan.clocked.clock: level} for level in (0, 1) for state in clocked.legal_states(job.plan)]
+
+
 def leakage_deck(job: Task) -> tuple[decks.Deck, dict[str, list[str]]]:
-    states = tuple(tuple(sorted(state.items())) for state in logic.states(list(job.inputs)))
+    states = tuple(tuple(sorted(state.items())) for state in leakage_states(job))
+    if not job.plan.clocked:
+        deck = decks.Deck(job.plan.name, job.corner, "leakage", job.netlist, job.ports, job.inputs, job.outputs,
+                          states=states)
+        return deck, {str(index): decks.run_names(deck) for index in range(len(states))}
+    clock = job.plan.clocked.clock
     deck = decks.Deck(job.plan.name, job.corner, "leakage", job.netlist, job.ports, job.inputs, job.outputs,
-                      states=states)
-    return deck, {str(index): decks.run_names(deck) for index in range(len(states))}
+                      states=states, watch=job.outputs, clock=clock)
+    return deck, {str(index): decks.run_names(deck) + (decks.settled_names() if dict(state)[clock] else [])
+                  for index, state in enumerate(states)}
+
+
+def check_levels(job: Task, deck: decks.Deck, runs: dict) -> None:
+    """Refuse a clocked cell's operating point whose outputs are not both high, or not decided as the function says."""
+    clock = job.plan.clocked.clock
+    vdd = job.corner.vdd
+    for index, state in enumerate(deck.states):
+        levels = dict(state)
+        run = runs[str(index)]
+        falling = clocked.falling_output(job.plan, levels) if levels[clock] else None
+        for port in job.outputs:
+            volts = run[decks.level_name(deck, port)]
+            low = port == falling
+            if (volts > bisection.PASS_SHARE * vdd) if low else (volts < (1 - bisection.PASS_SHARE) * vdd):
+                raise GiselError(f"{job.plan.name} leakage state {logic.when(state)}: {port} settled at "
+                                 f"{volts:.3f} V, not {'low' if low else 'high'}")
+        if levels[clock]:
+            for supply in decks.POWER:
+                late, early = run[decks.current_name(deck, supply)], run[f"early_{supply.lower()}"]
+                if abs(late - early) > LEAKAGE_SETTLED * abs(late):
+                    raise GiselError(f"{job.plan.name} leakage state {logic.when(state)}: the current of {supply} "
+                                     f"moved from {early:.4g} A to {late:.4g} A, so it has not settled")
+
+
+def point_searches(job: Task, pin: str, groups: list[list[dict[str, int]]], i: int, j: int,
+                   searches: list[bisection.Search], earlier: tuple[int, int] | None) -> None:
+    """Append the searches of one grid point: per edge, the first state in full and the others where slower.
+
+    The point's first setup and hold start from `earlier`, those of the deck's previous point, or the setup from
+    0 ps and the hold from its own state's setup with the sign turned, because the stage samples in a short
+    window; the other setups start from the setup before them and the holds from the hold before them.
+    """
+    plan = job.plan
+    clock_slew, data_slew = job.constraint_slews[i], job.constraint_slews[j]
+    first_setup = first_hold = None
+    for group in groups:
+        setup = hold = None
+        for state in group:
+            captured = tuple(sorted(state.items()))
+            right = clocked.falling_output(plan, state)
+            other = next(name for name in job.outputs if name != right)
+            key = clocked.state_key(plan, state)
+            setup_edge = "rise" if state[pin] else "fall"
+            hold_edge = "fall" if state[pin] else "rise"
+
+            # start each search
+            if setup is not None:
+                setup_start = ((setup, 1), None, True)
+            elif first_setup is not None:
+                setup_start = ((first_setup, 1), None, False)
+            elif earlier is not None:
+                setup_start = ((earlier[0], 1), bisection.FIRST_STEP_PS, False)
+            else:
+                setup_start = (0.0, bisection.FIRST_STEP_PS, False)
+            setup = len(searches)
+            searches.append(bisection.Search(f"setup_{setup_edge}_{i}_{j}_{key}", "setup", captured, setup_edge,
+                                             right, other, clock_slew, data_slew, *setup_start))
+            if hold is not None:
+                hold_start = ((hold, 1), None, True)
+            elif first_hold is not None:
+                hold_start = ((first_hold, 1), None, False)
+            elif earlier is not None:
+                hold_start = ((earlier[1], 1), bisection.FIRST_STEP_PS, False)
+            else:
+                hold_start = ((setup, -1), 2 * bisection.RESOLUTION_PS, False)
+            hold = len(searches)
+            searches.append(bisection.Search(f"hold_{hold_edge}_{i}_{j}_{key}", "hold", captured, hold_edge, right,
+                                             other, clock_slew, data_slew, *hold_start))
+            first_setup = setup if first_setup is None else first_setup
+            first_hold = hold if first_hold is None else first_hold
+
+
+def constraint_decks(job: Task) -> list[tuple[bisection.ConstraintDeck, dict[str, list[str]]]]:
+    """Setup and hold searches of every pin pair at every point of the constraint grid.
+
+    A deck holds one pair at up to CONSTRAINT_POINTS points of one clock slew, so that it loads the models once
+    for several points and each point's first search starts near the last point's result.
+    """
+    plan = job.plan
+    clock = plan.clocked.clock
+    slews = job.constraint_slews
+    load = job.grid.loads[grids.STATED[1]]
+    found = []
+    for pin, companion in clocked.pairs(plan):
+        deciding = clocked.deciding_states(plan, pin)
+        groups = [[state for state in deciding if state[pin] == level] for level in (1, 0)]
+        for i in range(len(slews)):
+            columns = list(range(len(slews)))
+            for part in (columns[k:k + CONSTRAINT_POINTS] for k in range(0, len(columns), CONSTRAINT_POINTS)):
+                searches: list[bisection.Search] = []
+                earlier = None
+                for j in part:
+                    start = len(searches)
+                    point_searches(job, pin, groups, i, j, searches, earlier)
+                    earlier = (start, start + 1)
+
+                # input charge at the fastest slew
+                charges = ()
+                if i == 0 and part[0] == 0:
+                    state = tuple(sorted(groups[0][0].items()))
+                    charges = tuple(bisection.ChargeRun(f"charge_{edge}", state, edge, slews[0])
+                                    for edge in ("rise", "fall"))
+                label = f"{pin}-{clock} constraints {i} {'-'.join(str(j) for j in part)}"
+                deck = bisection.ConstraintDeck(plan.name, job.corner, label, job.netlist, job.ports, job.inputs,
+                                                job.outputs, clock, pin, companion, load, tuple(searches), charges)
+                found.append((deck, deck.expected()))
+    return found
+
+
+def constraint_tables(job: Task, results: list[tuple[bisection.ConstraintDeck, dict]]
+                      ) -> tuple[list[ConstraintFigures], dict[str, dict[str, float]], int]:
+    """Setup and hold tables of every data pin, the data pins' input charges and the transients run.
+
+    Each entry is the slowest bound over the states searched at that point; a companion pin takes the pair's
+    opposite edge.
+    """
+    worst: dict[tuple[str, str, str], dict[tuple[int, int], float]] = {}
+    states: dict[str, set[str]] = {}
+    charges: dict[str, dict[str, float]] = {}
+    total = 0
+    for deck, runs in results:
+        total += bisection.check_totals(deck, runs)
+        for search in deck.searches:
+            value = bisection.bound(deck, search, runs[search.key])
+            states.setdefault(deck.pin, set()).add(logic.when(search.state))
+            if value is None:
+                continue
+            i, j = (int(part) for part in search.key.split("_")[2:4])
+            entry = worst.setdefault((deck.pin, search.kind, search.edge), {})
+            entry[(i, j)] = max(value, entry.get((i, j), value))
+        for run in deck.charges:
+            for name, value in bisection.charge(deck, run, runs[run.key]).items():
+                edge = run.edge if name == deck.pin else ("fall" if run.edge == "rise" else "rise")
+                pin = charges.setdefault(name, {})
+                pin[edge] = max(value, pin.get(edge, value))
+
+    slews = job.constraint_slews
+    points = [(i, j) for i in range(len(slews)) for j in range(len(slews))]
+
+    def table(pin: str, kind: str, edge: str) -> ConstraintTable:
+        entry = worst.get((pin, kind, edge), {})
+        missing = [point for point in points if point not in entry]
+        if missing:
+            raise GiselError(f"{job.plan.name}: the {kind} of {pin} {edge} lacks grid points {missing}")
+        return ConstraintTable(slews, slews, tuple(tuple(entry[(i, j)] for j in range(len(slews)))
+                                                   for i in range(len(slews))))
+
+    found = []
+    clock = job.plan.clocked.clock
+    for pin, companion in clocked.pairs(job.plan):
+        searched = tuple(sorted(states.get(pin, ())))
+        for kind, timing_type in (("setup", "setup_rising"), ("hold", "hold_rising")):
+            rise, fall = table(pin, kind, "rise"), table(pin, kind, "fall")
+            found.append(ConstraintFigures(pin, clock, timing_type, searched, rise, fall))
+            found.append(ConstraintFigures(companion, clock, timing_type, searched, fall, rise))
+    return found, charges, total
 
 
 @dataclass(frozen=True)
@@ -188,42 +375,50 @@ def leakage(job: Task, deck: decks.Deck, runs: dict) -> tuple[tuple[str, float],
                 volts = job.corner.vdd * levels[port]
             else:
                 continue
-            power -= volts * runs[str(index)][f"i(v{port.lower()})"]
+            power -= volts * runs[str(index)][decks.current_name(deck, port)]
         found.append((logic.when(state), power * 1e9))
     return tuple(found)
 
 
-def cell_figures(job: Task, arcs: list[tuple[ArcFigures, dict]], leak: tuple) -> CellFigures:
+def cell_figures(job: Task, arcs: list[tuple[ArcFigures, dict]], leak: tuple,
+                 data_charges: dict[str, dict[str, float]] | None = None,
+                 constraints: tuple[ConstraintFigures, ...] = ()) -> CellFigures:
+    """Pins, arcs and leakage of a cell; data pins of a clocked cell take their charges from the charge runs."""
     pins = []
+    clock = job.plan.clocked.clock if job.plan.clocked else None
     for port in job.plan.inputs:
         charges = [charge for figures, charge in arcs if figures.related == port.name]
-        if not charges:
-            raise GiselError(f"{job.plan.name}: input {port.name} drives no arc, so it has no capacitance yet")
+        if data_charges and port.name in data_charges:
+            charges.append(data_charges[port.name])
+        if not charges or any(set(charge) != {"rise", "fall"} for charge in charges):
+            raise GiselError(f"{job.plan.name}: input {port.name} has no charge of both edges, so it has no "
+                             "capacitance yet")
         rise = max(charge["rise"] for charge in charges) / job.corner.vdd
         fall = max(charge["fall"] for charge in charges) / job.corner.vdd
         pins.append(PinFigures(port.name, "input", rise_capacitance=rise, fall_capacitance=fall,
-                               max_transition=job.grid.slews[-1]))
+                               max_transition=job.grid.slews[-1], clock=port.name == clock))
     for port in job.plan.outputs:
         pins.append(PinFigures(port.name, "output", function=job.plan.functions[port.name],
                                max_capacitance=job.grid.loads[-1]))
     supplies = tuple((port.name, PG_TYPES[port.name]) for port in job.plan.ports if port.name in PG_TYPES)
     area = round(job.plan.width * template.ROW_HEIGHT, 4)
+    flip_flops = clocked.flip_flops(job.plan) if job.plan.clocked else ()
     return CellFigures(job.plan.name, area, supplies, tuple(pins), tuple(figures for figures, _ in arcs), leak,
-                       dont_use=not job.plan.functions)
+                       dont_use=not job.plan.functions, flip_flops=flip_flops, constraints=tuple(constraints))
 
 
-def characterise(plans: list[CellPlan], corner: Corner, extracted: Path, work: Path, workers: int) -> LibraryFigures:
+def characterise(plans: list[CellPlan], corner: Corner, extracted: Path, work: Path, workers: int,
+                 slews: tuple[float, ...] = grids.SLEWS_NS, loads: tuple[float, ...] = grids.LOADS_FF,
+                 constraint_slews: tuple[float, ...] = grids.CONSTRAINT_SLEWS_NS) -> LibraryFigures:
     """Characterise every cell at one corner, all decks sharing one pool."""
     start = time.monotonic()
-    jobs = [task(plan, corner, extracted) for plan in plans]
+    jobs = [task(plan, corner, extracted, slews, loads, constraint_slews) for plan in plans]
     print(f"characterise {corner.name}: {len(plans)} cells on {workers} workers", flush=True)
 
-    # leakage, arcs with one side state, and side-state probes of the others
-    first: list[tuple[decks.Deck, dict]] = []
+    # leakage, arcs with one side state, side-state probes of the others, and setup and hold searches
+    first: list[tuple] = []
     owners: list[tuple[int, str, logic.Arc | None]] = []
     for number, job in enumerate(jobs):
-        first.append(leakage_deck(job))
-        owners.append((number, "leakage", None))
         for arc in job.arcs:
             if len(arc.states) == 1:
                 items, kind = arc_decks(job, arc, [0], job.grid.points(), "sweep"), "sweep"
@@ -231,33 +426,69 @@ def characterise(plans: list[CellPlan], corner: Corner, extracted: Path, work: P
                 items, kind = arc_decks(job, arc, list(range(len(arc.states))), job.grid.probes(), "probe"), "probe"
             first += items
             owners += [(number, kind, arc)] * len(items)
-    print(f"characterise {corner.name}: leakage, sweeps and side-state probes, {len(first)} decks", flush=True)
-    first_runs = pool.run(first, work, workers)
+        if job.plan.clocked:
+            items = constraint_decks(job)
+            first += items
+            owners += [(number, "constraint", None)] * len(items)
+        first.append(leakage_deck(job))
+        owners.append((number, "leakage", None))
+    print(f"characterise {corner.name}: leakage, sweeps, side-state probes and constraint searches, "
+          f"{len(first)} decks", flush=True)
 
-    # sweep the full grid in the slowest side states
-    leaks: dict[int, tuple] = {}
+    # sweep the full grid in the slowest side states as soon as an arc's probes are in
+    waiting = {}
+    for number, kind, arc in owners:
+        if kind == "probe":
+            waiting[(number, arc)] = waiting.get((number, arc), 0) + 1
     probes: dict[tuple[int, logic.Arc], list] = {}
-    sweeps: dict[tuple[int, logic.Arc], list] = {}
-    for (number, kind, arc), (deck, _), runs in zip(owners, first, first_runs):
-        if kind == "leakage":
-            leaks[number] = leakage(jobs[number], deck, runs)
-        else:
-            (probes if kind == "probe" else sweeps).setdefault((number, arc), []).append((deck, runs))
-    second: list[tuple[decks.Deck, dict]] = []
-    second_owners: list[tuple[int, logic.Arc]] = []
-    for (number, arc), found in probes.items():
-        items = arc_decks(jobs[number], arc, keep_states(arc, found), jobs[number].grid.points(), "sweep")
-        second += items
-        second_owners += [(number, arc)] * len(items)
-    if second:
-        print(f"characterise {corner.name}: full grid in the slowest side states, {len(second)} decks", flush=True)
-        for owner, item, runs in zip(second_owners, second, pool.run(second, work, workers)):
-            sweeps.setdefault(owner, []).append((item[0], runs))
+    items = list(first)
 
-    # gather tables, capacitances and leakage
+    def follow(index: int, runs: dict) -> list[tuple]:
+        number, kind, arc = owners[index]
+        if kind != "probe":
+            return []
+        found = probes.setdefault((number, arc), [])
+        found.append((items[index][0], runs))
+        if len(found) < waiting[(number, arc)]:
+            return []
+        sweep = arc_decks(jobs[number], arc, keep_states(arc, found), jobs[number].grid.points(), "sweep")
+        print(f"characterise {corner.name}: {arc_label(arc)} of {jobs[number].plan.name} over the full grid in "
+              f"{len(sweep)} decks", flush=True)
+        owners.extend([(number, "sweep", arc)] * len(sweep))
+        items.extend(sweep)
+        return sweep
+
+    all_runs = pool.run(first, work, workers, follow)
+
+    # sort the runs by cell and kind
+    leaks: dict[int, tuple] = {}
+    sweeps: dict[tuple[int, logic.Arc], list] = {}
+    searched: dict[int, list] = {}
+    counts = {"arc transients": 0, "constraint transients": 0, "operating points": 0}
+    for (number, kind, arc), (deck, _), runs in zip(owners, items, all_runs):
+        if kind == "leakage":
+            if jobs[number].plan.clocked:
+                check_levels(jobs[number], deck, runs)
+            leaks[number] = leakage(jobs[number], deck, runs)
+            counts["operating points"] += len(deck.states)
+        elif kind == "constraint":
+            searched.setdefault(number, []).append((deck, runs))
+        else:
+            if kind == "sweep":
+                sweeps.setdefault((number, arc), []).append((deck, runs))
+            counts["arc transients"] += len(deck.transients)
+
+    # gather tables, capacitances, constraints and leakage
     library = LibraryFigures(corner)
     for number, job in enumerate(jobs):
         arcs = [tables(job, arc, sweeps[(number, arc)]) for arc in job.arcs]
-        library.cells.append(cell_figures(job, arcs, leaks[number]))
-    print(f"characterise {corner.name}: done in {time.monotonic() - start:.0f} s", flush=True)
+        if job.plan.clocked:
+            arcs = [(replace(figures, kind="clocked"), charge) for figures, charge in arcs]
+            constraints, data_charges, total = constraint_tables(job, searched[number])
+            counts["constraint transients"] += total
+            library.cells.append(cell_figures(job, arcs, leaks[number], data_charges, tuple(constraints)))
+        else:
+            library.cells.append(cell_figures(job, arcs, leaks[number]))
+    print(f"characterise {corner.name}: done in {time.monotonic() - start:.0f} s; "
+          + ", ".join(f"{count} {kind}" for kind, count in counts.items()), flush=True)
     return library

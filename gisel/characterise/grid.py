@@ -18,6 +18,10 @@ SLEW_HIGH = 0.8
 # the stated point of Verilog delays and datasheets: index 2 of both axes
 STATED = (2, 2)
 
+# setup and hold: CLK slew by data slew in ns, both ends of the slew index included, and their stated point
+CONSTRAINT_SLEWS_NS = (0.05, 0.5, 2.0)
+CONSTRAINT_STATED = (1, 1)
+
 
 @dataclass(frozen=True)
 class Grid:
@@ -42,6 +46,15 @@ def check_axis(values: tuple[float, ...], low: float, high: float, what: str, un
     # compare in a rounded form so that a product such as 3 x 0.05 is not refused
     if round(values[0], 9) < round(low, 9) or round(values[-1], 9) > round(high, 9):
         raise GiselError(f"the {what} index {values} leaves {low:g} to {high:g} {unit}")
+
+
+def constraint_slews(slews: tuple[float, ...] = CONSTRAINT_SLEWS_NS) -> tuple[float, ...]:
+    """Slews of the setup and hold tables, which must reach both ends of the slew index."""
+    check_axis(slews, *SLEW_RANGE_NS, "constraint slew", "ns")
+    if round(slews[0], 9) != round(SLEW_RANGE_NS[0], 9) or round(slews[-1], 9) != round(SLEW_RANGE_NS[-1], 9):
+        raise GiselError(f"the constraint slew index {slews} must start at {SLEW_RANGE_NS[0]:g} ns and end at "
+                         f"{SLEW_RANGE_NS[1]:g} ns, the ends of the slew index")
+    return tuple(slews)
 
 
 def grid(drive: int, slews: tuple[float, ...] = SLEWS_NS, loads: tuple[float, ...] = LOADS_FF) -> Grid:

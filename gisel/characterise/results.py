@@ -28,7 +28,24 @@ class Table:
 
 
 @dataclass(frozen=True)
+class ConstraintTable:
+    """A setup or hold table in ns over the clock's slew (ns) and the data pin's slew (ns)."""
+
+    related_slews: tuple[float, ...]
+    data_slews: tuple[float, ...]
+    values: tuple[tuple[float, ...], ...]
+
+    def __post_init__(self):
+        if len(self.values) != len(self.related_slews) or any(len(row) != len(self.data_slews)
+                                                               for row in self.values):
+            raise GiselError("a constraint table's values do not fit its indices")
+
+
+@dataclass(frozen=True)
 class ArcFigures:
+    """Tables of one arc. A clocked arc's falling tables belong to the rising clock and its rising tables to the
+    precharge at the falling clock."""
+
     related: str
     pin: str
     sense: str
@@ -39,6 +56,29 @@ class ArcFigures:
     fall_transition: Table
     rise_energy: Table
     fall_energy: Table
+    kind: str = "combinational"
+
+
+@dataclass(frozen=True)
+class ConstraintFigures:
+    """Setup or hold of a data pin against the rising clock, each entry the slowest of its states."""
+
+    pin: str
+    related: str
+    timing_type: str
+    states: tuple[str, ...]
+    rise_constraint: ConstraintTable
+    fall_constraint: ConstraintTable
+
+
+@dataclass(frozen=True)
+class FlipFlop:
+    """A Liberty ff group whose state is preset to 1 while `preset` holds."""
+
+    variables: tuple[str, str]
+    clocked_on: str
+    next_state: str
+    preset: str
 
 
 @dataclass(frozen=True)
@@ -50,6 +90,7 @@ class PinFigures:
     fall_capacitance: float = 0.0
     max_capacitance: float = 0.0
     max_transition: float = 0.0
+    clock: bool = False
 
     @property
     def capacitance(self) -> float:
@@ -65,6 +106,8 @@ class CellFigures:
     arcs: tuple[ArcFigures, ...]
     leakage: tuple[tuple[str, float], ...]
     dont_use: bool = False
+    flip_flops: tuple[FlipFlop, ...] = ()
+    constraints: tuple[ConstraintFigures, ...] = ()
 
     @property
     def cell_leakage(self) -> float:

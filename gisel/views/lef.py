@@ -28,10 +28,10 @@ def rect_lines(layer: str, boxes: kdb.Region, indent: str) -> list[str]:
 
 
 def obstructions(canvas: Canvas) -> dict[str, kdb.Region]:
-    """Routing metal that no pin covers, merged per layer."""
+    """Routing metal and keepouts that no pin covers, merged per layer."""
     result = {}
     for layer in OBSTRUCTION_LAYERS:
-        drawn = [shape.rect for shape in canvas.shapes if shape.layer == layer]
+        drawn = [shape.rect for shape in canvas.shapes + canvas.keepouts if shape.layer == layer]
         pins = [shape.rect for shapes in canvas.pins.values() for shape in shapes if shape.layer == layer]
         rest = region(drawn) - region(pins)
         if not rest.is_empty():
@@ -41,7 +41,7 @@ def obstructions(canvas: Canvas) -> dict[str, kdb.Region]:
 
 def antenna_lines(plan: CellPlan, canvas: Canvas, port: Port) -> list[str]:
     """Gate and diffusion area that a signal pin reaches, for the router's antenna check."""
-    if port.use != "signal":
+    if port.use not in ("signal", "clock"):
         return []
     gate = plan.gate_area(port.name)
     diffusion = canvas.diffusion_area(port.name)

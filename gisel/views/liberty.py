@@ -8,7 +8,7 @@ from liberty.parser import parse_liberty
 
 from gisel.characterise import grid as grids
 from gisel.characterise.logic import Expression
-from gisel.characterise.results import CellFigures, LibraryFigures, Table
+from gisel.characterise.results import CellFigures, ConstraintTable, LibraryFigures, Table
 from gisel.tech import GiselError
 
 GENERATOR = "gisel characterise (make lib)"
@@ -34,6 +34,18 @@ THRESHOLDS = {
 }
 DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 ENERGY_TABLES = ("rise_power", "fall_power")
+CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
+
+# the delay tables of each timing type that the writer uses; a clocked arc's output falls at the rising clock and
+# rises at the falling clock, which asserts the ff group's preset
+TIMING_TABLES = {
+    "combinational": DELAY_TABLES,
+    "rising_edge": ("cell_fall", "fall_transition"),
+    "preset": ("cell_rise", "rise_transition"),
+}
+CLOCKED_TIMINGS = (("rising_edge", "non_unate"), ("preset", "negative_unate"))
+CONSTRAINT_TYPES = ("setup_rising", "hold_rising")
+FLIP_FLOP = ("clocked_on", "next_state", "preset")
 SUPPLY_LEVELS = {"primary_power": "vdd", "nwell": "vdd", "primary_ground": "0", "pwell": "0"}
 
 
@@ -59,17 +71,30 @@ def template_name(kind: str, table: Table) -> str:
     return f"gisel_{kind}_{len(table.slews)}x{len(table.loads)}_{loads}"
 
 
-def table_lines(name: str, template: str, table: Table, depth: int) -> list[str]:
+def constraint_template_name(table: ConstraintTable) -> str:
+    ends = "_".join(number(slew).replace(".", "p") for slew in (table.data_slews[0], table.data_slews[-1]))
+    return f"gisel_constraint_{len(table.related_slews)}x{len(table.data_slews)}_{ends}"
+
+
+def grid_lines(name: str, template: str, first: str, second: str, values, depth: int) -> list[str]:
     pad = INDENT * depth
-    rows = [index(row) for row in table.values]
-    lines = [f"{pad}{name} (\"{template}\") {{",
-             f"{pad}{INDENT}index_1 ({index(table.slews)});",
-             f"{pad}{INDENT}index_2 ({index(fF_to_pF(load) for load in table.loads)});"]
+    rows = [index(row) for row in values]
+    lines = [f"{pad}{name} (\"{template}\") {{", f"{pad}{INDENT}index_1 ({first});", f"{pad}{INDENT}index_2 ({second});"]
     lines.append(f"{pad}{INDENT}values ({rows[0]}" + ("," if len(rows) > 1 else ");"))
     for number_of_row, row in enumerate(rows[1:], start=2):
         lines.append(f"{pad}{INDENT * 2}{row}" + ("," if number_of_row < len(rows) else ");"))
     lines.append(f"{pad}}}")
     return lines
+
+
+def table_lines(name: str, template: str, table: Table, depth: int) -> list[str]:
+    return grid_lines(name, template, index(table.slews), index(fF_to_pF(load) for load in table.loads),
+                      table.values, depth)
+
+
+def constraint_lines(name: str, table: ConstraintTable, depth: int) -> list[str]:
+    return grid_lines(name, constraint_template_name(table), index(table.related_slews), index(table.data_slews),
+                      table.values, depth)
 
 
 def templates(library: LibraryFigures) -> list[str]:
@@ -87,6 +112,49 @@ def templates(library: LibraryFigures) -> list[str]:
                   f"{INDENT * 2}index_1 ({index(table.slews)});",
                   f"{INDENT * 2}index_2 ({index(fF_to_pF(load) for load in table.loads)});",
                   f"{INDENT}}}"]
+
+    # setup and hold: clock slew by data slew
+    constraints = {}
+    for cell in library.cells:
+        for constraint in cell.constraints:
+            constraints.setdefault(constraint_template_name(constraint.rise_constraint), constraint.rise_constraint)
+    for name, table in constraints.items():
+        lines += [f"{INDENT}lu_table_template (\"{name}\") {{",
+                  f"{INDENT * 2}variable_1 : related_pin_transition;",
+                  f"{INDENT * 2}variable_2 : constrained_pin_transition;",
+                  f"{INDENT * 2}index_1 ({index(table.related_slews)});",
+                  f"{INDENT * 2}index_2 ({index(table.data_slews)});",
+                  f"{INDENT}}}"]
+    return lines
+
+
+def flip_flop_lines(cell: CellFigures, depth: int) -> list[str]:
+    pad, inner = INDENT * depth, INDENT * (depth + 1)
+    lines = []
+    for flop in cell.flip_flops:
+        first, second = flop.variables
+        lines += [f"{pad}ff (\"{first}\", \"{second}\") {{", f"{inner}clocked_on : \"{flop.clocked_on}\";",
+                  f"{inner}next_state : \"{flop.next_state}\";", f"{inner}preset : \"{flop.preset}\";", f"{pad}}}"]
+    return lines
+
+
+def timing_lines(arc, depth: int) -> list[str]:
+    """One timing group of a combinational arc, or the rising-edge and preset groups of a clocked one."""
+    pad, inner = INDENT * depth, INDENT * (depth + 1)
+    delay = template_name("delay", arc.cell_rise)
+    if arc.kind == "clocked":
+        groups = CLOCKED_TIMINGS
+    elif arc.kind == "combinational":
+        groups = (("combinational", arc.sense),)
+    else:
+        raise GiselError(f"the arc {arc.related} to {arc.pin} is of kind {arc.kind}, which gisel cannot write")
+    lines = []
+    for timing_type, sense in groups:
+        lines += [f"{pad}timing () {{", f"{inner}related_pin : \"{arc.related}\";",
+                  f"{inner}timing_sense : {sense};", f"{inner}timing_type : {timing_type};"]
+        for name in TIMING_TABLES[timing_type]:
+            lines += table_lines(name, delay, getattr(arc, name), depth + 1)
+        lines.append(f"{pad}}}")
     return lines
 
 
@@ -113,6 +181,8 @@ def cell_lines(cell: CellFigures) -> list[str]:
         if pg_type in ("nwell", "pwell"):
             lines.append(f"{inner}{INDENT}physical_connection : device_layer;")
         lines.append(f"{inner}}}")
+    if cell.flip_flops:
+        lines += flip_flop_lines(cell, 2)
 
     # signal pins
     deep = inner + INDENT
@@ -120,22 +190,25 @@ def cell_lines(cell: CellFigures) -> list[str]:
         lines += [f"{inner}pin (\"{pin.name}\") {{", f"{deep}direction : {pin.direction};",
                   f"{deep}related_power_pin : \"VPWR\";", f"{deep}related_ground_pin : \"VGND\";"]
         if pin.direction == "input":
+            if pin.clock:
+                lines.append(f"{deep}clock : true;")
             lines += [f"{deep}capacitance : {number(fF_to_pF(pin.capacitance))};",
                       f"{deep}rise_capacitance : {number(fF_to_pF(pin.rise_capacitance))};",
                       f"{deep}fall_capacitance : {number(fF_to_pF(pin.fall_capacitance))};",
                       f"{deep}max_transition : {number(pin.max_transition)};"]
+            for constraint in (item for item in cell.constraints if item.pin == pin.name):
+                lines += [f"{deep}timing () {{", f"{deep}{INDENT}related_pin : \"{constraint.related}\";",
+                          f"{deep}{INDENT}timing_type : {constraint.timing_type};"]
+                for name in CONSTRAINT_TABLES:
+                    lines += constraint_lines(name, getattr(constraint, name), 4)
+                lines.append(f"{deep}}}")
             lines.append(f"{inner}}}")
             continue
         lines += [f"{deep}function : \"{pin.function}\";",
                   f"{deep}max_capacitance : {number(fF_to_pF(pin.max_capacitance))};"]
         for arc in (arc for arc in cell.arcs if arc.pin == pin.name):
-            delay = template_name("delay", arc.cell_rise)
             energy = template_name("energy", arc.cell_rise)
-            lines += [f"{deep}timing () {{", f"{deep}{INDENT}related_pin : \"{arc.related}\";",
-                      f"{deep}{INDENT}timing_sense : {arc.sense};", f"{deep}{INDENT}timing_type : combinational;"]
-            for name in DELAY_TABLES:
-                lines += table_lines(name, delay, getattr(arc, name), 4)
-            lines.append(f"{deep}}}")
+            lines += timing_lines(arc, 3)
             lines += [f"{deep}internal_power () {{", f"{deep}{INDENT}related_pin : \"{arc.related}\";"]
             lines += table_lines("rise_power", energy, arc.rise_energy, 4)
             lines += table_lines("fall_power", energy, arc.fall_energy, 4)
@@ -192,6 +265,15 @@ class Timing:
     pin: str
     sense: str
     tables: dict[str, Table]
+    timing_type: str = "combinational"
+
+
+@dataclass(frozen=True)
+class Constraint:
+    pin: str
+    related: str
+    timing_type: str
+    tables: dict[str, ConstraintTable]
 
 
 @dataclass(frozen=True)
@@ -202,6 +284,9 @@ class CellView:
     capacitance: dict[str, float]
     functions: dict[str, str]
     timings: tuple[Timing, ...]
+    flip_flops: tuple[dict[str, str], ...] = ()
+    constraints: tuple[Constraint, ...] = ()
+    clocks: tuple[str, ...] = ()
 
 
 @dataclass(frozen=True)
@@ -244,6 +329,110 @@ def read_table(group, source: str) -> Table:
     return Table(slews, loads, rows)
 
 
+def stated(table: Table | ConstraintTable, i: int, j: int, source: str) -> float:
+    """The entry at a stated index pair, refusing a table too small to hold it."""
+    if i >= len(table.values) or j >= len(table.values[i]):
+        raise GiselError(f"{source}: a table of {len(table.values)} x {len(table.values[0])} has no entry ({i}, {j})")
+    return table.values[i][j]
+
+
+def read_constraint_table(group, source: str) -> ConstraintTable:
+    """A setup or hold table: clock slews, data slews and values, all in ns."""
+    try:
+        related = numbers(group["index_1"][0])
+        data = numbers(group["index_2"][0])
+        rows = tuple(numbers(row) for row in group["values"])
+    except (KeyError, TypeError, IndexError, ValueError) as error:
+        raise GiselError(f"{source}: a constraint table lacks its indices or values ({error})") from error
+    if not all(math.isfinite(value) for value in related + data + tuple(v for row in rows for v in row)):
+        raise GiselError(f"{source}: a constraint table holds a number that is not finite")
+    return ConstraintTable(related, data, rows)
+
+
+def read_flip_flops(cell, source: str) -> tuple[dict[str, str], ...]:
+    """The cell's ff groups as their variables and attributes, refusing one that lacks an attribute."""
+    found = []
+    for group in cell.get_groups("ff"):
+        variables = [text_of(argument) for argument in group.args]
+        if len(variables) != 2:
+            raise GiselError(f"{source}: an ff group names {len(variables)} variables, not two")
+        flop = {"variables": " ".join(variables)}
+        for attribute in FLIP_FLOP:
+            if group.get(attribute) is None:
+                raise GiselError(f"{source}: ff group {variables[0]} lacks {attribute}")
+            flop[attribute] = text_of(group[attribute])
+        Expression(flop["next_state"])
+        found.append(flop)
+    if len({flop["clocked_on"] for flop in found}) > 1:
+        raise GiselError(f"{source}: the ff groups are clocked on different pins")
+    return tuple(found)
+
+
+def read_output_timings(pin, pin_name: str, source: str) -> list[Timing]:
+    """The timing groups of an output with their delay tables and the energy tables of their related pin."""
+    powers = {text_of(group.get("related_pin")): group for group in pin.get_groups("internal_power")}
+    timings = []
+    for timing in pin.get_groups("timing"):
+        related = text_of(timing.get("related_pin"))
+        timing_type = text_of(timing.get("timing_type")) if timing.get("timing_type") is not None else "combinational"
+        if timing_type not in TIMING_TABLES:
+            raise GiselError(f"{source}: the arc {related} to {pin_name} has timing_type {timing_type}, which gisel "
+                             "does not read")
+        if related not in powers:
+            raise GiselError(f"{source}: the arc {related} to {pin_name} has no internal_power")
+        tables = {}
+        for group, names in ((timing, TIMING_TABLES[timing_type]), (powers[related], ENERGY_TABLES)):
+            for table in names:
+                found = group.get_groups(table)
+                if not found:
+                    raise GiselError(f"{source}: the {timing_type} arc {related} to {pin_name} lacks {table}")
+                tables[table] = read_table(found[0], source)
+        timings.append(Timing(related, pin_name, text_of(timing.get("timing_sense")), tables, timing_type))
+    return timings
+
+
+def read_constraints(pin, pin_name: str, source: str) -> list[Constraint]:
+    found = []
+    for timing in pin.get_groups("timing"):
+        related = text_of(timing.get("related_pin"))
+        timing_type = text_of(timing.get("timing_type"))
+        if timing_type not in CONSTRAINT_TYPES:
+            raise GiselError(f"{source}: input {pin_name} has a timing group of type {timing_type}, which gisel does "
+                             "not read")
+        tables = {}
+        for name in CONSTRAINT_TABLES:
+            groups = timing.get_groups(name)
+            if not groups:
+                raise GiselError(f"{source}: the {timing_type} of {pin_name} lacks {name}")
+            tables[name] = read_constraint_table(groups[0], source)
+        found.append(Constraint(pin_name, related, timing_type, tables))
+    return found
+
+
+def check_clocked(view: CellView, inputs: list[str], source: str) -> None:
+    """A cell with ff groups needs its clock marked, every output on the state of one group with its rising-edge and
+    preset arcs, and a setup and a hold on every other input."""
+    clock = view.flip_flops[0]["clocked_on"]
+    if clock not in inputs or clock not in view.clocks:
+        raise GiselError(f"{source}: clocked_on names {clock}, which is no input marked clock : true")
+    variables = [flop["variables"].split()[0] for flop in view.flip_flops]
+    for pin, function in view.functions.items():
+        if function not in variables:
+            raise GiselError(f"{source}: output {pin} has function {function}, which is the state of no ff group")
+        types = {timing.timing_type for timing in view.timings if timing.pin == pin and timing.related == clock}
+        missing = [name for name, _ in CLOCKED_TIMINGS if name not in types]
+        if missing:
+            raise GiselError(f"{source}: output {pin} lacks its {' and '.join(missing)} arc from {clock}")
+    for pin in inputs:
+        if pin == clock:
+            continue
+        types = {constraint.timing_type for constraint in view.constraints
+                 if constraint.pin == pin and constraint.related == clock}
+        missing = [name for name in CONSTRAINT_TYPES if name not in types]
+        if missing:
+            raise GiselError(f"{source}: input {pin} lacks its {' and '.join(missing)} against {clock}")
+
+
 def load(path: Path) -> LibraryView:
     """Read a Liberty file, refusing one that lacks a header attribute, a cell's area or a timing table."""
     path = Path(path)
@@ -275,36 +464,33 @@ def load(path: Path) -> LibraryView:
         for attribute in ("area", "cell_leakage_power"):
             if cell.get(attribute) is None:
                 raise GiselError(f"{source}: no {attribute}")
-        capacitance, functions, timings = {}, {}, []
+        capacitance, functions, timings, constraints, clocks, inputs = {}, {}, [], [], [], []
         for pin in cell.get_groups("pin"):
             pin_name = text_of(pin.args[0])
             direction = text_of(pin.get("direction"))
             if direction == "input":
+                inputs.append(pin_name)
                 if pin.get("capacitance") is None:
                     raise GiselError(f"{source}: input {pin_name} has no capacitance")
                 capacitance[pin_name] = figure(pin["capacitance"], source, f"capacitance of {pin_name}") * 1000
+                if pin.get("clock") is not None and text_of(pin["clock"]) == "true":
+                    clocks.append(pin_name)
+                constraints += read_constraints(pin, pin_name, source)
             elif direction == "output":
                 if pin.get("function") is None:
                     raise GiselError(f"{source}: output {pin_name} has no function")
                 functions[pin_name] = text_of(pin["function"])
-                powers = {text_of(group.get("related_pin")): group for group in pin.get_groups("internal_power")}
-                for timing in pin.get_groups("timing"):
-                    related = text_of(timing.get("related_pin"))
-                    if related not in powers:
-                        raise GiselError(f"{source}: the arc {related} to {pin_name} has no internal_power")
-                    tables = {}
-                    for group, names in ((timing, DELAY_TABLES), (powers[related], ENERGY_TABLES)):
-                        for table in names:
-                            found = group.get_groups(table)
-                            if not found:
-                                raise GiselError(f"{source}: the arc {related} to {pin_name} lacks {table}")
-                            tables[table] = read_table(found[0], source)
-                    timings.append(Timing(related, pin_name, text_of(timing.get("timing_sense")), tables))
+                timings += read_output_timings(pin, pin_name, source)
                 if not pin.get_groups("timing") and Expression(functions[pin_name]).pins():
                     raise GiselError(f"{source}: output {pin_name} depends on inputs but has no timing")
             else:
                 raise GiselError(f"{source}: pin {pin_name} has no direction")
-        cells[name] = CellView(name, figure(cell["area"], source, "area"),
-                               figure(cell["cell_leakage_power"], source, "cell_leakage_power"), capacitance,
-                               functions, tuple(timings))
+        view = CellView(name, figure(cell["area"], source, "area"),
+                        figure(cell["cell_leakage_power"], source, "cell_leakage_power"), capacitance, functions,
+                        tuple(timings), read_flip_flops(cell, source), tuple(constraints), tuple(clocks))
+        if view.flip_flops:
+            check_clocked(view, inputs, source)
+        elif constraints or any(timing.timing_type != "combinational" for timing in timings):
+            raise GiselError(f"{source}: clocked arcs or constraints without an ff group")
+        cells[name] = view
     return LibraryView(text_of(library.args[0]), path, vdd, temp, cells)

@@ -8,8 +8,9 @@ The package's own characteriser then runs ngspice on the netlists that `signoff 
 and gives a Liberty file for each corner of the specification, the Verilog models with delays
 taken from the typical corner, and a one-page datasheet of each cell.
 
-The cells of this release are the row template cells:
+The cells of this release are the carry stage and the row template cells:
 
+- gisel_carry2_1 (two-bit self-clocked differential carry stage with buffered outputs)
 - gisel_inv_1, gisel_inv_2, gisel_inv_4 (inverters)
 - gisel_tap_1 (well and substrate tie)
 - gisel_fill_1, gisel_fill_2, gisel_fill_4 (row fill)
@@ -23,6 +24,7 @@ pins.
 - Python 3.11, as `python3.11` on the path
 - the SKY130 PDK, with sky130A under `$PDK_ROOT`
 - Magic, netgen, KLayout, ngspice and OpenROAD, as installed on this machine
+- GNU patch, which the tests use to apply the planted fault and the test cases to a copy
 - the `signoff` command, which gives the project's sign-off verdict
 
 A sign-off run ends with a verdict line. Only a last line of `SIGNOFF PASS` means that the
@@ -62,6 +64,10 @@ Each step runs again only when the package's sources have changed since the last
 `make signoff` keeps the run's output in build/signoff.log and fails exactly when `signoff run`
 exits with a non-zero status, so `make test` fails on FAIL and ERROR. An OPEN verdict does not
 fail `make test`, but it is still not a sign-off.
+
+A test case that fails today stays in the suite and is listed in tests/misses.toml with what
+was seen and why. pytest marks a listed test as an expected failure and prints the list at the
+end of every run, and CI prints the file before the tests.
 
 ## Other targets
 
