@@ -125,10 +125,11 @@ Findings of the plan review
        search on a three-input test cell and checks, at a grid point that the search skips, that
        the table holds the slowest of every side state. CI prints the core count and the time of
        each stage. For the carry stage, the probe runs all 16 legal states in which an output
-       falls, and the sweep keeps two or three of them. In one ``make lib`` run on 8 cores the
-       three corners took 257, 258 and 301 s (13 min 54 s in all, within the 15-minute
-       budget). About 1,900 of the roughly 2,300 transients of each corner are the carry
-       stage's setup and hold searches, which are the lever if the budget tightens.
+       falls, and the sweep keeps two or three of them. In a CI run on a fresh clone with 8
+       cores, ``make lib`` took 917 s (290, 297 and 317 s for the three corners, within the
+       15-minute budget) and the whole CI 1,430 s. About 1,900 of the roughly 2,300 transients
+       of each corner are the carry stage's setup and hold searches, which are the lever if the
+       budget tightens.
    * - R7
      - OpenROAD's ``tapcell -distance`` given the template pitch places taps at twice that
        distance in interior rows and staggers odd rows. Some cells are then farther than 15 um
