@@ -119,11 +119,11 @@ def buffer_strip(half: Half, second_w: float, first_w: float, x0: int, columns: 
     return Strip(wide.mos, x0, y0, wide.columns + [column], wide.gates + [gate], spans)
 
 
-def buffer_width(second_w: float, fingers: int) -> int:
-    """Width of the buffer's diffusion, as buffer_strip draws it."""
-    wide = device.mos(tech.NFET, second_w, carry2.GATE_L, fingers)
-    to_column = wide.columns[1].centre - (wide.gates[0][0] + wide.gates[0][1]) // 2
-    return wide.width_nm + rule("poly.4") + half_l() + to_column + rule("licon.1") // 2 + rule("licon.5a")
+def buffer_width(second_w: float, first_w: float, columns: list[str]) -> int:
+    """Width of the buffer's diffusion, from a trial drawing at the origin."""
+    trial = Half()
+    buffer_strip(trial, second_w, first_w, 0, columns)
+    return max(x1 for layer, x0, y0, x1, y1, net in trial.pieces if layer == LAYER.DIFF)
 
 
 def half_l() -> int:
@@ -174,6 +174,14 @@ def li_column(half: Half, x: int, y0: int, y1: int, net: str) -> None:
     half.box(LAYER.LI1, x - rule("li.1") // 2, y0, x + rule("li.1") // 2, y1, net)
 
 
+def mcons(shapes, track: int, xs: list[int]) -> None:
+    """An mcon from li1 up to `track` at every x in `xs`."""
+    y = track_y(track)
+    half_contact = rule("ct.1") // 2
+    for x in xs:
+        shapes.box(LAYER.MCON, x - half_contact, y - half_contact, x + half_contact, y + half_contact)
+
+
 def wire(shapes, net: str, track: int, xs: list[int], reach: int | None = None) -> None:
     """A met1 wire on `track` with an mcon down to li1 at every x in `xs`, running on to `reach`."""
     y = track_y(track)
@@ -182,8 +190,7 @@ def wire(shapes, net: str, track: int, xs: list[int], reach: int | None = None) 
     across = half_contact + rule("m1.4")
     ends = xs + ([reach] if reach is not None else [])
     shapes.box(LAYER.MET1, min(ends) - along, y - across, max(ends) + along, y + across, net)
-    for x in xs:
-        shapes.box(LAYER.MCON, x - half_contact, y - half_contact, x + half_contact, y + half_contact)
+    mcons(shapes, track, xs)
 
 
 def nearest_grid(x: int, low: int, high: int, taken: list[int]) -> int:
@@ -240,14 +247,14 @@ def draw_half(plan: CellPlan, units: list[Device], nets: dict[str, str], ports: 
     # place the strips from the centre outward
     centre = snap(template.width_of(SITES)) // 2
     widths = [device.mos(tech.NFET, cross.w, carry2.GATE_L, len(cross_columns) - 1).width_nm,
-              buffer_width(second_n.w, second_n.fingers),
+              buffer_width(second_n.w, first_n.w, buffer_columns),
               device.mos(tech.NFET, units[0].w, carry2.GATE_L, len(chain_columns) - 1).width_nm]
     cross_x = centre - BREAK // 2 - widths[0]
     buffer_x = cross_x - BREAK - widths[1]
     chain_x = buffer_x - BREAK - widths[2]
     if chain_x < snap(template.DIFF_KEEPOUT):
-        raise GiselError(f"{plan.name}: the strips need {SITES * 2 * snap(template.SITE_WIDTH) - 2 * chain_x} nm "
-                         f"more than {SITES} sites give")
+        raise GiselError(f"{plan.name}: the strips need {2 * (snap(template.DIFF_KEEPOUT) - chain_x)} nm more "
+                         f"than {SITES} sites give")
     chain = strip(half, tech.NFET, units[0].w, chain_x, chain_columns)
     buffer = buffer_strip(half, second_n.w, first_n.w, buffer_x, buffer_columns)
     cross_n = strip(half, tech.NFET, cross.w, cross_x, cross_columns)
@@ -427,6 +434,7 @@ def draw(plan: CellPlan) -> Canvas:
                 x = (x0 + x1) // 2
                 drops[(net, mirror)].append(width - x if mirror else x)
     cross_latch(canvas, width // 2, drops)
+
     # keep routing off and beside the latch wires
     low = min(min(xs) for xs in drops.values()) - snap(template.SITE_WIDTH)
     high = max(max(xs) for xs in drops.values()) + snap(template.SITE_WIDTH)
@@ -477,7 +485,4 @@ def cross_latch(canvas: Canvas, centre: int, drops: dict) -> None:
 
     # drop to every li1 pad and column of the latch nodes
     for (net, mirror), xs in drops.items():
-        track = lower if (net == "Q") != mirror else upper
-        y = track_y(track)
-        for x in xs:
-            canvas.box(LAYER.MCON, x - half_contact, y - half_contact, x + half_contact, y + half_contact)
+        mcons(canvas, lower if (net == "Q") != mirror else upper, xs)
