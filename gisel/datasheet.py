@@ -12,9 +12,9 @@ from matplotlib.figure import Figure
 from matplotlib.patches import Rectangle
 
 from gisel import cells, template
+from gisel import grid as grids
 from gisel.characterise import clocked
-from gisel.characterise import grid as grids
-from gisel.characterise.corners import SPEC_CORNERS
+from gisel.corners import SPEC_CORNERS
 from gisel.tech import LAYER, PIN_LAYERS, GiselError
 from gisel.views import liberty
 

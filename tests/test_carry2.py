@@ -12,7 +12,7 @@ import pytest
 
 from gisel.cells import carry2, weights
 from gisel.cells.plan import Device
-from gisel.characterise.logic import Expression
+from gisel.logic import Expression
 from gisel.tech import NFET, PFET, GiselError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -29,7 +29,7 @@ import json
 
 import gisel
 from gisel.cells import carry2, weights
-from gisel.characterise.logic import Expression
+from gisel.logic import Expression
 
 found = weights.weights(carry2.devices(), Expression(carry2.LEGAL).pins())
 print(json.dumps({

@@ -11,7 +11,7 @@ import pytest
 
 from gisel import build, cells, template
 from gisel.cells import carry2, carry2_layout
-from gisel.tech import LAYER, rule
+from gisel.tech import LAYER, GiselError, rule
 from gisel.views import lef
 
 
@@ -214,6 +214,30 @@ def test_too_few_sites_refused(monkeypatch):
     plan = cells.get("gisel_carry2_1")
     with pytest.raises(Exception, match="sites"):
         plan.layout()
+
+
+def test_gates_drawn_at_the_plans_gate_length(monkeypatch, tmp_path):
+    monkeypatch.setattr(carry2_layout, "SITES", carry2_layout.SITES + 4)
+    plan = cells.get("gisel_carry2_1")
+    variant = dataclasses.replace(plan, devices=tuple(dataclasses.replace(d, l=0.55) for d in plan.devices))
+    print("drawing the stage with every gate 0.55 um long, on four more sites")
+    path = tmp_path / "long.gds"
+    variant.layout().component.write_gds(path, with_metadata=False)
+    layout = kdb.Layout()
+    layout.read(str(path))
+    gates = region(layout, LAYER.POLY) & region(layout, LAYER.DIFF)
+    lengths = {polygon.bbox().width() for polygon in gates.each()}
+    print(f"{gates.count()} gates, drawn lengths {sorted(lengths)} nm")
+    assert lengths == {550}
+
+
+def test_mixed_gate_lengths_refused():
+    plan = cells.get("gisel_carry2_1")
+    longer = dataclasses.replace(plan.devices[0], l=0.6)
+    variant = dataclasses.replace(plan, devices=(longer,) + plan.devices[1:])
+    print(f"drawing the stage with {longer.name} at {longer.l} um and the rest at {plan.devices[1].l} um")
+    with pytest.raises(GiselError, match="one gate length, but the devices have 0.5, 0.6 um"):
+        variant.layout()
 
 
 def test_keepout_on_unknown_layer_refused():

@@ -5,9 +5,10 @@ from pathlib import Path
 
 import pytest
 
+from gisel import corners, grid, logic
 from gisel.cells.plan import VGND, VNB, VPB, VPWR, CellPlan, Port
-from gisel.characterise import corners, deck, flow, grid, logic, parse
-from gisel.characterise.results import Table
+from gisel.characterise import deck, flow, parse
+from gisel.figures import Table
 from gisel.tech import GiselError
 
 ROOT = Path(__file__).resolve().parents[1]

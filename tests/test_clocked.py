@@ -10,11 +10,11 @@ from pathlib import Path
 import pytest
 from liberty.parser import parse_liberty
 
-from gisel import cells, datasheet
-from gisel.characterise import bisection, clocked, flow, grid, logic, parse, pool
-from gisel.characterise.corners import SPEC_CORNERS, TYPICAL, Corner
-from gisel.characterise.results import (ArcFigures, CellFigures, ConstraintFigures, ConstraintTable,
-                                        LibraryFigures, PinFigures, Table)
+from gisel import cells, datasheet, grid, logic
+from gisel.characterise import bisection, clocked, flow, parse, pool
+from gisel.corners import SPEC_CORNERS, TYPICAL, Corner
+from gisel.figures import (ArcFigures, CellFigures, ConstraintFigures, ConstraintTable, LibraryFigures,
+                           PinFigures, Table)
 from gisel.tech import GiselError
 from gisel.views import liberty, spice, verilog
 

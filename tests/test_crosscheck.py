@@ -10,7 +10,7 @@ import pytest
 from liberty.parser import parse_liberty
 
 from gisel import build, cells, tech
-from gisel.characterise.corners import TYPICAL
+from gisel.corners import TYPICAL
 from test_liberty import liberty_file
 
 ROOT = Path(__file__).resolve().parents[1]

@@ -7,8 +7,8 @@ from pathlib import Path
 import pytest
 
 from gisel import build, datasheet
-from gisel.characterise import grid as grids
-from gisel.characterise.corners import SPEC_CORNERS, TYPICAL
+from gisel import grid as grids
+from gisel.corners import SPEC_CORNERS, TYPICAL
 from gisel.tech import GiselError
 from gisel.views import liberty
 

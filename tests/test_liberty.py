@@ -7,8 +7,8 @@ import pytest
 from liberty.parser import parse_liberty
 
 from gisel import cells
-from gisel.characterise.corners import SPEC_CORNERS, TYPICAL, Corner
-from gisel.characterise.results import ArcFigures, CellFigures, LibraryFigures, PinFigures, Table
+from gisel.corners import SPEC_CORNERS, TYPICAL, Corner
+from gisel.figures import ArcFigures, CellFigures, LibraryFigures, PinFigures, Table
 from gisel.tech import GiselError
 from gisel.views import liberty
 

@@ -7,7 +7,7 @@ import pytest
 
 from gisel.cells.plan import VGND, VNB, VPB, VPWR, CellPlan, Port
 from gisel.characterise import flow, pool
-from gisel.characterise.corners import SPEC_CORNERS, TYPICAL
+from gisel.corners import SPEC_CORNERS, TYPICAL
 
 CASES = Path(__file__).parent / "cases"
 

@@ -229,7 +229,7 @@ def test_antenna_ratios_match_the_rules():
 
 
 def test_corner_table_matches_the_characteriser():
-    from gisel.characterise.corners import SPEC_CORNERS
+    from gisel.corners import SPEC_CORNERS
     print("reading the corner table")
     table = read_table(GUIDE.read_text(), "Corners", 4)
     assert sorted(table) == sorted(SPEC_CORNERS)
@@ -240,7 +240,8 @@ def test_corner_table_matches_the_characteriser():
 
 
 def test_characterisation_table_matches_the_characteriser():
-    from gisel.characterise import corners, deck, flow, grid
+    from gisel import corners, grid
+    from gisel.characterise import deck, flow
     print("reading the characterisation table")
     text = GUIDE.read_text()
     table = {item: cells[0] for item, cells in read_table(text, "Characterisation", 2).items()}

@@ -85,7 +85,7 @@ def test_lef_obstructions_cover_rails_on_li1():
 
 
 def typical_library():
-    from gisel.characterise.corners import TYPICAL
+    from gisel.corners import TYPICAL
     from gisel.views import liberty
     path = Path(__file__).parent.parent / "lib" / f"{liberty.library_name(TYPICAL)}.lib"
     return liberty.load(path)
@@ -103,7 +103,7 @@ def test_verilog_function():
 
 
 def test_verilog_delays_are_the_stated_table_entries():
-    from gisel.characterise import grid
+    from gisel import grid
     library = typical_library()
     i, j = grid.STATED
     for name in ("gisel_inv_1", "gisel_inv_4"):

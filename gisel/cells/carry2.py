@@ -1,6 +1,7 @@
 """Two-bit differential carry stage"""
 
 from gisel import tech
+from gisel.cells import carry2_layout
 from gisel.cells.plan import VGND, VNB, VPB, VPWR, CellPlan, Clocked, Device, Port
 from gisel.tech import GiselError
 
@@ -71,7 +72,6 @@ def devices() -> tuple[Device, ...]:
 def plan(drive: int) -> CellPlan:
     if drive != 1:
         raise GiselError(f"gisel_carry2 has no drive {drive}; the only drive is 1")
-    from gisel.cells import carry2_layout
 
     ports = tuple(Port(name, "input", "clock" if name == "CLK" else "signal", "li1") for name in INPUTS)
     ports += (VGND, VNB, VPB, VPWR, Port("CO", "output", "signal", "li1"), Port("CO_N", "output", "signal", "li1"))

@@ -3,7 +3,6 @@
 from dataclasses import dataclass, field
 
 from gisel import device, tech, template
-from gisel.cells import carry2
 from gisel.cells.plan import Canvas, CellPlan, Device, draw_row, draw_well_pins
 from gisel.device import snap
 from gisel.tech import LAYER, GiselError, rule
@@ -34,8 +33,9 @@ RIGHT = {"inner": "XP", "latch": "QN", "other": "Q", "middle": "QNB", "out": "CO
 
 @dataclass
 class Half:
-    """Shapes of one half in the left half's frame, with nets."""
+    """Shapes of one half in the left half's frame, with nets, drawn at one gate length in um."""
 
+    gate_l: float
     pieces: list[tuple] = field(default_factory=list)
     pins: list[tuple] = field(default_factory=list)
     diffusion: list[tuple[str, int]] = field(default_factory=list)
@@ -77,7 +77,7 @@ def track_y(index: int) -> int:
 def strip(half: Half, model: str, w: float, x0: int, columns: list[str]) -> Strip:
     """Draw a strip whose columns carry `columns`, contacted and covered by li1."""
     fingers = len(columns) - 1
-    mos = device.mos(model, w, carry2.GATE_L, fingers)
+    mos = device.mos(model, w, half.gate_l, fingers)
     y0 = snap(template.NFET_DIFF_Y[0]) if model == tech.NFET else snap(template.PFET_DIFF_Y[0])
     for layer, a, b, c, d in mos.rects():
         half.box(layer, a + x0, b + y0, c + x0, d + y0)
@@ -98,36 +98,45 @@ def buffer_strip(half: Half, second_w: float, first_w: float, x0: int, columns: 
     """
     half_contact = rule("licon.1") // 2
     wide = strip(half, tech.NFET, second_w, x0, columns[:-1])
-    narrow = device.mos(tech.NFET, first_w, carry2.GATE_L, 1)
+    narrow = device.mos(tech.NFET, first_w, half.gate_l, 1)
     shared = wide.columns[-1]
     step = wide.x0 + wide.mos.width_nm
-    gate = step + rule("poly.4") + half_l()
+    gate = step + rule("poly.4") + half_l(half)
     column = gate + (wide.columns[-1] - wide.gates[-1])
     end = column + half_contact + rule("licon.5a")
     y0 = wide.y0
 
     # narrow diffusion, its gate and its contacts
     half.box(LAYER.DIFF, shared, y0, end, y0 + narrow.w_nm)
-    half.box(LAYER.POLY, gate - half_l(), y0 - rule("poly.8"), gate + half_l(), wide.top)
+    half.box(LAYER.POLY, gate - half_l(half), y0 - rule("poly.8"), gate + half_l(half), wide.top)
     contacts = narrow.columns[-1].contacts
     for c0, c1 in contacts:
         half.box(LAYER.LICON1, column - half_contact, y0 + c0, column + half_contact, y0 + c1)
     li0, li1 = narrow.columns[-1].li_y
     half.box(LAYER.LI1, column - half_contact, y0 + li0, column + half_contact, y0 + li1, columns[-1])
-    half.diffusion.append((columns[-1], (end - gate - half_l()) * narrow.w_nm))
+    half.diffusion.append((columns[-1], (end - gate - half_l(half)) * narrow.w_nm))
     spans = [wide.li_span(k) for k in range(len(wide.columns))] + [(y0 + li0, y0 + li1)]
     return Strip(wide.mos, x0, y0, wide.columns + [column], wide.gates + [gate], spans)
 
 
-def buffer_width(second_w: float, first_w: float, columns: list[str]) -> int:
+def buffer_width(gate_l: float, second_w: float, first_w: float, columns: list[str]) -> int:
     """Width of the buffer's diffusion, from a trial drawing at the origin."""
-    trial = Half()
+    trial = Half(gate_l)
     buffer_strip(trial, second_w, first_w, 0, columns)
     return max(x1 for layer, x0, y0, x1, y1, net in trial.pieces if layer == LAYER.DIFF)
 
 
-def half_l() -> int:
-    return snap(carry2.GATE_L) // 2
+def half_l(half: Half) -> int:
+    return snap(half.gate_l) // 2
+
+
+def gate_length(plan: CellPlan) -> float:
+    """The one gate length of the plan's devices, which the layout draws."""
+    lengths = sorted({d.l for d in plan.devices})
+    if len(lengths) != 1:
+        found = ", ".join(f"{length:g}" for length in lengths) or "none"
+        raise GiselError(f"{plan.name}: the layout draws one gate length, but the devices have {found} um")
+    return lengths[0]
 
 
 def gap_contact(half: Half, x: int, net: str) -> None:
@@ -137,26 +146,27 @@ def gap_contact(half: Half, x: int, net: str) -> None:
     npc = rule("licon.15")
     half.box(LAYER.NPC, x - contact // 2 - npc, GAP_CONTACT_Y - npc, x + contact // 2 + npc,
              GAP_CONTACT_Y + contact + npc)
-    half.box(LAYER.POLY, x - half_l(), GAP_CONTACT_Y - rule("licon.8"), x + half_l(),
+    half.box(LAYER.POLY, x - half_l(half), GAP_CONTACT_Y - rule("licon.8"), x + half_l(half),
              GAP_CONTACT_Y + contact + rule("licon.8"))
     half.box(LAYER.LI1, x - contact // 2, GAP_PAD_Y[0], x + contact // 2, GAP_PAD_Y[1], net)
 
 
 def nfet_gate_up(half: Half, strip_: Strip, x: int) -> None:
     """Run an nfet gate up to its gap contact."""
-    half.box(LAYER.POLY, x - half_l(), strip_.top, x + half_l(), GAP_CONTACT_Y + rule("licon.1") + rule("licon.8"))
+    half.box(LAYER.POLY, x - half_l(half), strip_.top, x + half_l(half),
+             GAP_CONTACT_Y + rule("licon.1") + rule("licon.8"))
 
 
 def shared_gate(half: Half, nfet: Strip, pfet: Strip, x: int) -> None:
     """Join an nfet gate and the pfet gate above it through the gap."""
-    half.box(LAYER.POLY, x - half_l(), nfet.top, x + half_l(), pfet.y0)
+    half.box(LAYER.POLY, x - half_l(half), nfet.top, x + half_l(half), pfet.y0)
 
 
 def top_contact(half: Half, pfet: Strip, x: int, net: str) -> None:
     """Contact a pfet gate above its diffusion and drop li1 to the clock track."""
     contact = rule("licon.1")
     y = pfet.top + rule("licon.9")
-    half.box(LAYER.POLY, x - half_l(), pfet.top, x + half_l(), y + contact + rule("licon.8a"))
+    half.box(LAYER.POLY, x - half_l(half), pfet.top, x + half_l(half), y + contact + rule("licon.8a"))
     half.box(LAYER.LICON1, x - contact // 2, y, x + contact // 2, y + contact)
     npc = rule("licon.15")
     half.box(LAYER.NPC, x - contact // 2 - npc, y - npc, x + contact // 2 + npc, y + contact + npc)
@@ -166,7 +176,7 @@ def top_contact(half: Half, pfet: Strip, x: int, net: str) -> None:
 
 def poly_bar(half: Half, x0: int, x1: int) -> None:
     """Join two gates of one net in the gap."""
-    half.box(LAYER.POLY, x0 - half_l(), GAP_CONTACT_Y - rule("licon.8"), x1 + half_l(),
+    half.box(LAYER.POLY, x0 - half_l(half), GAP_CONTACT_Y - rule("licon.8"), x1 + half_l(half),
              GAP_CONTACT_Y + rule("licon.1") + rule("licon.8"))
 
 
@@ -220,9 +230,10 @@ def device_named(plan: CellPlan, name: str) -> Device:
     raise GiselError(f"{plan.name}: no device {name}")
 
 
-def draw_half(plan: CellPlan, units: list[Device], nets: dict[str, str], ports: list[str]) -> Half:
+def draw_half(plan: CellPlan, gate_l: float, units: list[Device], nets: dict[str, str],
+              ports: list[str]) -> Half:
     """One half in the left half's frame: tail and input units, buffer, cross-coupled pair beside the centre."""
-    half = Half()
+    half = Half(gate_l)
     inner, latch, other, middle, out = (nets[key] for key in ("inner", "latch", "other", "middle", "out"))
     tail = device_named(plan, "MTAIL")
     cross = device_named(plan, "MNQ")
@@ -246,9 +257,9 @@ def draw_half(plan: CellPlan, units: list[Device], nets: dict[str, str], ports: 
 
     # place the strips from the centre outward
     centre = snap(template.width_of(SITES)) // 2
-    widths = [device.mos(tech.NFET, cross.w, carry2.GATE_L, len(cross_columns) - 1).width_nm,
-              buffer_width(second_n.w, first_n.w, buffer_columns),
-              device.mos(tech.NFET, units[0].w, carry2.GATE_L, len(chain_columns) - 1).width_nm]
+    widths = [device.mos(tech.NFET, cross.w, gate_l, len(cross_columns) - 1).width_nm,
+              buffer_width(gate_l, second_n.w, first_n.w, buffer_columns),
+              device.mos(tech.NFET, units[0].w, gate_l, len(chain_columns) - 1).width_nm]
     cross_x = centre - BREAK // 2 - widths[0]
     buffer_x = cross_x - BREAK - widths[1]
     chain_x = buffer_x - BREAK - widths[2]
@@ -415,14 +426,15 @@ def emit(canvas: Canvas, plan: CellPlan, half: Half, mirror: bool) -> None:
 
 
 def draw(plan: CellPlan) -> Canvas:
+    gate_l = gate_length(plan)
     canvas = Canvas(plan.name, plan.width_nm)
     draw_row(canvas, plan)
     draw_well_pins(canvas)
     width = canvas.width_nm
     complement = [port.name for port in plan.inputs if port.name.endswith("_N")]
     true = [port.name for port in plan.inputs if not port.name.endswith("_N") and port.name != "CLK"]
-    left = draw_half(plan, side_units(plan, "MC"), LEFT, complement)
-    right = draw_half(plan, side_units(plan, "MT"), RIGHT, true)
+    left = draw_half(plan, gate_l, side_units(plan, "MC"), LEFT, complement)
+    right = draw_half(plan, gate_l, side_units(plan, "MT"), RIGHT, true)
     emit(canvas, plan, left, mirror=False)
     emit(canvas, plan, right, mirror=True)
 

@@ -3,7 +3,7 @@
 from dataclasses import dataclass
 
 from gisel.cells.plan import Device
-from gisel.characterise.logic import Expression, states
+from gisel.logic import Expression, states
 from gisel.tech import NFET, GiselError
 
 TAIL = "T"

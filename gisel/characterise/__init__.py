@@ -6,8 +6,8 @@ import sys
 import time
 from pathlib import Path
 
-from gisel import cells, tech
-from gisel.characterise import corners, flow
+from gisel import cells, corners, tech
+from gisel.characterise import flow
 from gisel.tech import GiselError
 from gisel.views import liberty
 

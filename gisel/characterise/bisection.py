@@ -4,7 +4,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from gisel.characterise import deck as decks
-from gisel.characterise.corners import Corner
+from gisel.corners import Corner
 from gisel.tech import GiselError
 
 State = tuple[tuple[str, int], ...]

@@ -2,9 +2,9 @@
 
 import itertools
 
+from gisel import logic
 from gisel.cells.plan import CellPlan
-from gisel.characterise import logic
-from gisel.characterise.results import FlipFlop
+from gisel.figures import FlipFlop
 from gisel.tech import GiselError
 
 State = tuple[tuple[str, int], ...]

@@ -5,8 +5,8 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from gisel.characterise import grid as grids
-from gisel.characterise.corners import Corner
+from gisel import grid as grids
+from gisel.corners import Corner
 from gisel.tech import KIT, GiselError
 
 MAX_TRANSIENTS = 150

@@ -4,14 +4,14 @@ import time
 from dataclasses import dataclass, replace
 from pathlib import Path
 
-from gisel import template
+from gisel import grid as grids
+from gisel import logic, template
 from gisel.cells.plan import CellPlan
 from gisel.characterise import deck as decks
-from gisel.characterise import grid as grids
-from gisel.characterise import bisection, clocked, logic, pool
-from gisel.characterise.corners import Corner
-from gisel.characterise.results import (ArcFigures, CellFigures, ConstraintFigures, ConstraintTable,
-                                        LibraryFigures, PinFigures, Table)
+from gisel.characterise import bisection, clocked, pool
+from gisel.corners import Corner
+from gisel.figures import (ArcFigures, CellFigures, ConstraintFigures, ConstraintTable, LibraryFigures,
+                           PinFigures, Table)
 from gisel.tech import GiselError
 
 PG_TYPES = {"VPWR": "primary_power", "VGND": "primary_ground", "VPB": "nwell", "VNB": "pwell"}

@@ -6,9 +6,9 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
-from gisel.characterise import grid as grids
-from gisel.characterise.logic import Expression
-from gisel.characterise.results import CellFigures, ConstraintTable, LibraryFigures, Table
+from gisel import grid as grids
+from gisel.figures import CellFigures, ConstraintTable, LibraryFigures, Table
+from gisel.logic import Expression
 from gisel.tech import GiselError
 
 GENERATOR = "gisel characterise (make lib)"

@@ -5,9 +5,9 @@ import sys
 from pathlib import Path
 
 from gisel import cells
+from gisel import grid as grids
 from gisel.cells.plan import CellPlan
-from gisel.characterise import grid as grids
-from gisel.characterise.corners import TYPICAL
+from gisel.corners import TYPICAL
 from gisel.tech import GiselError
 from gisel import views
 from gisel.views import liberty

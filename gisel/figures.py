@@ -2,7 +2,7 @@
 
 from dataclasses import dataclass, field
 
-from gisel.characterise.corners import Corner
+from gisel.corners import Corner
 from gisel.tech import GiselError
 
 
