@@ -1,5 +1,6 @@
 """States and arcs of clocked cells"""
 
+import functools
 import itertools
 
 from gisel import logic
@@ -44,11 +45,18 @@ def check(plan: CellPlan) -> None:
 
 def legal_states(plan: CellPlan) -> list[dict[str, int]]:
     """Every state of the data pins that the plan's legal condition allows, in binary order."""
-    legal = logic.Expression(plan.legal or "1")
-    found = [state for state in logic.states(data_pins(plan)) if legal(state)]
+    found = [dict(state) for state in allowed(plan.legal or "1", tuple(data_pins(plan)))]
     if not found:
         raise GiselError(f"{plan.name}: no state of the data pins is legal")
     return found
+
+
+# The searches of a grid point look up each state's index, so the states of one condition are found once; they are
+# kept as tuples, and each call above returns fresh dicts.
+@functools.cache
+def allowed(legal: str, pins: tuple[str, ...]) -> tuple[State, ...]:
+    expression = logic.Expression(legal)
+    return tuple(tuple(state.items()) for state in logic.states(list(pins)) if expression(state))
 
 
 def pairs(plan: CellPlan) -> list[tuple[str, str]]:
