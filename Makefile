@@ -36,7 +36,8 @@ $(STAMPS)/extract: $(STAMPS)/build
 # Liberty at every corner of the specification, then Verilog with delays from the typical one
 lib: $(STAMPS)/lib
 $(STAMPS)/lib: $(STAMPS)/extract
-	$(GISEL) characterise $(addprefix --corner ,$(CORNERS)) --out build/lib --work build/characterise
+	$(GISEL) characterise $(addprefix --corner ,$(CORNERS)) --out build/lib --work build/characterise \
+	    --models build/models
 	$(GISEL) verilog --liberty $(TYPICAL_LIB) --out build/verilog
 	touch $@
 

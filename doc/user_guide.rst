@@ -392,10 +392,19 @@ Timing and power views
 ----------------------
 
 The Liberty files are written by gisel's own characteriser, which runs ngspice on the netlists
-with parasitics that ``signoff extract`` writes (build/extracted/CELL.spice). The device models
-are those of the PDK, libs.tech/combined/sky130.lib.spice, in the section of the corner's
-process. There is one Liberty file per corner, lib/gisel__CORNER.lib, and each holds the full
-library header (units, thresholds, operating conditions and the voltage map).
+with parasitics that ``signoff extract`` writes (build/extracted/CELL.spice). There is one
+Liberty file per corner, lib/gisel__CORNER.lib, and each holds the full library header (units,
+thresholds, operating conditions and the voltage map).
+
+The device models are those of the PDK's libs.tech/combined/sky130.lib.spice, in the section of
+the corner's process. Loading that whole file takes several seconds per ngspice process, most of
+it in device families that no gisel cell uses, so the characteriser writes one model include per
+process into build/models (sky130A_tt.spice and so on). It holds the section's parameter lines,
+the parameter files and global models that the section includes, and the
+sky130_fd_pr__nfet_g5v0d10v5 and sky130_fd_pr__pfet_g5v0d10v5 subcircuits cut unchanged from
+continuous/models_fet.spice. The include is never committed. A netlist that names any other
+device, a missing kit file and a kit file without the expected section or subcircuit are
+refused with an error. Sign-off keeps the kit's whole file.
 
 .. list-table:: Corners
    :header-rows: 1
@@ -460,10 +469,36 @@ Each output is left to settle for 3 ns plus 0.1 ns per fF of load per unit of dr
 input ramp. A run in which the output is not within 1 % of the supply of its rail at the end of
 that time stops the characterisation with an error, rather than giving a table entry.
 
-Decks are split by cell, corner and arc, with at most 150 transients each, and run in a pool of
-one ngspice process per core. Each deck loads the models once and steps through its grid points
-and side states with ``alterparam`` and ``reset``. Every figure is written by the deck into a
-results file, and a missing or unreadable figure stops the run.
+Decks are split by cell, corner and arc, with at most 150 transients each. All corners share one
+pool of one ngspice process per core, so that the last decks of one corner overlap the first of
+the next, and a line is printed as each deck ends. Each deck loads the models once and sets the
+levels, ramps and loads of each run with ``alter``, which needs no ``reset``. A ``reset`` would
+rebuild every model card of every device instance, and took about 0.2 s per run with the
+include. Every figure is written by the deck into a results file, and a missing or unreadable
+figure stops the run.
+
+.. list-table:: Step control
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Item
+     - Value
+   * - Time step
+     - 5 ps print step and 50 ps largest step in every transient
+   * - Tolerances
+     - Gear integration, reltol 1e-4, trtol 1 and chgtol 1e-16 C
+   * - Reference
+     - a 1 ps largest step with ngspice's own trtol (7) and chgtol (1e-14 C)
+   * - Agreement
+     - delay, transition and setup or hold bound within 1 ps or 1 % of the reference, whichever is
+       larger, and input charge, supply charge and leakage within 2 %
+
+The default chgtol of 10 fC is larger than the charge of most nodes of a cell, so with it the
+solver takes long steps through the output edges. tests/test_step_control.py runs one deck of
+each kind (combinational sweep, clocked arc, setup and hold search, clocked leakage) at one grid
+point with the chosen step and with the reference, and fails a figure outside its agreement. It
+also checks that the chosen largest step with ngspice's own tolerances fails the combinational
+sweep, and that the include gives the delay of the kit's whole file within 0.1 %.
 
 The tap and fill cells have no signal pins. Their Liberty cells hold the area, the supply pins
 and the leakage, and are marked ``dont_use`` so that synthesis does not pick them.
@@ -557,13 +592,14 @@ pair edge in which A1 falls.
 
 The weights that define the one-LSB states are found from next_state, as the smallest whole
 weights that make it a comparison of the true inputs against their complements. The added
-bracket width covers the effect of the solver's 5 ps time step. In a probe of an earlier sizing
-of the stage's schematic at tt_027C_3v00, with the CI pair bisected to 1 ps at four grid points,
-the 5 ps step gave bounds up to 4.7 ps below those of a 1 ps step, on the 2.0 ns data slew. The width also keeps the entry
-well inside the 30 % by which a shorter time must upset the stage.
+bracket width covers the effect of the solver's time step. In a probe of an earlier sizing of
+the stage's schematic at tt_027C_3v00, with the CI pair bisected to 1 ps at four grid points, a
+5 ps step with ngspice's own tolerances gave bounds up to 4.7 ps below those of a 1 ps step, on
+the 2.0 ns data slew. The width also keeps the entry well inside the 30 % by which a shorter
+time must upset the stage.
 
-Every search runs inside the ngspice control script (``while``, ``if``, ``let``, ``alterparam``
-and ``reset``), so a deck loads the models once. The first state of each edge at a grid point
+Every search runs inside the ngspice control script (``while``, ``if``, ``let`` and ``alter``),
+so a deck loads the models once. The first state of each edge at a grid point
 is searched in full. Every other state first runs one trial at the largest bound found so far
 and is searched in full only when that trial fails, so each entry is the bound of the slowest
 state. A deck holds one pin pair at up to two grid points of one CLK slew and stops at 150

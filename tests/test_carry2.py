@@ -6,6 +6,7 @@ import shutil
 import subprocess
 import sys
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
@@ -208,9 +209,18 @@ def test_patch_headers():
         assert "test case" in first and "not a fault" in first, case
 
 
-def test_fault_decides_wrongly(tmp_path):
+@pytest.fixture(scope="module")
+def judged(tmp_path_factory) -> dict[Path, dict]:
+    """The fault and the two cases, each judged on its own copy, the three interpreters running at once."""
+    patches = (FAULT, EXCHANGE, TRUE_SIDE_ONLY)
+    with ThreadPoolExecutor(len(patches)) as executor:
+        runs = [executor.submit(patched, tmp_path_factory.mktemp(patch.stem), patch) for patch in patches]
+        return {patch: run.result() for patch, run in zip(patches, runs)}
+
+
+def test_fault_decides_wrongly(judged):
     print("judging the plan with the carry pair on the A0 and A0_N units")
-    found = patched(tmp_path, FAULT)
+    found = judged[FAULT]
     assert found["true"] == {"CI": 2, "B0": 1, "B1": 2, "A1": 2}
     assert found["complement"] == {"CI_N": 2, "B0_N": 1, "B1_N": 2, "A1_N": 2}
     verdicts = {tuple(state): (units, verdict) for state, units, verdict in found["decisions"]}
@@ -219,9 +229,9 @@ def test_fault_decides_wrongly(tmp_path):
     print(f"  wrong on {sorted(state for state, (_, verdict) in verdicts.items() if verdict == 'wrong')}")
 
 
-def test_exchange_keeps_every_margin(tmp_path):
+def test_exchange_keeps_every_margin(judged):
     print("judging the plan with CI and A0 exchanged on both sides")
-    found = patched(tmp_path, EXCHANGE)
+    found = judged[EXCHANGE]
     assert found["true_units"].index("A0") == carry2.TRUE_UNITS.index("CI")
     assert found["true_units"].index("CI") == carry2.TRUE_UNITS.index("A0")
     plan = [[list(data_state(d.state)), d.margin, d.verdict]
@@ -229,9 +239,9 @@ def test_exchange_keeps_every_margin(tmp_path):
     assert found["decisions"] == plan
 
 
-def test_true_side_only_ties(tmp_path):
+def test_true_side_only_ties(judged):
     print("judging the plan with the carry on A0's unit on the true side only")
-    found = patched(tmp_path, TRUE_SIDE_ONLY)
+    found = judged[TRUE_SIDE_ONLY]
     assert found["complement_units"] == list(carry2.COMPLEMENT_UNITS)
     verdicts = {tuple(state): verdict for state, _, verdict in found["decisions"]}
     assert {state for state, verdict in verdicts.items() if verdict == "tie"} == TRUE_SIDE_TIES

@@ -14,6 +14,7 @@ from gisel.tech import GiselError
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
 TYPICAL = corners.SPEC_CORNERS[corners.TYPICAL]
+MODELS = Path("sky130A_tt.spice")
 FIGURES = deck.static_names() + [name for edge in range(2) for name in deck.transient_names(edge)]
 
 
@@ -132,7 +133,7 @@ def probe(delays: dict[tuple[int, int, int], tuple[float, float]]) -> list[tuple
         key = f"{i}_{j}_{state}"
         transients.append(deck.Transient(key, OAI21_STATES[state], 0.05, 1.0, 3.2))
         runs[key] = probe_run(rise_ns, fall_ns)
-    item = deck.Deck("probe_oai21", TYPICAL, "A-Y probe", Path("probe_oai21.spice"),
+    item = deck.Deck("probe_oai21", TYPICAL, "A-Y probe", Path("probe_oai21.spice"), MODELS,
                      ("A", "B", "C", "VGND", "VNB", "VPB", "VPWR", "Y"), ("A", "B", "C"), ("Y",), "A", "Y",
                      (("rise", "fall"), ("fall", "rise")), tuple(transients))
     return [(item, runs)]
@@ -235,7 +236,7 @@ def transients(count: int) -> tuple[deck.Transient, ...]:
 
 
 def sweep_deck(count: int) -> deck.Deck:
-    return deck.Deck("gisel_inv_1", TYPICAL, "A-Y sweep", Path("gisel_inv_1.spice"),
+    return deck.Deck("gisel_inv_1", TYPICAL, "A-Y sweep", Path("gisel_inv_1.spice"), MODELS,
                      ("A", "VGND", "VNB", "VPB", "VPWR", "Y"), ("A",), ("Y",), "A", "Y",
                      (("rise", "fall"), ("fall", "rise")), transients(count))
 
@@ -285,16 +286,16 @@ def xor_task() -> flow.Task:
     ports = (Port("A", "input", "signal", "li1"), Port("B", "input", "signal", "li1"), VGND, VNB, VPB, VPWR,
              Port("Y", "output", "signal", "li1"))
     plan = CellPlan("probe_xor2", "probe", "test cell with a non-unate arc", ports, (), 2, "CORE", {"Y": "A^B"}, None)
-    return flow.Task(plan, TYPICAL, Path("probe_xor2.spice"), tuple(port.name for port in ports), grid.grid(1),
-                     logic.arcs(plan.functions, ["A", "B"]))
+    return flow.Task(plan, TYPICAL, Path("probe_xor2.spice"), MODELS, tuple(port.name for port in ports),
+                     grid.grid(1), logic.arcs(plan.functions, ["A", "B"]))
 
 
 def test_decks_of_a_unate_arc_have_their_own_folders():
     print("building the sweep decks of Y = !A and checking their folders")
     ports = (Port("A", "input", "signal", "li1"), VGND, VNB, VPB, VPWR, Port("Y", "output", "signal", "li1"))
     plan = CellPlan("gisel_inv_1", "inv", "inverter", ports, (), 2, "CORE", {"Y": "!A"}, None)
-    job = flow.Task(plan, TYPICAL, Path("gisel_inv_1.spice"), tuple(port.name for port in ports), grid.grid(1),
-                    logic.arcs(plan.functions, ["A"]))
+    job = flow.Task(plan, TYPICAL, Path("gisel_inv_1.spice"), MODELS, tuple(port.name for port in ports),
+                    grid.grid(1), logic.arcs(plan.functions, ["A"]))
     items = flow.arc_decks(job, job.arcs[0], [0], job.grid.points(), "sweep")
     assert len(items) == 1 and len(items[0][0].transients) == 36
 
@@ -504,7 +505,7 @@ def oai21_task() -> flow.Task:
     ports = (Port("A", "input", "signal", "li1"), Port("B", "input", "signal", "li1"),
              Port("C", "input", "signal", "li1"), VGND, VNB, VPB, VPWR, Port("Y", "output", "signal", "li1"))
     plan = CellPlan("probe_oai21", "probe", "test cell", ports, (), 4, "CORE", {"Y": "!(A&(B|C))"}, None)
-    return flow.Task(plan, TYPICAL, Path("probe_oai21.spice"), tuple(port.name for port in ports),
+    return flow.Task(plan, TYPICAL, Path("probe_oai21.spice"), MODELS, tuple(port.name for port in ports),
                      grid.grid(1, slews=(0.05, 2.0), loads=(1.0, 80.0)), [oai21_arc()])
 
 

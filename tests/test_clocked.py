@@ -4,6 +4,7 @@ import os
 import re
 import shutil
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import replace
 from pathlib import Path
 
@@ -11,7 +12,7 @@ import pytest
 from liberty.parser import parse_liberty
 
 from gisel import cells, datasheet, grid, logic
-from gisel.characterise import bisection, clocked, flow, parse, pool
+from gisel.characterise import bisection, clocked, flow, include, parse, pool
 from gisel.corners import SPEC_CORNERS, TYPICAL, Corner
 from gisel.figures import (ArcFigures, CellFigures, ConstraintFigures, ConstraintTable, LibraryFigures,
                            PinFigures, Table)
@@ -22,6 +23,7 @@ CASES = Path(__file__).resolve().parent / "cases"
 CELL = "gisel_carry2_1"
 PLAN = cells.get(CELL)
 CORNER = SPEC_CORNERS[TYPICAL]
+MODELS = Path("sky130A_tt.spice")
 SUPPLIES = (("VGND", "primary_ground"), ("VNB", "pwell"), ("VPB", "nwell"), ("VPWR", "primary_power"))
 
 
@@ -122,7 +124,7 @@ def schematic(tmp_path_factory) -> Path:
 def test_constraint_grid_holds_both_slew_ends(schematic):
     print(f"constraint slews {grid.CONSTRAINT_SLEWS_NS} against the slew index {grid.SLEWS_NS}")
     assert grid.CONSTRAINT_SLEWS_NS[0] == grid.SLEWS_NS[0] and grid.CONSTRAINT_SLEWS_NS[-1] == grid.SLEWS_NS[-1]
-    job = flow.task(PLAN, CORNER, schematic)
+    job = flow.task(PLAN, CORNER, schematic, MODELS)
     items = flow.constraint_decks(job)
     points = {(i, j) for i in range(3) for j in range(3)}
     for pin, companion in clocked.pairs(PLAN):
@@ -167,7 +169,8 @@ def search(key: str = "setup_rise_0_0_1", kind: str = "setup", edge: str = "rise
 
 def constraint_deck(searches, netlist: Path = CASES / "clocked_fake.spice", cell: str = "clocked_fake",
                     label: str = "CI-CLK test", **extra) -> bisection.ConstraintDeck:
-    return bisection.ConstraintDeck(cell, CORNER, label, netlist, tuple(port.name for port in PLAN.ports),
+    return bisection.ConstraintDeck(cell, CORNER, label, netlist, CASES / "no_models.spice",
+                                    tuple(port.name for port in PLAN.ports),
                                     tuple(port.name for port in PLAN.inputs), ("CO", "CO_N"), "CLK", "CI", "CI_N",
                                     8.0, tuple(searches), **extra)
 
@@ -296,7 +299,7 @@ def synthetic_runs(items, values: dict[tuple[str, str, str, int], float]) -> lis
 
 @pytest.mark.parametrize("slower", [0, 1])
 def test_table_takes_the_slowest_state_in_both_orders(schematic, slower):
-    job = flow.task(PLAN, CORNER, schematic, constraint_slews=(0.05, 2.0))
+    job = flow.task(PLAN, CORNER, schematic, MODELS, constraint_slews=(0.05, 2.0))
     items = flow.constraint_decks(job)
     states = [clocked.state_key(PLAN, state) for state in clocked.deciding_states(PLAN, "A0") if state["A0"]]
     first, second = states[0], states[1]
@@ -317,7 +320,7 @@ def test_table_takes_the_slowest_state_in_both_orders(schematic, slower):
 
 def test_table_lacking_a_point_refused(schematic):
     print("refusing tables when one deck's runs are missing")
-    job = flow.task(PLAN, CORNER, schematic, constraint_slews=(0.05, 2.0))
+    job = flow.task(PLAN, CORNER, schematic, MODELS, constraint_slews=(0.05, 2.0))
     runs = synthetic_runs(flow.constraint_decks(job), {})
     with pytest.raises(GiselError, match="lacks grid points"):
         flow.constraint_tables(job, runs[1:])
@@ -706,8 +709,8 @@ def characterised(schematic, tmp_path_factory):
     work = tmp_path_factory.mktemp("characterise")
     print(f"characterising {CELL} from its schematic at {TYPICAL} on slews {SLEWS} ns, loads {LOADS} fF and "
           f"constraint slews {CONSTRAINT_SLEWS} ns")
-    library = flow.characterise([PLAN], CORNER, schematic, work, os.cpu_count() or 1, SLEWS, LOADS,
-                                CONSTRAINT_SLEWS)
+    (library,) = flow.characterise([PLAN], [CORNER], schematic, work, os.cpu_count() or 1, work / "models", SLEWS,
+                                   LOADS, CONSTRAINT_SLEWS)
     path = work / "typical.lib"
     path.write_text(liberty.write(library))
     return library, path
@@ -736,40 +739,51 @@ def test_characterised_library(characterised):
     verilog.model(PLAN, liberty.load(path))
 
 
-def plain_setup_run(folder: Path, schematic: Path, state: dict[str, int], clock_slew: float, data_slew: float,
-                    setups_ps: list[float]) -> list[tuple[float, float]]:
-    """CO and CO_N (lowest) after the rising CLK, with CI and CI_N crossing each given time before it."""
+def plain_setup_run(folder: Path, schematic: Path, models: Path, state: dict[str, int], clock_slew: float,
+                    data_slew: float, setups_ps: list[float]) -> list[tuple[float, float]]:
+    """CO_N and the lowest CO after the rising CLK, with CI and CI_N crossing each given time before it, each setup
+    in an ngspice run of its own, all at once."""
     vdd = CORNER.vdd
     clock_ramp, data_ramp = clock_slew / 0.6, data_slew / 0.6
-    lines = [f"* second simulation of a setup of {CELL}",
-             f".lib {Path(os.environ['PDK_ROOT']) / 'sky130A/libs.tech/combined/sky130.lib.spice'} tt",
-             f".temp {CORNER.temp:g}", f".include {schematic / f'{CELL}.spice'}",
-             f"xdut {' '.join(port.name.lower() for port in PLAN.ports)} {CELL}",
-             f"vvpwr vpwr 0 {vdd}", f"vvpb vpb 0 {vdd}", "vvgnd vgnd 0 0", "vvnb vnb 0 0",
-             "cco co 0 8f", "ccon co_n 0 8f", ".param cross=5n"]
-    for name, level in state.items():
-        if name not in ("CI", "CI_N"):
-            lines.append(f"v{name.lower()} {name.lower()} 0 {level * vdd}")
-    clock = 5.0
-    lines.append(f"vclk clk 0 pwl(0 0 {clock - clock_ramp / 2}n 0 {clock + clock_ramp / 2}n {vdd})")
-    lines.append(f"vci ci 0 pwl(0 0 {{cross-{data_ramp / 2}n}} 0 {{cross+{data_ramp / 2}n}} {vdd})")
-    lines.append(f"vci_n ci_n 0 pwl(0 {vdd} {{cross-{data_ramp / 2}n}} {vdd} {{cross+{data_ramp / 2}n}} 0)")
+    clock = 2.5
     end = clock + clock_ramp / 2 + 1.0
-    lines += [".option method=gear reltol=1e-4", ".control", "set num_threads=1", "echo plain > plain.txt"]
-    for setup in setups_ps:
-        lines += [f"alterparam cross={clock - setup / 1000:.6f}n", "reset", f"tran 5p {end + 0.05}n",
+
+    def run(index: int, setup: float) -> tuple[float, float]:
+        cross = clock - setup / 1000
+        assert cross - data_ramp / 2 > 0.1, f"a setup of {setup} ps starts the CI edge before 0.1 ns"
+        lines = [f"* second simulation of a setup of {CELL}",
+                 f".include {models}",
+                 f".temp {CORNER.temp:g}", f".include {schematic / f'{CELL}.spice'}",
+                 f"xdut {' '.join(port.name.lower() for port in PLAN.ports)} {CELL}",
+                 f"vvpwr vpwr 0 {vdd}", f"vvpb vpb 0 {vdd}", "vvgnd vgnd 0 0", "vvnb vnb 0 0",
+                 "cco co 0 8f", "ccon co_n 0 8f"]
+        for name, level in state.items():
+            if name not in ("CI", "CI_N"):
+                lines.append(f"v{name.lower()} {name.lower()} 0 {level * vdd}")
+        lines.append(f"vclk clk 0 pwl(0 0 {clock - clock_ramp / 2}n 0 {clock + clock_ramp / 2}n {vdd})")
+        lines.append(f"vci ci 0 pwl(0 0 {cross - data_ramp / 2}n 0 {cross + data_ramp / 2}n {vdd})")
+        lines.append(f"vci_n ci_n 0 pwl(0 {vdd} {cross - data_ramp / 2}n {vdd} {cross + data_ramp / 2}n 0)")
+
+        # The other output's dip near the bound decides the trial. On a 2 ns data edge, ngspice's own tolerances
+        # at a 5 ps step passed it at least 6 ps of setup shorter than a 1 ps step did, so this run takes 1 ps.
+        lines += [".option method=gear reltol=1e-4", ".control", "set num_threads=1", f"tran 1p {end + 0.05}n 0 1p",
                   f"meas tran right find v(co_n) at={end}n", f"meas tran other min v(co) from=0 to={end}n",
-                  "print right other >> plain.txt"]
-    lines += ["quit", ".endc", ".end"]
-    (folder / "plain.sp").write_text("\n".join(lines) + "\n")
-    run_tool(["ngspice", "-b", "plain.sp"], folder)
-    values = [float(value) for value in re.findall(r"=\s*(\S+)", (folder / "plain.txt").read_text())]
-    assert len(values) == 2 * len(setups_ps), (folder / "plain.txt").read_text()
-    return list(zip(values[0::2], values[1::2]))
+                  f"echo plain > plain{index}.txt", f"print right other >> plain{index}.txt", "quit", ".endc",
+                  ".end"]
+        (folder / f"plain{index}.sp").write_text("\n".join(lines) + "\n")
+        run_tool(["ngspice", "-b", f"plain{index}.sp"], folder)
+        text = (folder / f"plain{index}.txt").read_text()
+        values = [float(value) for value in re.findall(r"=\s*(\S+)", text)]
+        assert len(values) == 2, text
+        return values[0], values[1]
+
+    with ThreadPoolExecutor(len(setups_ps)) as executor:
+        return list(executor.map(run, range(len(setups_ps)), setups_ps))
 
 
 def test_setup_against_a_second_simulation(characterised, schematic, tmp_path):
-    library, _ = characterised
+    library, path = characterised
+    models = include.write(CORNER.process, path.parent / "models")
     (cell,) = library.cells
     setup = next(item for item in cell.constraints if item.pin == "CI" and item.timing_type == "setup_rising")
     i, j = 0, 1
@@ -781,7 +795,7 @@ def test_setup_against_a_second_simulation(characterised, schematic, tmp_path):
     short = value_ps - 2 * width - 2.0
     print(f"CI rise setup at CLK slew {CONSTRAINT_SLEWS[i]} ns and data slew {CONSTRAINT_SLEWS[j]} ns: table "
           f"{value_ps:.2f} ps; a plain run at it and at {short:.2f} ps in state {logic.when(tuple(state.items()))}")
-    (works, _), (disturbed, other) = plain_setup_run(tmp_path, schematic, state, CONSTRAINT_SLEWS[i],
+    (works, _), (disturbed, other) = plain_setup_run(tmp_path, schematic, models, state, CONSTRAINT_SLEWS[i],
                                                      CONSTRAINT_SLEWS[j], [value_ps, short])
     print(f"  at the table value CO_N is at {works:.3f} V; {short:.2f} ps gives CO_N {disturbed:.3f} V with CO "
           f"down to {other:.3f} V")
@@ -818,7 +832,7 @@ def test_user_guide_states_the_search():
 
 def leakage_runs(schematic: Path):
     """The clocked leakage deck and runs at the levels of the ff group, 10 pA from VPWR in every state."""
-    job = flow.task(PLAN, CORNER, schematic)
+    job = flow.task(PLAN, CORNER, schematic, MODELS)
     deck, expected = flow.leakage_deck(job)
     runs = {}
     for key, names in expected.items():
@@ -881,12 +895,12 @@ def test_clocked_leakage_settling_limit(schematic, moved, accepted):
 
 
 def test_clocked_arc_decks_load_both_outputs(schematic):
-    job = flow.task(PLAN, CORNER, schematic)
+    job = flow.task(PLAN, CORNER, schematic, MODELS)
     arc = job.arcs[0]
     items = flow.arc_decks(job, arc, list(range(len(arc.states))), job.grid.probes(), "probe")
     print(f"{len(items)} probe decks of CLK to {arc.pin}, {[len(deck.transients) for deck, _ in items]} transients")
     assert sum(len(deck.transients) for deck, _ in items) == 16 * 5
     assert all(len(deck.transients) <= flow.CLOCKED_ARC_TRANSIENTS for deck, _ in items)
     text = items[0][0].render()
-    assert "cload_co co 0 {load}" in text and "cload_co_n co_n 0 {load}" in text
+    assert "alter @cload_co[capacitance] = " in text and "alter @cload_co_n[capacitance] = " in text
     assert all(deck.edges == (("rise", "fall"), ("fall", "rise")) for deck, _ in items)

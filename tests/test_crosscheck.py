@@ -10,6 +10,7 @@ import pytest
 from liberty.parser import parse_liberty
 
 from gisel import build, cells, tech
+from gisel.characterise import include
 from gisel.corners import TYPICAL
 from test_liberty import liberty_file
 
@@ -247,7 +248,7 @@ def test_internal_energy_against_a_second_simulation(inverter, netlist, tmp_path
     names = ["qpwr_fall", "qpb_fall", "qpwr_rise", "qpb_rise", "vbegin", "vhalf", "vend"]
     deck = [
         f"* internal energy of {CELL} over one input cycle",
-        f".lib {kit_file('sky130.lib.spice')} tt",
+        f".include {include.write('tt', tmp_path / 'models')}",
         ".option seed=1",
         f".temp {TEMP:g}",
         f".include {netlist}",

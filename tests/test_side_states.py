@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from gisel.cells.plan import VGND, VNB, VPB, VPWR, CellPlan, Port
-from gisel.characterise import flow, pool
+from gisel.characterise import flow, include, pool
 from gisel.corners import SPEC_CORNERS, TYPICAL
 
 CASES = Path(__file__).parent / "cases"
@@ -26,7 +26,8 @@ PLAN = CellPlan("probe_oai21", "probe", "test cell for the side-state search",
 def library(tmp_path_factory):
     print("characterising probe_oai21 at the typical corner")
     work = tmp_path_factory.mktemp("characterise")
-    return flow.characterise([PLAN], SPEC_CORNERS[TYPICAL], CASES, work, os.cpu_count() or 1), work
+    (figures,) = flow.characterise([PLAN], [SPEC_CORNERS[TYPICAL]], CASES, work, os.cpu_count() or 1, work / "models")
+    return figures, work
 
 
 def test_arcs_and_their_states(library):
@@ -43,7 +44,8 @@ def test_arcs_and_their_states(library):
 
 def test_table_holds_the_slowest_state_off_the_probes(library):
     figures, work = library
-    task = flow.task(PLAN, SPEC_CORNERS[TYPICAL], CASES)
+    corner = SPEC_CORNERS[TYPICAL]
+    task = flow.task(PLAN, corner, CASES, include.write(corner.process, work / "models"))
     arc = next(arc for arc in task.arcs if arc.related == "A")
 
     # rerun every side state at a point that the probes skip

@@ -291,3 +291,20 @@ def test_carry_device_table_matches_plan():
             assert int(fingers.split()[0]) == device.fingers, name
         listed += names
     assert sorted(listed) == sorted(devices)
+
+
+def test_step_control_table_matches_the_characteriser():
+    from gisel.characterise import accuracy, deck
+    print("reading the step control table")
+    table = {item: cells[0] for item, cells in read_table(GUIDE.read_text(), "Step control", 2).items()}
+
+    # the tolerances are written as 1e-16 and the like
+    def numbers(text: str) -> list[float]:
+        return [float(token) for token in re.findall(r"(?<![\w.])\d+(?:\.\d+)?(?:e-?\d+)?(?![\w.])", text)]
+
+    step, reference = deck.STEP, deck.REFERENCE
+    assert numbers(table["Time step"]) == [step.tstep_ps, step.tmax_ps]
+    assert numbers(table["Tolerances"]) == [1e-4, step.trtol, step.chgtol]
+    assert numbers(table["Reference"]) == [reference.tmax_ps, reference.trtol, reference.chgtol]
+    assert numbers(table["Agreement"]) == [accuracy.TIME_S * 1e12, accuracy.TIME_SHARE * 100,
+                                           accuracy.CHARGE_SHARE * 100]

@@ -22,6 +22,8 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--extracted", default="build/extracted", help="folder of signoff extract's netlists")
     parser.add_argument("--out", default="build/lib", help="folder for the Liberty files (default: build/lib)")
     parser.add_argument("--work", default="build/characterise", help="folder for the decks and their logs")
+    parser.add_argument("--models", default="build/models",
+                        help="folder for the model include of each process (default: build/models)")
     parser.add_argument("--workers", type=int, default=os.cpu_count() or 1,
                         help="ngspice processes at once (default: the core count)")
     parser.add_argument("--pdk", default=None, help="process kit (default: $PDK, else sky130A)")
@@ -31,6 +33,10 @@ def main(argv: list[str] | None = None) -> int:
     try:
         tech.check_kit(args.pdk)
         chosen = [corners.parse(text) for text in args.corner]
+        named = [corner.name for corner in chosen]
+        repeated = sorted({name for name in named if named.count(name) > 1})
+        if repeated:
+            raise GiselError(f"corner {', '.join(repeated)} given more than once")
         plans = [cells.get(name) for name in args.cells]
         if args.workers < 1:
             raise GiselError(f"--workers {args.workers} must be at least 1")
@@ -40,14 +46,16 @@ def main(argv: list[str] | None = None) -> int:
 
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
-    for corner in chosen:
-        start = time.monotonic()
-        try:
-            library = flow.characterise(plans, corner, Path(args.extracted), Path(args.work), args.workers)
-        except GiselError as error:
-            print(f"gisel: error: {error}", file=sys.stderr)
-            return 1
-        path = out / f"{liberty.library_name(corner.name)}.lib"
+    start = time.monotonic()
+    try:
+        libraries = flow.characterise(plans, chosen, Path(args.extracted), Path(args.work), args.workers,
+                                      Path(args.models))
+    except GiselError as error:
+        print(f"gisel: error: {error}", file=sys.stderr)
+        return 1
+    for library in libraries:
+        path = out / f"{liberty.library_name(library.corner.name)}.lib"
         path.write_text(liberty.write(library))
-        print(f"wrote {path}; {corner.name} took {time.monotonic() - start:.0f} s", flush=True)
+        print(f"wrote {path}", flush=True)
+    print(f"characterised {len(libraries)} corners in {time.monotonic() - start:.0f} s", flush=True)
     return 0

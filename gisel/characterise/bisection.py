@@ -120,6 +120,7 @@ class ConstraintDeck:
     corner: Corner
     label: str
     netlist: Path
+    models: Path
     ports: tuple[str, ...]
     inputs: tuple[str, ...]
     outputs: tuple[str, ...]
@@ -130,6 +131,7 @@ class ConstraintDeck:
     searches: tuple[Search, ...]
     charges: tuple[ChargeRun, ...] = ()
     limit: int = decks.MAX_TRANSIENTS
+    step: decks.Step = decks.STEP
 
     def __post_init__(self):
         if self.limit > decks.MAX_TRANSIENTS:
@@ -173,52 +175,50 @@ def number(value: float) -> str:
 
 
 def header(deck: ConstraintDeck) -> list[str]:
-    """The cell with the clock ramp, the pin pair's edge and every other data pin held; times in ns."""
-    parameters = [f".param vdd={number(deck.corner.vdd)} load={number(deck.load_ff)}f",
-                  ".param shift=0 side=-1 before=0 after=1 rampc=0.1 rampd=0.1 tclk=1"]
-    lines = decks.opening(deck, parameters)
-
-    # clock ramp centred on tclk, and the data edge shifted from it by shift ps
-    clock = deck.clock.lower()
-    lines.append(f"v{clock} {clock} 0 pwl(0 0 {{(tclk-rampc/2)*1e-9}} 0 {{(tclk+rampc/2)*1e-9}} {{vdd}})")
-    cross = "tclk+side*shift/1000"
-    for name, before, after in ((deck.pin, "before", "after"), (deck.companion, "(1-before)", "(1-after)")):
-        node = name.lower()
-        lines.append(f"v{node} {node} 0 pwl(0 {{{before}*vdd}} {{({cross}-rampd/2)*1e-9}} {{{before}*vdd}} "
-                     f"{{({cross}+rampd/2)*1e-9}} {{{after}*vdd}})")
-
-    # hold the other data pins
+    """The cell with the clock, the pin pair and every other data pin low, which each run alters."""
+    lines = decks.opening(deck, [f".param vdd={number(deck.corner.vdd)}"])
     for port in deck.inputs:
-        if port not in (deck.clock, deck.pin, deck.companion):
-            name = port.lower()
-            lines += [f".param level_{name}=0", f"v{name} {name} 0 {{level_{name}*vdd}}"]
+        name = port.lower()
+        edge = port in (deck.clock, deck.pin, deck.companion)
+        lines.append(f"v{name} {name} 0 pwl(0 0 1 0)" if edge else f"v{name} {name} 0 0")
 
     # equal loads on both outputs
     for port in deck.outputs:
-        lines.append(f"cload_{port.lower()} {port.lower()} 0 {{load}}")
-    lines.append(".option method=gear reltol=1e-4")
+        lines.append(f"cload_{port.lower()} {port.lower()} 0 {number(deck.load_ff)}f")
+    lines.append(deck.step.options())
     return lines
 
 
-def set_levels(deck: ConstraintDeck, state: State, before: int, after: int) -> list[str]:
-    lines = [f"alterparam level_{name.lower()}={value}" for name, value in state
-             if name not in (deck.pin, deck.companion)]
-    return lines + [f"alterparam before={before}", f"alterparam after={after}"]
+def set_levels(deck: ConstraintDeck, state: State) -> list[str]:
+    return [decks.hold(name, value * deck.corner.vdd) for name, value in state
+            if name not in (deck.pin, deck.companion)]
+
+
+def edge_lines(deck: ConstraintDeck, times: tuple[str, str, str, str], before: int, after: int) -> list[str]:
+    """The clock ramp between the first two times and the pin pair's edge between the last two, in s, each a number
+    or a control variable."""
+    vdd = deck.corner.vdd
+    clock_start, clock_end, data_start, data_end = times
+    lines = [decks.drive(deck.clock, [("0", "0"), (clock_start, "0"), (clock_end, number(vdd))])]
+    for name, first, last in ((deck.pin, before, after), (deck.companion, 1 - before, 1 - after)):
+        lines.append(decks.drive(name, [("0", number(first * vdd)), (data_start, number(first * vdd)),
+                                        (data_end, number(last * vdd))]))
+    return lines
 
 
 def charge_lines(deck: ConstraintDeck, run: ChargeRun) -> list[str]:
     """A data edge that ends well before the clock ramp starts, integrating the charge of both pins."""
     ramp = ramp_ns(run.slew_ns)
     before, after = (0, 1) if run.edge == "rise" else (1, 0)
-    shift_ps = (ramp + CHARGE_GAP_NS) * 1000
-    clock = decks.START_NS + ramp + shift_ps / 1000
-    begin = clock - shift_ps / 1000 - ramp / 2
+    clock = decks.START_NS + 2 * ramp + CHARGE_GAP_NS
+    begin = decks.START_NS + ramp / 2
     end = begin + ramp + CHARGE_TAIL_NS
+    times = (decks.seconds(clock - ramp / 2), decks.seconds(clock + ramp / 2), decks.seconds(begin),
+             decks.seconds(begin + ramp))
     lines = [f"* charge run {run.key}"]
-    lines += set_levels(deck, run.state, before, after)
-    lines += [f"alterparam rampc={number(ramp)}", f"alterparam rampd={number(ramp)}", "alterparam side=-1",
-              f"alterparam shift={number(shift_ps)}", f"alterparam tclk={number(clock)}", "reset",
-              f"tran {decks.TSTEP_PS}p {number(end + TAIL_NS)}n",
+    lines += set_levels(deck, run.state)
+    lines += edge_lines(deck, times, before, after)
+    lines += [deck.step.tran(f"{number(end + TAIL_NS)}n"),
               f"meas tran q_pin integ i(v{deck.pin.lower()}) from={number(begin)}n to={number(end)}n",
               f"meas tran q_companion integ i(v{deck.companion.lower()}) from={number(begin)}n to={number(end)}n",
               f"echo run {run.key} >> {decks.RESULTS}", f"print {' '.join(CHARGE_NAMES)} >> {decks.RESULTS}",
@@ -249,10 +249,8 @@ def search_lines(deck: ConstraintDeck, index: int, search: Search, vdd: float) -
     rampc, rampd = ramp_ns(search.clock_slew_ns), ramp_ns(search.data_slew_ns)
     low, high = number(PASS_SHARE * vdd), number((1 - PASS_SHARE) * vdd)
     lines = [f"* search {search.key}: {search.kind} of {deck.pin} {search.edge}"]
-    lines += set_levels(deck, search.state, before, after)
-    lines += [f"alterparam rampc={number(rampc)}", f"alterparam rampd={number(rampd)}",
-              f"alterparam side={search.side}",
-              "setplot const", f"let s_trial = {guess_text(search)}"]
+    lines += set_levels(deck, search.state)
+    lines += ["setplot const", f"let s_trial = {guess_text(search)}"]
     if search.step_ps is None:
         lines.append(f"let s_step = {number(RELATIVE_RESOLUTION)} * abs(s_trial)")
         lines += clamp_lines("s_step", "")
@@ -278,10 +276,14 @@ def search_lines(deck: ConstraintDeck, index: int, search: Search, vdd: float) -
               f"  let s_clock = {number(decks.START_NS)} + s_lead",
               f"  let s_measure = (s_clock + {number(rampc / 2 + SETTLE_NS)}) * 1e-9",
               f"  let s_stop = s_measure + {number(TAIL_NS)}e-9",
-              "  alterparam shift = $&s_trial",
-              "  alterparam tclk = $&s_clock",
-              "  reset",
-              f"  tran {decks.TSTEP_PS}p $&s_stop",
+              f"  let s_cross = s_clock {'-' if search.side < 0 else '+'} s_trial / 1000",
+              f"  let s_clock_start = (s_clock - {number(rampc / 2)}) * 1e-9",
+              f"  let s_clock_end = (s_clock + {number(rampc / 2)}) * 1e-9",
+              f"  let s_data_start = (s_cross - {number(rampd / 2)}) * 1e-9",
+              f"  let s_data_end = (s_cross + {number(rampd / 2)}) * 1e-9",
+              *("  " + line for line in edge_lines(deck, ("$&s_clock_start", "$&s_clock_end", "$&s_data_start",
+                                                          "$&s_data_end"), before, after)),
+              "  " + deck.step.tran("$&s_stop"),
 
               # judge the trial
               "  let v_right = -1000",
@@ -363,9 +365,8 @@ def bound(deck: ConstraintDeck, search: Search, run: dict[str, float]) -> float 
     """The constraint in ns of one finished search: the least passing time plus one tolerance, or None for a state
     that passed at its guess and so is no slower than an earlier one.
 
-    The tolerance covers the solver's time step, which moved the bound by up to 5 ps between steps of 5 ps and
-    1 ps on slow data edges in a probe of the stage, and keeps the bound well inside the 30 % by which a shorter
-    time must fail.
+    The tolerance covers the solver's time step, which moved the bound by up to 5 ps against a 1 ps step on slow
+    data edges in probes of the stage, and keeps the bound well inside the 30 % by which a shorter time must fail.
     """
     where = f"{deck.cell} {deck.label} search {search.key}"
     status = round(run["s_status"])

@@ -1,18 +1,16 @@
 """ngspice decks of the characteriser"""
 
-import os
 import re
 from dataclasses import dataclass
 from pathlib import Path
 
 from gisel import grid as grids
 from gisel.corners import Corner
-from gisel.tech import KIT, GiselError
+from gisel.tech import GiselError
 
 MAX_TRANSIENTS = 150
 START_NS = 0.2
 TAIL_NS = 0.1
-TSTEP_PS = 5
 RESULTS = "results.txt"
 SUPPLIES = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
 POWER = ("VPWR", "VPB")
@@ -21,10 +19,36 @@ POWER = ("VPWR", "VPB")
 SETTLE_NS = 3.0
 SETTLE_NS_PER_FF = 0.1
 
+# a clocked cell's clock rises to its level in leakage states at this slew
+CLOCK_SLEW_NS = 1.0
+
 # a clocked cell's state with the clock high is reached by a transient through the rising clock, whose currents
 # are read at the end and compared with an earlier time
 CLOCKED_LEAKAGE_NS = 20.0
 CLOCKED_LEAKAGE_CHECK_NS = 15.0
+
+
+@dataclass(frozen=True)
+class Step:
+    """Step control of every transient: print step and largest step in ps, and the solver's tolerances."""
+
+    tstep_ps: float
+    tmax_ps: float
+    trtol: float
+    chgtol: float
+
+    def options(self) -> str:
+        return f".option method=gear reltol=1e-4 trtol={number(self.trtol)} chgtol={number(self.chgtol)}"
+
+    def tran(self, stop: str) -> str:
+        return f"tran {number(self.tstep_ps)}p {stop} 0 {number(self.tmax_ps)}p"
+
+
+# The default charge tolerance of 10 fC exceeds the charge of most nodes of a cell, so the solver takes long
+# steps through output edges; at 0.1 fC and trtol=1 a 50 ps largest step keeps every figure of the step
+# control tests within its bound of the reference, ngspice's own tolerances at a 1 ps largest step.
+STEP = Step(5, 50, 1, 1e-16)
+REFERENCE = Step(1, 1, 7, 1e-14)
 
 
 @dataclass(frozen=True)
@@ -54,6 +78,7 @@ class Deck:
     corner: Corner
     label: str
     netlist: Path
+    models: Path
     ports: tuple[str, ...]
     inputs: tuple[str, ...]
     outputs: tuple[str, ...]
@@ -65,6 +90,7 @@ class Deck:
     equal_loads: bool = False
     watch: tuple[str, ...] = ()
     clock: str = ""
+    step: Step = STEP
 
     def __post_init__(self):
         if len(self.transients) > MAX_TRANSIENTS:
@@ -117,16 +143,6 @@ def subckt_ports(netlist: Path, cell: str) -> tuple[str, ...]:
     return tuple(match.group(1).split())
 
 
-def model_library() -> Path:
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise GiselError("PDK_ROOT is not set, so the kit's models cannot be found")
-    path = Path(root) / KIT / "libs.tech" / "combined" / "sky130.lib.spice"
-    if not path.is_file():
-        raise GiselError(f"no model library {path}")
-    return path
-
-
 def number(value: float) -> str:
     return f"{value:.6g}"
 
@@ -136,7 +152,7 @@ def opening(deck, parameters: list[str]) -> list[str]:
     corner = deck.corner
     lines = [
         f"* characterise {deck.cell} {deck.label} at {corner.name}",
-        f".lib {model_library()} {corner.process}",
+        f".include {deck.models.resolve()}",
         ".option seed=1",
         f".temp {number(corner.temp)}",
         *parameters,
@@ -155,29 +171,15 @@ def opening(deck, parameters: list[str]) -> list[str]:
 
 
 def header(deck: Deck) -> list[str]:
-    lines = opening(deck, [f".param vdd={number(deck.corner.vdd)} slew=1n load=1f window=10n",
-                           ".param ramp={slew/" + number(grids.SLEW_HIGH - grids.SLEW_LOW) + "}"])
+    lines = opening(deck, [f".param vdd={number(deck.corner.vdd)}"])
 
-    # drive the related pin with a ramp pair and hold the side pins
-    start = number(START_NS)
+    # inputs low and loads of 1 fF, which each run alters
     for port in deck.inputs:
         name = port.lower()
-        if port == deck.related:
-            lines.append(f"v{name} {name} 0 pwl(0 0 {start}n 0 {{{start}n+ramp}} {{vdd}} {{{start}n+window}} "
-                         f"{{vdd}} {{{start}n+window+ramp}} 0)")
-        elif port == deck.clock:
-            lines.append(f".param level_{name}=0")
-            lines.append(f"v{name} {name} 0 pwl(0 0 {start}n 0 {{{start}n+ramp}} {{level_{name}*vdd}})")
-        else:
-            lines.append(f".param level_{name}=0")
-            lines.append(f"v{name} {name} 0 {{level_{name}*vdd}}")
-
-    # load the outputs
+        lines.append(f"v{name} {name} 0 pwl(0 0 1 0)" if port in (deck.related, deck.clock) else f"v{name} {name} 0 0")
     for port in deck.outputs:
-        name = port.lower()
-        value = "{load}" if port == deck.pin or deck.equal_loads else "1f"
-        lines.append(f"cload_{name} {name} 0 {value}")
-    lines.append(".option method=gear reltol=1e-4")
+        lines.append(f"cload_{port.lower()} {port.lower()} 0 1f")
+    lines.append(deck.step.options())
 
     # the solver's default gmin of 1 pS per node would outweigh the devices' own leakage
     if not deck.transients:
@@ -185,8 +187,45 @@ def header(deck: Deck) -> list[str]:
     return lines
 
 
-def set_state(state: tuple[tuple[str, int], ...]) -> list[str]:
-    return [f"alterparam level_{name.lower()}={value}" for name, value in state]
+def seconds(ns: float) -> str:
+    return number(ns * 1e-9)
+
+
+def drive(name: str, points: list[tuple[str, str]]) -> str:
+    """Alter the pwl source of `name` to the given times in s and levels in V, as numbers or control variables."""
+    return f"alter @v{name.lower()}[pwl] = [ " + " ".join(f"{time} {level}" for time, level in points) + " ]"
+
+
+def hold(name: str, volts: float) -> str:
+    return f"alter @v{name.lower()}[dc] = {number(volts)}"
+
+
+def set_state(deck: Deck, state: tuple[tuple[str, int], ...]) -> list[str]:
+    """Hold each pin of `state` at its level; a clock ramps to its level from START_NS at the default slew."""
+    vdd = deck.corner.vdd
+    lines = []
+    for name, value in state:
+        if name == deck.clock:
+            start = START_NS
+            lines.append(drive(name, [("0", "0"), (seconds(start), "0"),
+                                      (seconds(start + ramp_ns(CLOCK_SLEW_NS)), number(value * vdd))]))
+        else:
+            lines.append(hold(name, value * vdd))
+    return lines
+
+
+def set_transient(deck: Deck, transient: Transient) -> list[str]:
+    """Levels of the side pins, the related pin's rise and fall, and the loads of one transient."""
+    vdd = number(deck.corner.vdd)
+    ramp = ramp_ns(transient.slew_ns)
+    rise, fall = transient.edges_ns
+    lines = set_state(deck, transient.state)
+    lines.append(drive(deck.related, [("0", "0"), (seconds(rise), "0"), (seconds(rise + ramp), vdd),
+                                      (seconds(fall), vdd), (seconds(fall + ramp), "0")]))
+    for port in deck.outputs:
+        if port == deck.pin or deck.equal_loads:
+            lines.append(f"alter @cload_{port.lower()}[capacitance] = {number(transient.load_ff * 1e-15)}")
+    return lines
 
 
 def measure_edge(deck: Deck, transient: Transient, edge: int, input_edge: str, output_edge: str,
@@ -248,11 +287,11 @@ def clocked_state_lines(deck: Deck, state: tuple[tuple[str, int], ...]) -> list[
     transient through the rising clock, because the latch holds whichever side the solver happens to settle."""
     sources = [port for port in deck.ports if port in SUPPLIES or port in deck.inputs]
     if not dict(state)[deck.clock]:
-        lines = ["reset", "op"]
+        lines = ["op"]
         lines += [f"let i_{port.lower()} = i(v{port.lower()})" for port in sources]
         return lines + [f"let v_{port.lower()} = v({port.lower()})" for port in deck.watch]
     end, check = number(CLOCKED_LEAKAGE_NS), number(CLOCKED_LEAKAGE_CHECK_NS)
-    lines = ["reset", f"tran {TSTEP_PS * 2}p {number(CLOCKED_LEAKAGE_NS + TAIL_NS)}n 0 50p"]
+    lines = [deck.step.tran(f"{number(CLOCKED_LEAKAGE_NS + TAIL_NS)}n")]
     lines += [f"meas tran i_{port.lower()} find i(v{port.lower()}) at={end}n" for port in sources]
     lines += [f"meas tran v_{port.lower()} find v({port.lower()}) at={end}n" for port in deck.watch]
     lines += [f"meas tran early_{port.lower()} find i(v{port.lower()}) at={check}n" for port in POWER]
@@ -268,29 +307,25 @@ def control(deck: Deck) -> list[str]:
     lines = [".control", "set num_threads=1", f"echo deck {deck.cell} {deck.label} > {RESULTS}"]
     if deck.transients:
         for transient in deck.transients:
-            lines += set_state(transient.state)
-            lines += [
-                f"alterparam slew={number(transient.slew_ns)}n",
-                f"alterparam load={number(transient.load_ff)}f",
-                f"alterparam window={number(transient.window_ns)}n",
-                "reset",
-                f"tran {TSTEP_PS}p {number(transient.stop_ns)}n",
-            ]
+            lines += set_transient(deck, transient)
+            lines.append(deck.step.tran(f"{number(transient.stop_ns)}n"))
             for supply in POWER:
                 lines.append(f"meas tran i{supply.lower()}start find i(v{supply.lower()}) at={number(START_NS)}n")
             for edge, (input_edge, output_edge) in enumerate(deck.edges):
                 lines += measure_edge(deck, transient, edge, input_edge, output_edge, vdd)
-            lines += [f"echo run {transient.key} >> {RESULTS}", f"print {' '.join(run_names(deck))} >> {RESULTS}"]
+            lines += [f"echo run {transient.key} >> {RESULTS}", f"print {' '.join(run_names(deck))} >> {RESULTS}",
+                      "destroy all"]
     elif deck.clock:
         for index, state in enumerate(deck.states):
-            lines += set_state(state)
+            lines += set_state(deck, state)
             lines += clocked_state_lines(deck, state)
             names = run_names(deck) + (settled_names() if dict(state)[deck.clock] else [])
             lines += [f"echo run {index} >> {RESULTS}", f"print {' '.join(names)} >> {RESULTS}", "destroy all"]
     else:
         for index, state in enumerate(deck.states):
-            lines += set_state(state)
-            lines += ["reset", "op", f"echo run {index} >> {RESULTS}", f"print {' '.join(run_names(deck))} >> {RESULTS}"]
+            lines += set_state(deck, state)
+            lines += ["op", f"echo run {index} >> {RESULTS}", f"print {' '.join(run_names(deck))} >> {RESULTS}",
+                      "destroy all"]
     lines += ["quit", ".endc", ".end"]
     return lines
 

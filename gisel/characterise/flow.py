@@ -8,7 +8,7 @@ from gisel import grid as grids
 from gisel import logic, template
 from gisel.cells.plan import CellPlan
 from gisel.characterise import deck as decks
-from gisel.characterise import bisection, clocked, pool
+from gisel.characterise import bisection, clocked, include, pool
 from gisel.corners import Corner
 from gisel.figures import (ArcFigures, CellFigures, ConstraintFigures, ConstraintTable, LibraryFigures,
                            PinFigures, Table)
@@ -28,6 +28,9 @@ CLOCKED_ARC_TRANSIENTS = 20
 # grid points of one clock slew in one setup and hold deck
 CONSTRAINT_POINTS = 2
 
+# the order in which the pool takes the first decks, by kind
+FIRST_ORDER = ("probe", "constraint", "sweep", "leakage")
+
 State = tuple[tuple[str, int], ...]
 
 
@@ -38,6 +41,7 @@ class Task:
     plan: CellPlan
     corner: Corner
     netlist: Path
+    models: Path
     ports: tuple[str, ...]
     grid: grids.Grid
     arcs: list[logic.Arc]
@@ -52,17 +56,19 @@ class Task:
         return tuple(port.name for port in self.plan.outputs)
 
 
-def task(plan: CellPlan, corner: Corner, extracted: Path, slews: tuple[float, ...] = grids.SLEWS_NS,
+def task(plan: CellPlan, corner: Corner, extracted: Path, models: Path, slews: tuple[float, ...] = grids.SLEWS_NS,
          loads: tuple[float, ...] = grids.LOADS_FF,
          constraint_slews: tuple[float, ...] = grids.CONSTRAINT_SLEWS_NS) -> Task:
+    """A cell at a corner, whose decks include `models`, the model include of the corner's process."""
     netlist = extracted / f"{plan.name}.spice"
     ports = decks.subckt_ports(netlist, plan.name)
+    include.check_netlist(netlist)
     expected = sorted(port.name for port in plan.ports)
     if sorted(ports) != expected:
         raise GiselError(f"{netlist}: ports {' '.join(ports)} differ from the plan's {' '.join(expected)}")
     inputs = [port.name for port in plan.inputs]
     arcs = clocked.arcs(plan) if plan.clocked else logic.arcs(plan.functions, inputs)
-    return Task(plan, corner, netlist, ports, grids.grid(plan.drive, slews, loads), arcs,
+    return Task(plan, corner, netlist, models, ports, grids.grid(plan.drive, slews, loads), arcs,
                 grids.constraint_slews(constraint_slews))
 
 
@@ -97,8 +103,9 @@ def arc_decks(job: Task, arc: logic.Arc, states: list[int], points: list[tuple[i
             name += " " + " ".join(f"{edge}-{output}" for edge, output in pattern)
         for number, part in enumerate(parts):
             label = name + (f" {number + 1} of {len(parts)}" if len(parts) > 1 else "")
-            deck = decks.Deck(job.plan.name, job.corner, label, job.netlist, job.ports, job.inputs, job.outputs,
-                              arc.related, arc.pin, pattern, tuple(part), equal_loads=bool(job.plan.clocked))
+            deck = decks.Deck(job.plan.name, job.corner, label, job.netlist, job.models, job.ports, job.inputs,
+                              job.outputs, arc.related, arc.pin, pattern, tuple(part),
+                              equal_loads=bool(job.plan.clocked))
             found.append((deck, {transient.key: decks.run_names(deck) for transient in part}))
     return found
 
@@ -113,12 +120,12 @@ def leakage_states(job: Task) -> list[dict[str, int]]:
 def leakage_deck(job: Task) -> tuple[decks.Deck, dict[str, list[str]]]:
     states = tuple(tuple(sorted(state.items())) for state in leakage_states(job))
     if not job.plan.clocked:
-        deck = decks.Deck(job.plan.name, job.corner, "leakage", job.netlist, job.ports, job.inputs, job.outputs,
-                          states=states)
+        deck = decks.Deck(job.plan.name, job.corner, "leakage", job.netlist, job.models, job.ports, job.inputs,
+                          job.outputs, states=states)
         return deck, {str(index): decks.run_names(deck) for index in range(len(states))}
     clock = job.plan.clocked.clock
-    deck = decks.Deck(job.plan.name, job.corner, "leakage", job.netlist, job.ports, job.inputs, job.outputs,
-                      states=states, watch=job.outputs, clock=clock)
+    deck = decks.Deck(job.plan.name, job.corner, "leakage", job.netlist, job.models, job.ports, job.inputs,
+                      job.outputs, states=states, watch=job.outputs, clock=clock)
     return deck, {str(index): decks.run_names(deck) + (decks.settled_names() if dict(state)[clock] else [])
                   for index, state in enumerate(states)}
 
@@ -224,8 +231,9 @@ def constraint_decks(job: Task) -> list[tuple[bisection.ConstraintDeck, dict[str
                     charges = tuple(bisection.ChargeRun(f"charge_{edge}", state, edge, slews[0])
                                     for edge in ("rise", "fall"))
                 label = f"{pin}-{clock} constraints {i} {'-'.join(str(j) for j in part)}"
-                deck = bisection.ConstraintDeck(plan.name, job.corner, label, job.netlist, job.ports, job.inputs,
-                                                job.outputs, clock, pin, companion, load, tuple(searches), charges)
+                deck = bisection.ConstraintDeck(plan.name, job.corner, label, job.netlist, job.models, job.ports,
+                                                job.inputs, job.outputs, clock, pin, companion, load,
+                                                tuple(searches), charges)
                 found.append((deck, deck.expected()))
     return found
 
@@ -407,13 +415,17 @@ def cell_figures(job: Task, arcs: list[tuple[ArcFigures, dict]], leak: tuple,
                        dont_use=not job.plan.functions, flip_flops=flip_flops, constraints=tuple(constraints))
 
 
-def characterise(plans: list[CellPlan], corner: Corner, extracted: Path, work: Path, workers: int,
-                 slews: tuple[float, ...] = grids.SLEWS_NS, loads: tuple[float, ...] = grids.LOADS_FF,
-                 constraint_slews: tuple[float, ...] = grids.CONSTRAINT_SLEWS_NS) -> LibraryFigures:
-    """Characterise every cell at one corner, all decks sharing one pool."""
+def characterise(plans: list[CellPlan], corners: list[Corner], extracted: Path, work: Path, workers: int,
+                 models: Path, slews: tuple[float, ...] = grids.SLEWS_NS, loads: tuple[float, ...] = grids.LOADS_FF,
+                 constraint_slews: tuple[float, ...] = grids.CONSTRAINT_SLEWS_NS) -> list[LibraryFigures]:
+    """Characterise every cell at every corner, all decks sharing one pool, with the model includes in `models`."""
     start = time.monotonic()
-    jobs = [task(plan, corner, extracted, slews, loads, constraint_slews) for plan in plans]
-    print(f"characterise {corner.name}: {len(plans)} cells on {workers} workers", flush=True)
+    names = ", ".join(corner.name for corner in corners)
+    includes = {corner.process: include.write(corner.process, models) for corner in corners}
+    jobs = [task(plan, corner, extracted, includes[corner.process], slews, loads, constraint_slews)
+            for corner in corners for plan in plans]
+    print(f"characterise {names}: {len(plans)} cells on {workers} workers, models from "
+          f"{', '.join(str(path) for path in includes.values())}", flush=True)
 
     # leakage, arcs with one side state, side-state probes of the others, and setup and hold searches
     first: list[tuple] = []
@@ -432,8 +444,13 @@ def characterise(plans: list[CellPlan], corner: Corner, extracted: Path, work: P
             owners += [(number, "constraint", None)] * len(items)
         first.append(leakage_deck(job))
         owners.append((number, "leakage", None))
-    print(f"characterise {corner.name}: leakage, sweeps, side-state probes and constraint searches, "
-          f"{len(first)} decks", flush=True)
+
+    # probes first, so that their sweeps can start early, then the long searches, then the short decks
+    order = sorted(range(len(first)), key=lambda index: FIRST_ORDER.index(owners[index][1]))
+    first = [first[index] for index in order]
+    owners = [owners[index] for index in order]
+    print(f"characterise {names}: leakage, sweeps, side-state probes and constraint searches, {len(first)} decks",
+          flush=True)
 
     # sweep the full grid in the slowest side states as soon as an arc's probes are in
     waiting = {}
@@ -442,9 +459,13 @@ def characterise(plans: list[CellPlan], corner: Corner, extracted: Path, work: P
             waiting[(number, arc)] = waiting.get((number, arc), 0) + 1
     probes: dict[tuple[int, logic.Arc], list] = {}
     items = list(first)
+    spent = {corner.name: [0.0, 0.0] for corner in corners}
 
-    def follow(index: int, runs: dict) -> list[tuple]:
+    def follow(index: int, runs: dict, seconds: float) -> list[tuple]:
         number, kind, arc = owners[index]
+        corner = spent[jobs[number].corner.name]
+        corner[0] += seconds
+        corner[1] = time.monotonic() - start
         if kind != "probe":
             return []
         found = probes.setdefault((number, arc), [])
@@ -452,8 +473,8 @@ def characterise(plans: list[CellPlan], corner: Corner, extracted: Path, work: P
         if len(found) < waiting[(number, arc)]:
             return []
         sweep = arc_decks(jobs[number], arc, keep_states(arc, found), jobs[number].grid.points(), "sweep")
-        print(f"characterise {corner.name}: {arc_label(arc)} of {jobs[number].plan.name} over the full grid in "
-              f"{len(sweep)} decks", flush=True)
+        print(f"characterise {jobs[number].corner.name}: {arc_label(arc)} of {jobs[number].plan.name} over the full "
+              f"grid in {len(sweep)} decks", flush=True)
         owners.extend([(number, "sweep", arc)] * len(sweep))
         items.extend(sweep)
         return sweep
@@ -464,31 +485,37 @@ def characterise(plans: list[CellPlan], corner: Corner, extracted: Path, work: P
     leaks: dict[int, tuple] = {}
     sweeps: dict[tuple[int, logic.Arc], list] = {}
     searched: dict[int, list] = {}
-    counts = {"arc transients": 0, "constraint transients": 0, "operating points": 0}
+    counts = {corner.name: {"arc transients": 0, "constraint transients": 0, "operating points": 0}
+              for corner in corners}
     for (number, kind, arc), (deck, _), runs in zip(owners, items, all_runs):
+        count = counts[jobs[number].corner.name]
         if kind == "leakage":
             if jobs[number].plan.clocked:
                 check_levels(jobs[number], deck, runs)
             leaks[number] = leakage(jobs[number], deck, runs)
-            counts["operating points"] += len(deck.states)
+            count["operating points"] += len(deck.states)
         elif kind == "constraint":
             searched.setdefault(number, []).append((deck, runs))
         else:
             if kind == "sweep":
                 sweeps.setdefault((number, arc), []).append((deck, runs))
-            counts["arc transients"] += len(deck.transients)
+            count["arc transients"] += len(deck.transients)
 
     # gather tables, capacitances, constraints and leakage
-    library = LibraryFigures(corner)
+    libraries = {corner.name: LibraryFigures(corner) for corner in corners}
     for number, job in enumerate(jobs):
         arcs = [tables(job, arc, sweeps[(number, arc)]) for arc in job.arcs]
+        library = libraries[job.corner.name]
         if job.plan.clocked:
             arcs = [(replace(figures, kind="clocked"), charge) for figures, charge in arcs]
             constraints, data_charges, total = constraint_tables(job, searched[number])
-            counts["constraint transients"] += total
+            counts[job.corner.name]["constraint transients"] += total
             library.cells.append(cell_figures(job, arcs, leaks[number], data_charges, tuple(constraints)))
         else:
             library.cells.append(cell_figures(job, arcs, leaks[number]))
-    print(f"characterise {corner.name}: done in {time.monotonic() - start:.0f} s; "
-          + ", ".join(f"{count} {kind}" for kind, count in counts.items()), flush=True)
-    return library
+    for corner in corners:
+        seconds, ended = spent[corner.name]
+        print(f"characterise {corner.name}: {seconds:.0f} s of ngspice, last deck done {ended:.0f} s after the start; "
+              + ", ".join(f"{count} {kind}" for kind, count in counts[corner.name].items()), flush=True)
+    print(f"characterise {names}: done in {time.monotonic() - start:.0f} s", flush=True)
+    return [libraries[corner.name] for corner in corners]

@@ -34,12 +34,13 @@ def run_one(job: tuple[decks.Deck, dict[str, list[str]], str]) -> tuple[dict, fl
     return parse.results(results.read_text(), expected, str(results)), seconds
 
 
-def run(jobs: list[tuple], root: Path, workers: int, follow: Callable[[int, dict], list[tuple]] | None = None
-        ) -> list[dict]:
+def run(jobs: list[tuple], root: Path, workers: int,
+        follow: Callable[[int, dict, float], list[tuple]] | None = None) -> list[dict]:
     """Run every deck on `workers` processes, printing a line as each one ends, and return their runs in order.
 
-    `follow` is called with the index and runs of each deck as it ends, and may return more decks; they run next,
-    ahead of the decks still waiting, and their runs follow the others' in the order in which they were returned.
+    `follow` is called with the index, runs and seconds of each deck as it ends, and may return more decks; they
+    run next, ahead of the decks still waiting, and their runs follow the others' in the order in which they were
+    returned.
     """
     jobs = list(jobs)
     if not jobs:
@@ -68,7 +69,7 @@ def run(jobs: list[tuple], root: Path, workers: int, follow: Callable[[int, dict
                 deck = jobs[index][0]
                 print(f"  {deck.corner.name} {deck.cell} {deck.label}: {deck.summary(runs)} in {seconds:.1f} s "
                       f"({done} of {len(jobs)} decks)", flush=True)
-                more = follow(index, runs) if follow else []
+                more = follow(index, runs, seconds) if follow else []
             except Exception:
                 executor.shutdown(cancel_futures=True)
                 raise

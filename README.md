@@ -54,7 +54,8 @@ klayout 0.30.12 pinned). It then runs the whole chain into build/:
 1. `gisel build` draws every cell and writes build/gds/CELL.gds, build/lef and build/spice.
 2. `signoff extract` writes the netlists with parasitics, build/extracted/CELL.spice.
 3. `gisel characterise` writes build/lib/gisel__CORNER.lib for ff_000C_3v30, tt_027C_3v00 and
-   ss_085C_2v70, running one ngspice process per core.
+   ss_085C_2v70. The three corners share one pool of one ngspice process per core, and the decks
+   load a model include of the two thick-oxide devices that it writes into build/models.
 4. `gisel verilog` writes build/verilog/CELL.v with the delays of the typical corner.
 
 Each step runs again only when the package's sources have changed since the last one.
