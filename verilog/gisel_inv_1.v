@@ -14,7 +14,7 @@ module gisel_inv_1 (
 
     specify
         // cell_rise and cell_fall of gisel__tt_027C_3v00 at input slew 0.2 ns and load 8 fF
-        (A => Y) = (0.171, 0.141);
+        (A => Y) = (0.171, 0.142);
     endspecify
 endmodule
 `endcelldefine
