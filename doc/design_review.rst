@@ -125,11 +125,8 @@ Findings of the plan review
        search on a three-input test cell and checks, at a grid point that the search skips, that
        the table holds the slowest of every side state. CI prints the core count and the time of
        each stage. For the carry stage, the probe runs all 16 legal states in which an output
-       falls, and the sweep keeps two or three of them. In a CI run on a fresh clone with 8
-       cores, ``make lib`` took 917 s (290, 297 and 317 s for the three corners, within the
-       15-minute budget) and the whole CI 1,430 s. About 1,900 of the roughly 2,300 transients
-       of each corner are the carry stage's setup and hold searches, which are the lever if the
-       budget tightens.
+       falls, and the sweep keeps two or three of them. The characterisation time is covered by
+       R16 below.
    * - R7
      - OpenROAD's ``tapcell -distance`` given the template pitch places taps at twice that
        distance in interior rows and staggers odd rows. Some cells are then farther than 15 um
@@ -217,3 +214,39 @@ last column states the rule that each part must meet, and what of it is built.
        is the last point, in the Liberty files of every corner (tests/test_liberty.py reads the
        index of every table). Every net of gisel_adder8 must still be checked to lie inside its
        driver's range. Part *Routed 8-bit block gisel_adder8*.
+
+Third review of the plan
+------------------------
+
+A third review took the plan's characterisation changes, the comparison study and the
+sequential cells. Of its findings, this release builds the part of R16 that concerns the
+characteriser. R14, R15, R17 and R18 come with the parts that they concern.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R16
+     - The budget lines added to 59 minutes against 60. Adding the full adder, NAND2, BUF and
+       the two flip-flops to the 2,350 transients of each corner gives about 4,000 per corner,
+       about 7 minutes of characterisation on 8 cores, past the 5-minute line, and on 2 cores
+       CI would take about 139 minutes.
+     - medium
+     - The flip-flops get a 3-minute line of their own and the sign-off reserve drops from 35 to
+       20 minutes, so the lines add to about 47 minutes on 8 cores. A 2-core CI run is a known
+       miss, to be written down when it happens. The characteriser loads a model include of the
+       two thick-oxide devices instead of the kit's whole file, sets each run with ``alter``
+       instead of ``alterparam`` and ``reset``, takes a step control chosen against 1 ps
+       reference runs, and runs all corners in one pool.
+     - CI prints the core count, the time of each stage and, in ``make lib``, the transients and
+       ngspice time of each corner. In the ``make lib`` run on 8 cores that wrote the committed
+       Liberty files, characterisation took 208 s for the three corners, with 412 arc
+       transients at each corner and 1,919, 1,915 and 1,836 constraint transients at
+       ff_000C_3v30, tt_027C_3v00 and ss_085C_2v70. tests/test_step_control.py holds each deck
+       kind within its agreement with the 1 ps reference, and tests/test_include.py the
+       include's refusals.
