@@ -34,9 +34,18 @@ def test_bad_cell_and_kit_run_nothing(tmp_path, capsys):
 def test_missing_netlist_fails(tmp_path, capsys):
     print("characterising against a folder with no extracted netlists")
     status = cli.main(["characterise", "--corner", "tt_027C_3v00", "--cells", "gisel_inv_1", "--extracted",
-                       str(tmp_path / "none"), "--out", str(tmp_path / "lib"), "--work", str(tmp_path / "work")])
+                       str(tmp_path / "none"), "--out", str(tmp_path / "lib"), "--work", str(tmp_path / "work"),
+                       "--models", str(tmp_path / "models")])
     assert status == 1 and "no extracted netlist" in capsys.readouterr().err
-    assert not list((tmp_path / "lib").glob("*.lib"))
+    assert not list((tmp_path / "lib").glob("*.lib")) and not (tmp_path / "models").exists()
+
+
+def test_repeated_corner_runs_nothing(tmp_path, capsys):
+    print("refusing tt_027C_3v00 given twice, once by name and once as process, supply and temperature")
+    status = cli.main(["characterise", "--corner", "tt_027C_3v00", "--corner", "tt,3.0,27", "--out",
+                       str(tmp_path / "lib"), "--work", str(tmp_path / "work")])
+    assert status == 2 and "given more than once" in capsys.readouterr().err
+    assert not (tmp_path / "lib").exists()
 
 
 def test_verilog_without_liberty_fails(tmp_path, capsys):

@@ -421,9 +421,11 @@ def characterise(plans: list[CellPlan], corners: list[Corner], extracted: Path, 
     """Characterise every cell at every corner, all decks sharing one pool, with the model includes in `models`."""
     start = time.monotonic()
     names = ", ".join(corner.name for corner in corners)
-    includes = {corner.process: include.write(corner.process, models) for corner in corners}
+    includes = {corner.process: include.path(corner.process, models) for corner in corners}
     jobs = [task(plan, corner, extracted, includes[corner.process], slews, loads, constraint_slews)
             for corner in corners for plan in plans]
+    for process in includes:
+        include.write(process, models)
     print(f"characterise {names}: {len(plans)} cells on {workers} workers, models from "
           f"{', '.join(str(path) for path in includes.values())}", flush=True)
 

@@ -84,14 +84,18 @@ def include_text(process: str, folder: Path | None = None) -> str:
     return "\n".join(parts) + "\n"
 
 
+def path(process: str, out: Path) -> Path:
+    return out / f"{KIT}_{process}.spice"
+
+
 def write(process: str, out: Path, folder: Path | None = None) -> Path:
     """Write the include of `process` into `out`, leaving a file of the same text untouched."""
     text = include_text(process, folder)
     out.mkdir(parents=True, exist_ok=True)
-    path = out / f"{KIT}_{process}.spice"
-    if not path.is_file() or path.read_text() != text:
-        path.write_text(text)
-    return path
+    written = path(process, out)
+    if not written.is_file() or written.read_text() != text:
+        written.write_text(text)
+    return written
 
 
 def elements(text: str) -> list[list[str]]:
