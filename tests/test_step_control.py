@@ -16,8 +16,9 @@ CORNER = SPEC_CORNERS[TYPICAL]
 INVERTER = cells.get("gisel_inv_1")
 CARRY = cells.get("gisel_carry2_1")
 
-# One point of each kind. The arcs take the slowest input slew with the smallest load, where the output edge is
-# slowest against the largest step; the searches take a 0.5 ns CLK slew with a 0.05 ns data edge.
+# One point of each kind. The arcs take the slowest input slew with the smallest load, where probes of the
+# extracted cells at the three corners showed the largest differences; the searches take a 0.5 ns CLK slew with a
+# 0.05 ns data edge.
 ARC_POINT = (5, 0)
 SEARCH_POINT = (1, 0)
 
