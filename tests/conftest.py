@@ -9,6 +9,7 @@ MISSES = Path(__file__).with_name("misses.toml")
 FIELDS = ("case", "run", "seen", "reason")
 LISTED = pytest.StashKey[list]()
 OUTCOMES = pytest.StashKey[dict]()
+FIGURES = pytest.StashKey[list]()
 
 
 def load_misses() -> list[dict]:
@@ -32,6 +33,13 @@ def load_misses() -> list[dict]:
 def pytest_configure(config):
     config.stash[LISTED] = load_misses()
     config.stash[OUTCOMES] = {}
+    config.stash[FIGURES] = []
+
+
+@pytest.fixture
+def summary(request):
+    """A list whose lines are printed at the end of the run, for figures that CI must show."""
+    return request.config.stash[FIGURES]
 
 
 @pytest.hookimpl(tryfirst=True)
@@ -72,6 +80,11 @@ def pytest_runtest_makereport(item, call):
 
 
 def pytest_terminal_summary(terminalreporter, config):
+    figures = config.stash.get(FIGURES, [])
+    if figures:
+        terminalreporter.write_sep("-", "figures")
+        for line in figures:
+            terminalreporter.write_line(line)
     listed = config.stash.get(LISTED, [])
     terminalreporter.write_sep("-", f"listed misses: {len(listed)}")
     outcomes = config.stash.get(OUTCOMES, {})

@@ -103,35 +103,38 @@ def transient_figures(deck: decks.Deck, found: dict) -> dict[str, dict[str, floa
     return figures
 
 
-def report(kind: str, found: list[accuracy.Difference]) -> None:
+def report(kind: str, found: list[accuracy.Difference], summary: list[str]) -> None:
+    """Print the largest difference of each figure, and keep it for the end of the run."""
     for name in sorted({item.figure for item in found}):
         item = max((item for item in found if item.figure == name), key=lambda item: item.share)
-        print(f"  {kind}: {name} {item.value:.6g} against {item.reference:.6g} in run {item.run}, "
-              f"{item.share * 100:.0f} % of its bound")
+        line = (f"step control, {kind}: {name} {item.value:.6g} against {item.reference:.6g} in run {item.run}, "
+                f"{item.share * 100:.0f} % of its bound")
+        print(f"  {line}")
+        summary.append(line)
 
 
 @pytest.mark.parametrize("kind", ["combinational sweep", "clocked arc"])
-def test_transients_within_their_bounds(runs, kind):
-    compared = transient_differences(runs, kind, "step")
+def test_transients_within_their_bounds(runs, kind, summary):
+    compared = transient_differences(runs, kind, "step", summary)
     assert all(item.share <= 1 for item in compared)
 
 
-def test_coarse_step_refused(runs):
-    compared = transient_differences(runs, "combinational sweep", "coarse")
+def test_coarse_step_refused(runs, summary):
+    compared = transient_differences(runs, "combinational sweep", "coarse", summary)
     assert compared[0].share > 1
 
 
-def transient_differences(runs, kind: str, label: str) -> list[accuracy.Difference]:
+def transient_differences(runs, kind: str, label: str, summary: list[str]) -> list[accuracy.Difference]:
     deck, found = runs[(kind, label)]
     reference_deck, reference = runs[(kind, "reference")]
     print(f"{kind}: {deck.label} against {reference_deck.label}")
     compared = accuracy.differences(transient_figures(deck, found), transient_figures(reference_deck, reference),
                                     TRANSIENT_KINDS)
-    report(kind, compared)
+    report(kind if label == "step" else f"{kind} with the {label} step", compared, summary)
     return compared
 
 
-def test_searches_within_their_bounds(runs):
+def test_searches_within_their_bounds(runs, summary):
     deck, found = runs[("setup and hold search", "step")]
     reference_deck, reference = runs[("setup and hold search", "reference")]
     print(f"setup and hold search: {deck.label} against {reference_deck.label}")
@@ -140,12 +143,12 @@ def test_searches_within_their_bounds(runs):
     expected_bounds = {search.key: {"bound": bisection.bound(reference_deck, search, reference[search.key]) * 1e-9}
                        for search in reference_deck.searches}
     compared = accuracy.differences(bounds, expected_bounds, {"bound": "time"})
-    report("setup and hold search", compared)
+    report("setup and hold search", compared, summary)
     assert {search.kind for search in deck.searches} == {"setup", "hold"}
     assert all(item.share <= 1 for item in compared)
 
 
-def test_clocked_leakage_within_its_bound(runs):
+def test_clocked_leakage_within_its_bound(runs, summary):
     deck, found = runs[("clocked leakage", "step")]
     reference_deck, reference = runs[("clocked leakage", "reference")]
     job = flow.task(CARRY, CORNER, deck.netlist.parent, deck.models)
@@ -154,17 +157,19 @@ def test_clocked_leakage_within_its_bound(runs):
     powers = {state: {"leakage": power} for state, power in flow.leakage(job, deck, found)}
     expected_powers = {state: {"leakage": power} for state, power in flow.leakage(job, reference_deck, reference)}
     compared = accuracy.differences(powers, expected_powers, {"leakage": "charge"})
-    report("clocked leakage", compared)
+    report("clocked leakage", compared, summary)
     assert all(item.share <= 1 for item in compared)
 
 
-def test_include_gives_the_whole_library_delay(runs):
+def test_include_gives_the_whole_library_delay(runs, summary):
     deck, found = runs[("combinational sweep", "step")]
     _, whole = runs[("combinational sweep", "whole library")]
     (transient,) = deck.transients
     delays = {"include": found[transient.key]["delay1"], "whole": whole[transient.key]["delay1"]}
-    print(f"A to Y rise at grid point {ARC_POINT}: {delays['include'] * 1e12:.3f} ps with the include, "
-          f"{delays['whole'] * 1e12:.3f} ps with the whole library")
+    line = (f"model include: A to Y rise of gisel_inv_1 at grid point {ARC_POINT}, {delays['include'] * 1e12:.3f} "
+            f"ps with the include and {delays['whole'] * 1e12:.3f} ps with the kit's whole library")
+    print(line)
+    summary.append(line)
     assert delays["include"] > 0
     assert delays["include"] == pytest.approx(delays["whole"], rel=1e-3)
 
