@@ -472,10 +472,10 @@ that time stops the characterisation with an error, rather than giving a table e
 Decks are split by cell, corner and arc, with at most 150 transients each. All corners share one
 pool of one ngspice process per core, so that the last decks of one corner overlap the first of
 the next, and a line is printed as each deck ends. Each deck loads the models once and sets the
-levels, ramps and loads of each run with ``alter``, which needs no ``reset``. A ``reset`` would
-rebuild every model card of every device instance, and took about 0.2 s per run with the
-include. Every figure is written by the deck into a results file, and a missing or unreadable
-figure stops the run.
+levels, ramps and loads of each run with ``alter``, which needs no ``reset``. A ``reset`` parses
+the whole circuit again, model cards included, which took about 0.2 s per run on the extracted
+carry stage with the include. Every figure is written by the deck into a results file, and a
+missing or unreadable figure stops the run.
 
 .. list-table:: Step control
    :header-rows: 1
