@@ -177,10 +177,7 @@ def number(value: float) -> str:
 def header(deck: ConstraintDeck) -> list[str]:
     """The cell with the clock, the pin pair and every other data pin low, which each run alters."""
     lines = decks.opening(deck, [f".param vdd={number(deck.corner.vdd)}"])
-    for port in deck.inputs:
-        name = port.lower()
-        edge = port in (deck.clock, deck.pin, deck.companion)
-        lines.append(f"v{name} {name} 0 pwl(0 0 1 0)" if edge else f"v{name} {name} 0 0")
+    lines += decks.sources(deck.inputs, (deck.clock, deck.pin, deck.companion))
 
     # equal loads on both outputs
     for port in deck.outputs:

@@ -174,9 +174,7 @@ def header(deck: Deck) -> list[str]:
     lines = opening(deck, [f".param vdd={number(deck.corner.vdd)}"])
 
     # inputs low and loads of 1 fF, which each run alters
-    for port in deck.inputs:
-        name = port.lower()
-        lines.append(f"v{name} {name} 0 pwl(0 0 1 0)" if port in (deck.related, deck.clock) else f"v{name} {name} 0 0")
+    lines += sources(deck.inputs, (deck.related, deck.clock))
     for port in deck.outputs:
         lines.append(f"cload_{port.lower()} {port.lower()} 0 1f")
     lines.append(deck.step.options())
@@ -184,6 +182,15 @@ def header(deck: Deck) -> list[str]:
     # the solver's default gmin of 1 pS per node would outweigh the devices' own leakage
     if not deck.transients:
         lines.append(".option gmin=1e-15")
+    return lines
+
+
+def sources(inputs: tuple[str, ...], driven: tuple[str, ...]) -> list[str]:
+    """A source at 0 V on every input; those in `driven` are pwl sources, so that runs can give them ramps."""
+    lines = []
+    for port in inputs:
+        name = port.lower()
+        lines.append(f"v{name} {name} 0 pwl(0 0 1 0)" if port in driven else f"v{name} {name} 0 0")
     return lines
 
 
@@ -206,9 +213,8 @@ def set_state(deck: Deck, state: tuple[tuple[str, int], ...]) -> list[str]:
     lines = []
     for name, value in state:
         if name == deck.clock:
-            start = START_NS
-            lines.append(drive(name, [("0", "0"), (seconds(start), "0"),
-                                      (seconds(start + ramp_ns(CLOCK_SLEW_NS)), number(value * vdd))]))
+            lines.append(drive(name, [("0", "0"), (seconds(START_NS), "0"),
+                                      (seconds(START_NS + ramp_ns(CLOCK_SLEW_NS)), number(value * vdd))]))
         else:
             lines.append(hold(name, value * vdd))
     return lines
