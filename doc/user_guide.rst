@@ -124,6 +124,34 @@ Cells and pins
      - Y = !A
      - 8 (3.84 um)
      - A, Y, VPWR, VGND, VPB, VNB
+   * - gisel_nand2_1
+     - Y = !(A&B)
+     - 9 (4.32 um)
+     - A, B, Y, VPWR, VGND, VPB, VNB
+   * - gisel_nand2_2
+     - Y = !(A&B)
+     - 17 (8.16 um)
+     - A, B, Y, VPWR, VGND, VPB, VNB
+   * - gisel_buf_1
+     - X = A
+     - 6 (2.88 um)
+     - A, X, VPWR, VGND, VPB, VNB
+   * - gisel_buf_2
+     - X = A
+     - 8 (3.84 um)
+     - A, X, VPWR, VGND, VPB, VNB
+   * - gisel_buf_4
+     - X = A
+     - 12 (5.76 um)
+     - A, X, VPWR, VGND, VPB, VNB
+   * - gisel_tiehi_1
+     - HI = 1
+     - 3 (1.44 um)
+     - HI, VPWR, VGND, VPB, VNB
+   * - gisel_tielo_1
+     - LO = 0
+     - 3 (1.44 um)
+     - LO, VPWR, VGND, VPB, VNB
    * - gisel_tap_1
      - ties the n-well to VPWR and the substrate to VGND
      - 2 (0.96 um)
@@ -152,11 +180,23 @@ Cells and pins
    * - A
      - input
      - li1
-     - inverter input
+     - input of an inverter, NAND2 or buffer
+   * - B
+     - input
+     - li1
+     - second input of a NAND2
    * - Y
      - output
      - li1
-     - inverter output
+     - output of an inverter or NAND2
+   * - X
+     - output
+     - li1
+     - output of a buffer
+   * - HI, LO
+     - output
+     - li1
+     - constant 1 of gisel_tiehi_1, constant 0 of gisel_tielo_1
    * - VPWR
      - inout
      - met1
@@ -174,8 +214,9 @@ Cells and pins
      - p-substrate
      - body of the nfets
 
-A and Y are vertical li1 strips on li1 tracks, and each spans met1 signal tracks 1 to 9, so a
-router can reach them from any signal track. VPB and VNB are the n-well and the substrate under
+The inputs and outputs are li1 shapes on li1 tracks. The inputs and the inverters' outputs span
+met1 signal tracks 1 to 9. Every other output meets at least two signal tracks where no wire of
+the cell covers it, so a router can always reach it. VPB and VNB are the n-well and the substrate under
 the cell. They are connected to VPWR and VGND
 only through the taps of the row, and a row without taps leaves them floating.
 
@@ -184,8 +225,9 @@ Antenna data
 
 The cell LEFs and the technology LEF carry the data that a router needs for the antenna rules.
 Each input pin carries ANTENNAGATEAREA, the gate area that the pin's poly reaches, and each
-output pin carries ANTENNADIFFAREA, the source and drain diffusion on its net. Both are written
-from the cell plan and the drawn devices.
+output pin carries ANTENNADIFFAREA, the source and drain diffusion on its net. The output of a
+tie cell also carries ANTENNAGATEAREA, because it holds the gate of the cell's other device. Both
+are written from the cell plan and the drawn devices.
 
 .. list-table:: Antenna areas
    :header-rows: 1
@@ -273,6 +315,94 @@ W is the width of one finger. The device generator refuses a gate length below 0
 a finger narrower than 0.42 um (difftap.2) and any model other than the two above. ``gisel build``
 takes the PDK name from its ``--pdk`` option or from the ``PDK`` environment variable, and refuses
 any PDK but sky130A.
+
+NAND2, buffers and tie cells
+----------------------------
+
+These cells are drawn by one layout module (gisel/cells/layout.py) from the same template. Each
+cell is a row of gates that run from the nfet row through the gap to the pfet row, with adjacent
+gates two sites apart. Every gate and every contacted diffusion column therefore lies on a li1
+track, so an input pin is a li1 strip over its own gate. Gates of one net that are neighbours are
+joined by a poly bar in the gap, and other gates of that net by a met1 strap. The node between two
+series nfets takes no contact.
+
+gisel_nand2_1 has two series stacks of two nfets, and gisel_nand2_2 four. Each stack is B next to
+Y and A next to VGND, so the two inputs of drive 1 each see 1.5 um of nfet, and the pfets of each
+input are 1.5 um in all. The pfet row is drawn in 0.75 um fingers, so that every pfet shares its
+gate column with an nfet.
+
+A buffer is an inverter of a small first stage followed by an output inverter of the same size
+as the inverter of that drive. The first stage of drives 1 and 2 is 0.42 um over 0.84 um, a gate
+area of 0.63 um² against the 1.125 um² of gisel_inv_1, which keeps the input light. The first stage of drive 4 is a
+full finger pair, so that it drives four output fingers with a fanout of four.
+
+A tie cell holds its output through a device, and the gate of that device through the other
+device. In gisel_tiehi_1 the pfet drives HI and its gate is held low by the nfet, whose gate is HI.
+In gisel_tielo_1 the nfet drives LO and its gate is held high by the pfet, whose gate is LO. The
+pfet and the nfet of a tie cell share a column but not a gate, so the nfet gate is contacted in
+the gap and the pfet gate above the pfet row.
+
+.. list-table:: Static cell devices
+   :header-rows: 1
+   :widths: 55 15 15 15
+
+   * - Devices
+     - Model
+     - W (um)
+     - Fingers
+   * - gisel_nand2_1 series nfets (MNA0 to MNA1, MNB0 to MNB1)
+     - nfet
+     - 0.75
+     - 1 each
+   * - gisel_nand2_1 pfets (MPA, MPB)
+     - pfet
+     - 0.75
+     - 2 each
+   * - gisel_nand2_2 series nfets (MNA0 to MNA3, MNB0 to MNB3)
+     - nfet
+     - 0.75
+     - 1 each
+   * - gisel_nand2_2 pfets (MPA, MPB)
+     - pfet
+     - 0.75
+     - 4 each
+   * - gisel_buf_1 and gisel_buf_2 first stage nfet (MNI)
+     - nfet
+     - 0.42
+     - 1
+   * - gisel_buf_1 and gisel_buf_2 first stage pfet (MPI)
+     - pfet
+     - 0.84
+     - 1
+   * - gisel_buf_4 first stage nfet (MNI)
+     - nfet
+     - 0.75
+     - 1
+   * - gisel_buf_4 first stage pfet (MPI)
+     - pfet
+     - 1.5
+     - 1
+   * - gisel_buf_1, gisel_buf_2 and gisel_buf_4 output nfets (MNO)
+     - nfet
+     - 0.75
+     - 1, 2 and 4
+   * - gisel_buf_1, gisel_buf_2 and gisel_buf_4 output pfets (MPO)
+     - pfet
+     - 1.5
+     - 1, 2 and 4
+   * - gisel_tiehi_1 and gisel_tielo_1 nfet (MN)
+     - nfet
+     - 0.42
+     - 1
+   * - gisel_tiehi_1 and gisel_tielo_1 pfet (MP)
+     - pfet
+     - 0.84
+     - 1
+
+Both inputs of a NAND2 are characterised, each with the other input high. A tie cell has no
+timing arcs, and its Liberty file gives the function and the leakage only. Its one leakage state
+draws less current than ngspice resolves (a few 1e-17 A of either sign), so the characteriser
+writes a leakage under 1e-6 nW as 0 and refuses one further below 0.
 
 Carry stage
 -----------

@@ -51,7 +51,7 @@ def cell_view(name: str, library: liberty.LibraryView) -> liberty.CellView:
     if name not in library.cells:
         raise GiselError(f"{name} is not in {library.path}; characterise it first (make lib)")
     view = library.cells[name]
-    missing = set(plan.functions) - {timing.pin for timing in view.timings}
+    missing = set(plan.timed_outputs) - {timing.pin for timing in view.timings}
     missing |= {port.name for port in plan.inputs} - set(view.capacitance)
     if missing:
         raise GiselError(f"{library.path}: {name} has no figures for {', '.join(sorted(missing))}")

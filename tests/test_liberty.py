@@ -272,9 +272,8 @@ def test_typical_library_holds_every_cell_on_the_grid():
     for name in cells.CELLS:
         plan = cells.get(name)
         cell = view.cells[name]
-        if plan.family == "inv":
-            print(f"  {name}: area {cell.area} um2, width {plan.width} um x {ROW_HEIGHT} um")
-            assert cell.area == pytest.approx(plan.width * ROW_HEIGHT, abs=1e-4)
+        print(f"  {name}: area {cell.area} um2, width {plan.width} um x {ROW_HEIGHT} um")
+        assert cell.area == pytest.approx(plan.width * ROW_HEIGHT, rel=1e-5)
         assert set(cell.capacitance) == {port.name for port in plan.inputs}
         assert cell.functions == plan.functions
         if plan.clocked:
@@ -290,7 +289,7 @@ def test_typical_library_holds_every_cell_on_the_grid():
             print(f"  {name}: rising-edge and preset arcs of {len(plan.outputs)} outputs, setup and hold of "
                   f"{len(cell.constraints) // 2} inputs on a 3 x 3 grid")
         else:
-            assert len(cell.timings) == len(plan.inputs) * len(plan.outputs)
+            assert len(cell.timings) == len(plan.inputs) * len(plan.timed_outputs)
         for timing in cell.timings:
             assert set(timing.tables) == set(liberty.TIMING_TABLES[timing.timing_type] + liberty.ENERGY_TABLES)
             for table_name, read in timing.tables.items():

@@ -271,8 +271,11 @@ foreach grid [[ord::get_db_block] getTrackGrids] {{
     print("checking what OpenROAD read")
     lines = output.splitlines()
     models = sorted(line.split()[2:] for line in lines if line.startswith("antenna model "))
-    inputs = sorted([plan.name, port.name] for plan in cells.all_plans() for port in plan.inputs)
-    assert models == inputs, output
+    # every input, and a tie cell's output, which holds the gate of its other device
+    gated = sorted([plan.name, port.name] for plan in cells.all_plans() for port in plan.inputs + plan.outputs
+                   if plan.gate_area(port.name) > 0)
+    assert all(port in gated for plan in cells.all_plans() for port in ([plan.name, p.name] for p in plan.inputs))
+    assert models == gated, output
     rules = sorted(line.split()[2] for line in lines if line.startswith("antenna rule "))
     assert rules == sorted(tech.ANTENNA_RULES), output
     nm = tech.LEF_DATABASE_UNITS

@@ -308,3 +308,26 @@ def test_step_control_table_matches_the_characteriser():
     assert numbers(table["Reference"]) == [reference.tmax_ps, reference.trtol, reference.chgtol]
     assert numbers(table["Agreement"]) == [accuracy.TIME_S * 1e12, accuracy.TIME_SHARE * 100,
                                            accuracy.CHARGE_SHARE * 100]
+
+
+def test_static_device_table_matches_plans():
+    rows = read_table(GUIDE.read_text(), "Static cell devices", 4)
+    listed = []
+    for first, (model, width, fingers) in rows.items():
+        names = re.findall(r"\bgisel_[a-z0-9]+_\d+\b", first)
+        devices = table_devices(first.split("(", 1)[1])
+        counts = [int(value) for value in numbers(fingers)]
+        assert names and devices and len(counts) in (1, len(names)), first
+        for name, count in zip(names, counts * len(names) if len(counts) == 1 else counts):
+            plan = {device.name: device for device in cells.get(name).devices}
+            for device_name in devices:
+                print(f"checking {name} {device_name} against the plan")
+                device = plan[device_name]
+                assert device.model.split("__")[1].startswith(model), (name, device_name)
+                assert float(width) == pytest.approx(device.w), (name, device_name)
+                assert device.fingers == count, (name, device_name)
+                listed.append((name, device_name))
+    static = ("nand2", "buf", "tiehi", "tielo")
+    expected = [(name, device.name) for name in cells.CELLS if cells.get(name).family in static
+                for device in cells.get(name).devices]
+    assert sorted(listed) == sorted(expected)

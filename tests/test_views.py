@@ -58,7 +58,7 @@ def test_lef_size_site_and_pins(name):
             assert 0 <= x0 < x1 <= plan.width and 0 <= y0 < y1 <= template.ROW_HEIGHT
 
 
-@pytest.mark.parametrize("name", ["gisel_inv_1", "gisel_inv_2", "gisel_inv_4"])
+@pytest.mark.parametrize("name", [name for name in cells.CELLS if cells.get(name).inputs or cells.get(name).outputs])
 def test_signal_pins_on_grid_and_tracks(name):
     print(f"checking the pins of {name} against the li1 and met1 tracks")
     plan = cells.get(name)

@@ -3,6 +3,7 @@
 from dataclasses import dataclass, field
 
 from gisel import device, tech, template
+from gisel.cells.layout import li_column, mcons, track_y, wire
 from gisel.cells.plan import Canvas, CellPlan, Device, draw_row, draw_well_pins
 from gisel.device import snap
 from gisel.tech import LAYER, GiselError, rule
@@ -68,10 +69,6 @@ class Strip:
             return self.spans[index]
         li0, li1 = self.mos.columns[index].li_y
         return self.y0 + li0, self.y0 + li1
-
-
-def track_y(index: int) -> int:
-    return snap(template.met1_track_y(index))
 
 
 def strip(half: Half, model: str, w: float, x0: int, columns: list[str]) -> Strip:
@@ -178,29 +175,6 @@ def poly_bar(half: Half, x0: int, x1: int) -> None:
     """Join two gates of one net in the gap."""
     half.box(LAYER.POLY, x0 - half_l(half), GAP_CONTACT_Y - rule("licon.8"), x1 + half_l(half),
              GAP_CONTACT_Y + rule("licon.1") + rule("licon.8"))
-
-
-def li_column(half: Half, x: int, y0: int, y1: int, net: str) -> None:
-    half.box(LAYER.LI1, x - rule("li.1") // 2, y0, x + rule("li.1") // 2, y1, net)
-
-
-def mcons(shapes, track: int, xs: list[int]) -> None:
-    """An mcon from li1 up to `track` at every x in `xs`."""
-    y = track_y(track)
-    half_contact = rule("ct.1") // 2
-    for x in xs:
-        shapes.box(LAYER.MCON, x - half_contact, y - half_contact, x + half_contact, y + half_contact)
-
-
-def wire(shapes, net: str, track: int, xs: list[int], reach: int | None = None) -> None:
-    """A met1 wire on `track` with an mcon down to li1 at every x in `xs`, running on to `reach`."""
-    y = track_y(track)
-    half_contact = rule("ct.1") // 2
-    along = half_contact + rule("m1.5")
-    across = half_contact + rule("m1.4")
-    ends = xs + ([reach] if reach is not None else [])
-    shapes.box(LAYER.MET1, min(ends) - along, y - across, max(ends) + along, y + across, net)
-    mcons(shapes, track, xs)
 
 
 def nearest_grid(x: int, low: int, high: int, taken: list[int]) -> int:

@@ -1,6 +1,7 @@
 """Inverter family"""
 
 from gisel import device, tech, template
+from gisel.cells.layout import gap_contact_y, on_track, pin_span
 from gisel.cells.plan import VGND, VNB, VPB, VPWR, Canvas, CellPlan, Device, Port, draw_row, draw_well_pins
 from gisel.device import snap
 from gisel.tech import LAYER, GiselError, rule
@@ -69,7 +70,7 @@ def draw(plan: CellPlan) -> Canvas:
     for x0, x1 in nfet.gates:
         canvas.box(LAYER.POLY, x + x0, nfet_top, x + x1, pfet_y)
     contact = rule("licon.1")
-    contact_y = gate_contact_y(nfet_top, pfet_y)
+    contact_y = gap_contact_y(nfet_top, pfet_y)
     if nfet.fingers > 1:
         bar = rule("licon.8")
         canvas.box(LAYER.POLY, x + nfet.gates[0][0], contact_y - bar, x + nfet.gates[-1][1],
@@ -107,30 +108,3 @@ def draw(plan: CellPlan) -> Canvas:
         canvas.box(LAYER.LI1, x + drains[0].x0, contact_y, x + drains[-1].x1, contact_y + contact, "Y")
         canvas.pin(plan.port("Y"), x + drains[0].x0, contact_y, x + drains[-1].x1, contact_y + contact)
     return canvas
-
-
-def gate_contact_y(nfet_top: int, pfet_bottom: int) -> int:
-    """Bottom of the gate licon, midway in the window that licon.14 and licon.9 leave."""
-    low = nfet_top + rule("licon.14")
-    high = pfet_bottom - rule("licon.9") - rule("licon.1")
-    if high < low:
-        raise GiselError("no room for a gate contact between the device rows")
-    middle = (low + high) // 2
-    return middle - middle % tech.GRID_NM
-
-
-def on_track(x0: int, x1: int) -> tuple[int, int]:
-    """Widen a li1 strip to cover the nearest li1 track, so that its pin lies on the site grid."""
-    pitch = snap(template.TRACKS["li1"].pitch)
-    offset = snap(template.TRACKS["li1"].offset)
-    track = offset + round(((x0 + x1) / 2 - offset) / pitch) * pitch
-    half = rule("li.1") // 2
-    return min(x0, track - half), max(x1, track + half)
-
-
-def pin_span() -> tuple[int, int]:
-    """Vertical extent of a signal pin on li1, covering met1 tracks 1 to 9."""
-    first = snap(template.met1_track_y(template.MET1_SIGNAL_TRACKS[0]))
-    last = snap(template.met1_track_y(template.MET1_SIGNAL_TRACKS[-1]))
-    half = rule("li.1") // 2
-    return first - half, last + half

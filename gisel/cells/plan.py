@@ -5,7 +5,7 @@ from typing import Callable
 
 import gdsfactory as gf
 
-from gisel import device, tech, template
+from gisel import device, logic, tech, template
 from gisel.device import box, snap
 from gisel.tech import LAYER, GiselError
 
@@ -133,6 +133,11 @@ class CellPlan:
     @property
     def outputs(self) -> list[Port]:
         return [port for port in self.ports if port.direction == "output"]
+
+    @property
+    def timed_outputs(self) -> list[str]:
+        """Outputs whose function reads an input, so that they have arcs; a tie cell's have none."""
+        return [output for output, function in self.functions.items() if logic.Expression(function).pins()]
 
     def gate_area(self, net: str) -> float:
         """Gate area in um2 of every finger whose gate is on `net`."""

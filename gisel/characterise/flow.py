@@ -22,6 +22,10 @@ SETTLED = 0.01
 # a leakage current has settled once it moves by less than this share between the two times that are read
 LEAKAGE_SETTLED = 0.02
 
+# a leakage below this, in nW, is under the solver's current resolution: a tie cell's supplies carry no current in
+# its one state, and its figure comes out as a few 1e-17 A of either sign
+LEAKAGE_RESOLUTION_NW = 1e-6
+
 # a clocked cell has few arcs of many long transients, so its arc decks are split finer to keep the pool busy
 CLOCKED_ARC_TRANSIENTS = 20
 
@@ -384,7 +388,11 @@ def leakage(job: Task, deck: decks.Deck, runs: dict) -> tuple[tuple[str, float],
             else:
                 continue
             power -= volts * runs[str(index)][decks.current_name(deck, port)]
-        found.append((logic.when(state), power * 1e9))
+        nanowatts = power * 1e9
+        if nanowatts < -LEAKAGE_RESOLUTION_NW:
+            raise GiselError(f"{job.plan.name} leakage state {logic.when(state) or 'only'}: the supplies take up "
+                             f"{-nanowatts:.3g} nW")
+        found.append((logic.when(state), max(nanowatts, 0.0)))
     return tuple(found)
 
 

@@ -1,6 +1,7 @@
 """Verilog model writer"""
 
 import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -25,7 +26,7 @@ def expression(function: str) -> str:
     allowed = set("!&|^() _") | set("ABCDEFGHIJKLMNOPQRSTUVWXYZabcdefghijklmnopqrstuvwxyz0123456789")
     if not set(function) <= allowed:
         raise GiselError(f"function '{function}' holds characters that gisel cannot write")
-    return function.replace("!", "~")
+    return re.sub(r"(?<![A-Za-z0-9_])([01])(?![A-Za-z0-9_])", r"1'b\1", function.replace("!", "~"))
 
 
 def delays(plan: CellPlan, library: liberty.LibraryView) -> tuple[list[tuple[str, str, float, float]], str]:
@@ -33,7 +34,7 @@ def delays(plan: CellPlan, library: liberty.LibraryView) -> tuple[list[tuple[str
     if plan.name not in library.cells:
         raise GiselError(f"{plan.name} is not in {library.path}; characterise it first (make lib)")
     timings = library.cells[plan.name].timings
-    missing = set(plan.functions) - {timing.pin for timing in timings}
+    missing = set(plan.timed_outputs) - {timing.pin for timing in timings}
     if missing:
         raise GiselError(f"{library.path}: {plan.name} has no timing for {', '.join(sorted(missing))}")
     i, j = grids.STATED
@@ -149,7 +150,7 @@ def model(plan: CellPlan, library: liberty.LibraryView | None) -> str:
     lines.append(");")
     for output, function in plan.functions.items():
         lines.append(f"    assign {output} = {expression(function)};")
-    if plan.functions:
+    if plan.timed_outputs:
         if library is None:
             raise GiselError(f"{plan.name} has arcs, so its Verilog needs a Liberty file for its delays")
         found, source = delays(plan, library)

@@ -1,0 +1,79 @@
+# written by gisel build (make views); edit the cell plans in gisel/, not this file
+VERSION 5.7 ;
+DIVIDERCHAR "/" ;
+BUSBITCHARS "[]" ;
+MACRO gisel_buf_1
+  CLASS CORE ;
+  FOREIGN gisel_buf_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 2.880 BY 4.070 ;
+  SYMMETRY X Y R90 ;
+  SITE gisel_site ;
+  PIN A
+    ANTENNAGATEAREA 0.630000 ;
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.635 0.470 0.805 3.600 ;
+    END
+  END A
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 2.880 0.240 ;
+    END
+  END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.155 -0.085 0.325 0.085 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 0.155 3.985 0.325 4.155 ;
+    END
+  END VPB
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 3.830 2.880 4.310 ;
+    END
+  END VPWR
+  PIN X
+    ANTENNADIFFAREA 0.596250 ;
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 2.465 0.780 2.725 3.675 ;
+    END
+  END X
+  OBS
+    LAYER li1 ;
+      RECT 0.000 -0.085 2.880 0.085 ;
+      RECT 0.245 0.085 0.415 1.115 ;
+      RECT 1.685 0.085 1.855 1.450 ;
+      RECT 1.025 0.785 1.195 1.760 ;
+      RECT 2.075 1.680 2.245 2.010 ;
+      RECT 1.025 1.760 2.075 1.930 ;
+      RECT 1.025 1.930 1.195 3.005 ;
+      RECT 1.685 2.325 1.855 3.985 ;
+      RECT 0.245 2.335 0.415 3.985 ;
+      RECT 0.000 3.985 2.880 4.155 ;
+  END
+END gisel_buf_1
+
+END LIBRARY

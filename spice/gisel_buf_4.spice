@@ -1,0 +1,14 @@
+* written by gisel build (make views); edit the cell plans in gisel/, not this file
+
+.subckt gisel_buf_4 A VGND VNB VPB VPWR X
+XMNI0 AN A VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMPI0 AN A VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMNO0 X AN VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMNO1 X AN VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMNO2 X AN VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMNO3 X AN VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMPO0 X AN VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMPO1 X AN VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMPO2 X AN VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMPO3 X AN VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+.ends gisel_buf_4

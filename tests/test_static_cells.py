@@ -1,0 +1,169 @@
+"""NAND2, buffer and tie cells"""
+
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from gisel import cells
+from gisel.characterise import include
+from gisel.corners import SPEC_CORNERS, TYPICAL
+from gisel.tech import GiselError
+from gisel.views import spice
+
+CORNER = SPEC_CORNERS[TYPICAL]
+
+
+def table(name: str) -> list[tuple]:
+    """(name, model, w, fingers, drain, gate, source, body) of every device of a cell."""
+    return [(d.name, d.model.split("__")[1], d.w, d.fingers, d.drain, d.gate, d.source, d.body)
+            for d in cells.get(name).devices]
+
+
+# cell plans
+
+@pytest.mark.parametrize("drive, stacks", [(1, 2), (2, 4)])
+def test_nand2_devices(drive, stacks):
+    found = table(f"gisel_nand2_{drive}")
+    print(f"gisel_nand2_{drive}: {len(found)} devices")
+    for row in found:
+        print("  " + " ".join(map(str, row)))
+    nfets = [row for row in found if row[1] == "nfet_g5v0d10v5"]
+    pfets = [row for row in found if row[1] == "pfet_g5v0d10v5"]
+    assert len(nfets) == 2 * stacks and len(pfets) == 2
+    for k in range(stacks):
+        assert (f"MNB{k}", "nfet_g5v0d10v5", 0.75, 1, "Y", "B", f"N{k}", "VNB") in found
+        assert (f"MNA{k}", "nfet_g5v0d10v5", 0.75, 1, f"N{k}", "A", "VGND", "VNB") in found
+    assert ("MPA", "pfet_g5v0d10v5", 0.75, stacks, "Y", "A", "VPWR", "VPB") in found
+    assert ("MPB", "pfet_g5v0d10v5", 0.75, stacks, "Y", "B", "VPWR", "VPB") in found
+
+    # each series nfet and each pfet of drive 1 is 1.5 um wide in all
+    for gate in ("A", "B"):
+        assert sum(row[2] * row[3] for row in nfets if row[5] == gate) == pytest.approx(1.5 * drive)
+        assert sum(row[2] * row[3] for row in pfets if row[5] == gate) == pytest.approx(1.5 * drive)
+
+
+@pytest.mark.parametrize("drive, first", [(1, (0.42, 0.84)), (2, (0.42, 0.84)), (4, (0.75, 1.5))])
+def test_buffer_devices(drive, first):
+    found = table(f"gisel_buf_{drive}")
+    print(f"gisel_buf_{drive}: " + "; ".join(" ".join(map(str, row)) for row in found))
+    assert found == [("MNI", "nfet_g5v0d10v5", first[0], 1, "AN", "A", "VGND", "VNB"),
+                     ("MPI", "pfet_g5v0d10v5", first[1], 1, "AN", "A", "VPWR", "VPB"),
+                     ("MNO", "nfet_g5v0d10v5", 0.75, drive, "X", "AN", "VGND", "VNB"),
+                     ("MPO", "pfet_g5v0d10v5", 1.5, drive, "X", "AN", "VPWR", "VPB")]
+
+
+@pytest.mark.parametrize("name, output, inner", [("gisel_tiehi_1", "HI", "LN"), ("gisel_tielo_1", "LO", "HN")])
+def test_tie_devices(name, output, inner):
+    found = table(name)
+    plan = cells.get(name)
+    print(f"{name}: " + "; ".join(" ".join(map(str, row)) for row in found))
+    assert [port.name for port in plan.ports] == [output, "VGND", "VNB", "VPB", "VPWR"]
+    assert plan.inputs == []
+    nfet, pfet = found
+    assert nfet[:2] == ("MN", "nfet_g5v0d10v5") and pfet[:2] == ("MP", "pfet_g5v0d10v5")
+    assert nfet[6] == "VGND" and pfet[6] == "VPWR"
+
+    # each gate is held by the other device's drain, never by a rail or the pin's own device
+    assert nfet[5] == pfet[4] and pfet[5] == nfet[4]
+    assert {nfet[4], pfet[4]} == {output, inner}
+    assert plan.functions == {output: "1" if output == "HI" else "0"}
+
+
+@pytest.mark.parametrize("name", ["gisel_nand2_3", "gisel_nand2_4", "gisel_buf_3", "gisel_buf_8", "gisel_tiehi_2",
+                                  "gisel_tielo_0"])
+def test_unsupported_drive_refused(name):
+    family = name.rsplit("_", 1)[0]
+    print(f"asking for {name}")
+    with pytest.raises(GiselError, match=rf"{family} has no drive \d+; (drives are|the only drive is) "):
+        cells.get(name)
+
+
+@pytest.mark.parametrize("name, sites", [("gisel_nand2_1", 9), ("gisel_nand2_2", 17), ("gisel_buf_1", 6),
+                                         ("gisel_buf_2", 8), ("gisel_buf_4", 12), ("gisel_tiehi_1", 3),
+                                         ("gisel_tielo_1", 3)])
+def test_widths(name, sites):
+    plan = cells.get(name)
+    print(f"{name}: {plan.sites} sites, {plan.width} um")
+    assert plan.sites == sites
+
+
+# tie cells in ngspice
+
+def tie_deck(name: str, folder: Path, analysis: list[str], transient: bool) -> dict[str, float]:
+    """Run the tie cell's schematic with the typical model include, returning the output's last value."""
+    plan = cells.get(name)
+    models = include.write(CORNER.process, folder)
+    netlist = folder / f"{name}.spice"
+    netlist.write_text(spice.schematic(plan))
+    output = plan.outputs[0].name.lower()
+    deck = folder / "deck.sp"
+    deck.write_text("\n".join([
+        f"* {name} against its rail",
+        f".include {models}",
+        f".temp {CORNER.temp:g}",
+        f".include {netlist}",
+        f"xdut {output} 0 0 vdd vdd {name}",
+        f"cload {output} 0 10f",
+        *analysis,
+        ".control",
+        "set num_threads=1",
+        "run",
+        f"let level = v({output})[length(v({output})) - 1]" if transient else f"let level = v({output})",
+        "print level > values.txt",
+        "quit",
+        ".endc",
+        ".end",
+        ""]))
+    subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=120, check=True)
+    values = {}
+    for line in (folder / "values.txt").read_text().splitlines():
+        if "=" in line:
+            key, value = line.split("=")
+            values[key.strip()] = float(value)
+    if "level" not in values:
+        raise AssertionError(f"{name}: ngspice printed no level")
+    return values
+
+
+@pytest.mark.parametrize("name, rail", [("gisel_tiehi_1", 1), ("gisel_tielo_1", 0)])
+def test_tie_output_at_its_rail(tmp_path, name, rail):
+    values = tie_deck(name, tmp_path, [f"vdd vdd 0 {CORNER.vdd:g}", ".op"], transient=False)
+    print(f"{name} at {CORNER.vdd:g} V: output {values['level']:.6f} V, its rail at {rail * CORNER.vdd:g} V")
+    assert abs(values["level"] - rail * CORNER.vdd) < 1e-3 * CORNER.vdd
+
+
+@pytest.mark.parametrize("name, rail", [("gisel_tiehi_1", 1), ("gisel_tielo_1", 0)])
+def test_tie_output_through_power_up(tmp_path, name, rail):
+    ramp = [f"vdd vdd 0 pwl(0 0 1u {CORNER.vdd:g})", ".tran 1n 2u uic"]
+    values = tie_deck(name, tmp_path, ramp, transient=True)
+    print(f"{name}: output {values['level']:.6f} V 1 us after a 1 us supply ramp from 0 V")
+    assert abs(values["level"] - rail * CORNER.vdd) < 0.01 * CORNER.vdd
+
+
+# leakage at the solver's resolution
+
+def tie_leakage(folder: Path, nanowatts: float) -> float:
+    """The tie-high cell's leakage figure when its VPB source reads the current of `nanowatts`."""
+    from gisel.characterise import deck as decks
+    from gisel.characterise import flow
+    plan = cells.get("gisel_tiehi_1")
+    (folder / f"{plan.name}.spice").write_text(spice.schematic(plan))
+    job = flow.task(plan, CORNER, folder, folder / "models.spice")
+    deck, expected = flow.leakage_deck(job)
+    runs = {key: {name: 0.0 for name in names} for key, names in expected.items()}
+    runs["0"][decks.current_name(deck, "VPB")] = -nanowatts * 1e-9 / CORNER.vdd
+    (state, power), = flow.leakage(job, deck, runs)
+    return power
+
+
+@pytest.mark.parametrize("share, kept", [(-1.01, None), (-0.99, 0.0), (0.99, 0.99), (1.01, 1.01)])
+def test_leakage_at_the_resolution(tmp_path, share, kept):
+    from gisel.characterise import flow
+    nanowatts = share * flow.LEAKAGE_RESOLUTION_NW
+    print(f"a leakage of {nanowatts:.3g} nW against the resolution of {flow.LEAKAGE_RESOLUTION_NW:g} nW")
+    if kept is None:
+        with pytest.raises(GiselError, match="the supplies take up"):
+            tie_leakage(tmp_path, nanowatts)
+    else:
+        assert tie_leakage(tmp_path, nanowatts) == pytest.approx(kept * flow.LEAKAGE_RESOLUTION_NW, abs=1e-12)

@@ -8,10 +8,14 @@ The package's own characteriser then runs ngspice on the netlists that `signoff 
 and gives a Liberty file for each corner of the specification, the Verilog models with delays
 taken from the typical corner, and a one-page datasheet of each cell.
 
-The cells of this release are the carry stage and the row template cells:
+The cells of this release are the carry stage, the static cells around it and the row template
+cells:
 
 - gisel_carry2_1 (two-bit self-clocked differential carry stage with buffered outputs)
 - gisel_inv_1, gisel_inv_2, gisel_inv_4 (inverters)
+- gisel_nand2_1, gisel_nand2_2 (two-input NAND)
+- gisel_buf_1, gisel_buf_2, gisel_buf_4 (buffers)
+- gisel_tiehi_1, gisel_tielo_1 (tie cells)
 - gisel_tap_1 (well and substrate tie)
 - gisel_fill_1, gisel_fill_2, gisel_fill_4 (row fill)
 
