@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from gisel import cells
+from gisel import cells, tech
 from gisel.characterise import include
 from gisel.corners import SPEC_CORNERS, TYPICAL
 from gisel.tech import GiselError
@@ -167,3 +167,52 @@ def test_leakage_at_the_resolution(tmp_path, share, kept):
             tie_leakage(tmp_path, nanowatts)
     else:
         assert tie_leakage(tmp_path, nanowatts) == pytest.approx(kept * flow.LEAKAGE_RESOLUTION_NW, abs=1e-12)
+
+
+def test_leakage_with_a_missing_current_fails(tmp_path):
+    from gisel.characterise import deck as decks
+    from gisel.characterise import flow
+    plan = cells.get("gisel_tiehi_1")
+    (tmp_path / f"{plan.name}.spice").write_text(spice.schematic(plan))
+    job = flow.task(plan, CORNER, tmp_path, tmp_path / "models.spice")
+    deck, expected = flow.leakage_deck(job)
+    runs = {key: {name: 0.0 for name in names if name != decks.current_name(deck, "VPWR")}
+            for key, names in expected.items()}
+    print("reading a leakage run that lacks the VPWR current")
+    with pytest.raises(KeyError):
+        flow.leakage(job, deck, runs)
+
+
+# the strip generator's refusals
+
+def test_strip_refuses_a_wrong_node_count():
+    from gisel.cells import layout
+    from gisel.cells.plan import Canvas
+    canvas = Canvas("strip_nodes", 4800)
+    print("a strip of two gates given two nodes")
+    with pytest.raises(GiselError, match="a strip of 2 gates has 3 nodes, not 2"):
+        layout.strip(canvas, tech.NFET, 0.75, 0.5, [720, 1680], ["VGND", "Y"])
+
+
+@pytest.mark.parametrize("pitch, floating, accepted", [(780, (), True), (775, (), False), (775, ("N0",), True)])
+def test_strip_contact_room_between_gates(pitch, floating, accepted):
+    from gisel.cells import layout
+    from gisel.cells.plan import Canvas
+    canvas = Canvas("strip_room", 4800)
+    print(f"gates {pitch} nm apart, floating nodes {floating or 'none'}: {'accepted' if accepted else 'refused'}")
+    gates = [720, 720 + pitch]
+    if accepted:
+        drawn = layout.strip(canvas, tech.NFET, 0.75, 0.5, gates, ["VGND", "N0", "Y"], floating)
+        assert (1 in drawn.spans) == (not floating)
+    else:
+        with pytest.raises(GiselError, match="no room for a contact"):
+            layout.strip(canvas, tech.NFET, 0.75, 0.5, gates, ["VGND", "N0", "Y"], floating)
+
+
+def test_strip_refuses_a_finger_wider_than_its_row():
+    from gisel.cells import layout
+    from gisel.cells.plan import Canvas
+    canvas = Canvas("strip_wide", 4800)
+    print("an nfet finger of 0.8 um in a row of 0.75 um")
+    with pytest.raises(GiselError, match="wider than the template's device row"):
+        layout.strip(canvas, tech.NFET, 0.8, 0.5, [720], ["VGND", "Y"])
