@@ -2,7 +2,7 @@
 
 from dataclasses import dataclass
 
-from gisel import tech, template
+from gisel import device, tech, template
 from gisel.cells.plan import Canvas
 from gisel.device import snap
 from gisel.tech import LAYER, GiselError, rule
@@ -107,20 +107,17 @@ def strip(canvas: Canvas, model: str, w: float, l: float, gates: list[int], nets
         canvas.diffusion_nm2[nets[k]] = canvas.diffusion_nm2.get(nets[k], 0) + (right - left) * w_nm
 
     # contact columns with li1 over them
-    count = (w_nm - 2 * rule("licon.5c") + rule("licon.2")) // (contact + rule("licon.2"))
+    count = device.contact_count(w_nm, rule("licon.5c"))
     if count < 1:
         raise GiselError(f"{canvas.name}: W = {w} um holds no contact")
-    stack = count * contact + (count - 1) * rule("licon.2")
-    start = (w_nm - stack) // 2
-    start -= start % tech.GRID_NM
+    offsets = device.contact_offsets(w_nm, count)
     spans = {}
     for k, (x, net) in enumerate(zip(nodes, nets)):
         if net in floating:
             continue
-        for index in range(count):
-            bottom = y0 + start + index * (contact + rule("licon.2"))
-            canvas.box(LAYER.LICON1, x - contact // 2, bottom, x + contact // 2, bottom + contact)
-        spans[k] = (y0 + start - rule("li.5"), y0 + start + stack + rule("li.5"))
+        for bottom in offsets:
+            canvas.box(LAYER.LICON1, x - contact // 2, y0 + bottom, x + contact // 2, y0 + bottom + contact)
+        spans[k] = (y0 + offsets[0] - rule("li.5"), y0 + offsets[-1] + contact + rule("li.5"))
         canvas.box(LAYER.LI1, x - contact // 2, spans[k][0], x + contact // 2, spans[k][1], net)
     return Strip(model, y0, w_nm, l_nm, list(gates), nodes, list(nets), spans)
 
