@@ -157,7 +157,7 @@ def tie_leakage(folder: Path, nanowatts: float) -> float:
     return power
 
 
-@pytest.mark.parametrize("share, kept", [(-1.01, None), (-0.99, 0.0), (0.99, 0.99), (1.01, 1.01)])
+@pytest.mark.parametrize("share, kept", [(-1.01, None), (-0.99, 0.0), (0.99, 0.0), (1.01, 1.01)])
 def test_leakage_at_the_resolution(tmp_path, share, kept):
     from gisel.characterise import flow
     nanowatts = share * flow.LEAKAGE_RESOLUTION_NW

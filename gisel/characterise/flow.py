@@ -392,7 +392,7 @@ def leakage(job: Task, deck: decks.Deck, runs: dict) -> tuple[tuple[str, float],
         if nanowatts < -LEAKAGE_RESOLUTION_NW:
             raise GiselError(f"{job.plan.name} leakage state {logic.when(state) or 'only'}: the supplies take up "
                              f"{-nanowatts:.3g} nW")
-        found.append((logic.when(state), max(nanowatts, 0.0)))
+        found.append((logic.when(state), nanowatts if nanowatts >= LEAKAGE_RESOLUTION_NW else 0.0))
     return tuple(found)
 
 
