@@ -40,6 +40,11 @@ def box(component: gf.Component, layer, x0: int, y0: int, x1: int, y1: int) -> N
                           layer=layer)
 
 
+def end_extension() -> int:
+    """Diffusion from a gate edge to the end of a strip, room for a contact column."""
+    return max(rule("licon.5a") + rule("licon.1") + rule("licon.11"), rule("poly.7"))
+
+
 def contact_count(span_nm: int, enclosure_nm: int) -> int:
     """Licons that fit in a column of `span_nm` with `enclosure_nm` at both ends."""
     width = rule("licon.1")
@@ -144,10 +149,9 @@ def check(model: str, w: float, l: float, fingers: int) -> tuple[int, int]:
 def mos(model: str, w: float, l: float, fingers: int = 1) -> Mos:
     """Draw `fingers` gates of W x L on one diffusion, sources and drains alternating from a source."""
     w_nm, l_nm = check(model, w, l, fingers)
-    enclosure = rule("licon.5a")
     to_gate = rule("licon.11")
     width = rule("licon.1")
-    end = max(enclosure + width + to_gate, rule("poly.7"))
+    end = end_extension()
     inner = 2 * to_gate + width
 
     # place gates and columns

@@ -1,6 +1,6 @@
 """Buffer family"""
 
-from gisel import tech
+from gisel import device, tech
 from gisel.cells import layout
 from gisel.cells.layout import gate_contact, li_jog
 from gisel.cells.plan import VGND, VNB, VPB, VPWR, Canvas, CellPlan, Device, Port, draw_row, draw_well_pins
@@ -47,8 +47,8 @@ def gate_xs(fingers: int) -> list[int]:
     """Gate centres: the first stage's gate, then the output stage's after the diffusion spacing."""
     l_nm = snap(GATE_L)
     first = layout.first_gate_site(l_nm)
-    edge = layout.site_x(first) + l_nm // 2 + layout.end_extension()
-    low = edge + rule("difftap.15a") + layout.end_extension() + l_nm // 2
+    edge = layout.site_x(first) + l_nm // 2 + device.end_extension()
+    low = edge + rule("difftap.15a") + device.end_extension() + l_nm // 2
     site = first + 1
     while layout.site_x(site) < low:
         site += 1

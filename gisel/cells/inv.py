@@ -1,7 +1,7 @@
 """Inverter family"""
 
 from gisel import device, tech, template
-from gisel.cells.layout import gap_contact_y, on_track, pin_span
+from gisel.cells.layout import first_gate_site, gap_contact_y, on_track, pin_span, site_x
 from gisel.cells.plan import VGND, VNB, VPB, VPWR, Canvas, CellPlan, Device, Port, draw_row, draw_well_pins
 from gisel.device import snap
 from gisel.tech import LAYER, GiselError, rule
@@ -39,12 +39,7 @@ def plan(drive: int) -> CellPlan:
 def first_gate_x(nfet: Device) -> int:
     """Left edge of the diffusion, placed so that the first gate is centred on a site."""
     drawn = device.mos(nfet.model, nfet.w, nfet.l, nfet.fingers)
-    gate_centre = sum(drawn.gates[0]) // 2
-    keepout = snap(template.DIFF_KEEPOUT)
-    site = 0
-    while snap(template.site_x(site)) - gate_centre < keepout:
-        site += 1
-    return snap(template.site_x(site)) - gate_centre
+    return site_x(first_gate_site(drawn.l_nm)) - sum(drawn.gates[0]) // 2
 
 
 def draw(plan: CellPlan) -> Canvas:

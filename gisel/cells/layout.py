@@ -41,11 +41,6 @@ def site_x(index: int) -> int:
     return snap(template.site_x(index))
 
 
-def end_extension() -> int:
-    """Diffusion from a gate edge to the end of a strip, room for a contact column."""
-    return max(rule("licon.5a") + rule("licon.1") + rule("licon.11"), rule("poly.7"))
-
-
 def gate_sites(first: int, count: int) -> list[int]:
     """Site indices of `count` gates from site `first`."""
     return [first + GATE_PITCH_SITES * k for k in range(count)]
@@ -54,14 +49,14 @@ def gate_sites(first: int, count: int) -> list[int]:
 def first_gate_site(l_nm: int) -> int:
     """The first site whose centre leaves the diffusion keepout at the cell's left edge."""
     site = 0
-    while site_x(site) - l_nm // 2 - end_extension() < snap(template.DIFF_KEEPOUT):
+    while site_x(site) - l_nm // 2 - device.end_extension() < snap(template.DIFF_KEEPOUT):
         site += 1
     return site
 
 
 def right_edge(last_gate: int, l_nm: int) -> int:
     """The cell edge that a strip ending at gate `last_gate` needs."""
-    return last_gate + l_nm // 2 + end_extension() + snap(template.DIFF_KEEPOUT)
+    return last_gate + l_nm // 2 + device.end_extension() + snap(template.DIFF_KEEPOUT)
 
 
 def sites_to(edge_nm: int) -> int:
@@ -82,7 +77,7 @@ def strip(canvas: Canvas, model: str, w: float, l: float, gates: list[int], nets
     if w_nm > snap(limit):
         raise GiselError(f"{canvas.name}: a finger of {w} um is wider than the template's device row")
     y0 = snap(template.NFET_DIFF_Y[0]) if model == tech.NFET else snap(template.PFET_DIFF_Y[0])
-    end = end_extension()
+    end = device.end_extension()
     contact = rule("licon.1")
     to_gate = rule("licon.11")
 

@@ -93,7 +93,6 @@ def draw(plan: CellPlan) -> Canvas:
 
     # gates through the gap, each run of one net joined by a poly bar and contacted at its first gate
     contact_y = layout.gap_contact_y(nfet.top, pfet.y0)
-    pad = (contact_y - rule("li.5"), contact_y + rule("licon.1") + rule("li.5"))
     for x in xs:
         canvas.box(LAYER.POLY, x - half_l, nfet.top, x + half_l, pfet.y0)
     pin_y0, pin_y1 = layout.pin_span()
@@ -111,7 +110,7 @@ def draw(plan: CellPlan) -> Canvas:
             canvas.pin(plan.port(net), x - half, pin_y0, x + half, pin_y1)
             pinned.add(net)
         else:
-            gate_contact(canvas, x, contact_y, l_nm, net, (track_y(STRAP_TRACKS[net]) - rule("ct.1") // 2, pad[1]))
+            gate_contact(canvas, x, contact_y, l_nm, net, (track_y(STRAP_TRACKS[net]) - rule("ct.1") // 2, contact_y))
         taps[net].append(x)
 
     # strap the runs of each input in met1 over the nfets
