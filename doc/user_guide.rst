@@ -144,6 +144,10 @@ Cells and pins
      - X = A
      - 12 (5.76 um)
      - A, X, VPWR, VGND, VPB, VNB
+   * - gisel_fa_1
+     - SUM = A^B^CI, COUT = (A&B)|(A&CI)|(B&CI)
+     - 31 (14.88 um)
+     - A, B, CI, SUM, COUT, VPWR, VGND, VPB, VNB
    * - gisel_tiehi_1
      - HI = 1
      - 3 (1.44 um)
@@ -180,11 +184,19 @@ Cells and pins
    * - A
      - input
      - li1
-     - input of an inverter, NAND2 or buffer
+     - input of an inverter, NAND2, buffer or full adder
    * - B
      - input
      - li1
-     - second input of a NAND2
+     - second input of a NAND2 or a full adder
+   * - CI
+     - input
+     - li1
+     - carry input of a full adder
+   * - SUM, COUT
+     - output
+     - li1
+     - sum and carry output of a full adder
    * - Y
      - output
      - li1
@@ -398,11 +410,141 @@ the gap and the pfet gate above the pfet row.
      - pfet
      - 0.84
      - 1
+   * - gisel_fa_1 carry mirror nfets (MNGA, MNGB, MNCI, MNCA, MNCB)
+     - nfet
+     - 0.75
+     - 1 each
+   * - gisel_fa_1 carry mirror pfets (MPGA, MPGB, MPCI, MPCA, MPCB)
+     - pfet
+     - 1.5
+     - 1 each
+   * - gisel_fa_1 sum mirror nfets (MNSN, MNTC, MNTB, MNTA, MNSA, MNSB, MNSC)
+     - nfet
+     - 0.42
+     - 1 each
+   * - gisel_fa_1 sum mirror pfets (MPSN, MPTC, MPTB, MPTA, MPSA, MPSB, MPSC)
+     - pfet
+     - 0.84
+     - 1 each
+   * - gisel_fa_1 output nfets (MNCO, MNSO)
+     - nfet
+     - 0.75
+     - 1 each
+   * - gisel_fa_1 output pfets (MPCO, MPSO)
+     - pfet
+     - 1.5
+     - 1 each
 
 Both inputs of a NAND2 are characterised, each with the other input high. A tie cell has no
 timing arcs, and its Liberty file gives the function and the leakage only. Its one leakage state
 draws less current than ngspice resolves (a few 1e-17 A of either sign), so the characteriser
 writes a leakage under 1e-6 nW as 0 and refuses one further below 0.
+
+Full adder
+----------
+
+gisel_fa_1 is the mirror adder of "Topic 9: Arithmetic Circuits and Datapaths" (The Mirror
+Adder). The carry mirror pulls the inverted carry CON low when A and B are both high, or when CI
+and either of them are high, and pulls it high in the complementary cases through the same network
+of pfets. The sum mirror forms the inverted sum SN from A, B, CI and CON in the same way. An
+inverter on each node drives COUT and SUM, so the cell has 28 devices. Every pfet takes the gate of
+its nfet, and no path of the carry mirror holds more than two series devices.
+
+.. list-table:: Full adder nodes
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Node
+     - Meaning
+   * - CON
+     - inverted carry, the carry node, between the B and CI devices of the carry mirror
+   * - SN
+     - inverted sum, between the CON and CI devices of the sum mirror
+   * - NC, PC
+     - node of the parallel A and B devices under the carry mirror's CI device
+   * - NG, PG
+     - node between the series A and B devices of the carry mirror
+   * - NS, PS
+     - node of the parallel A, B and CI devices under the sum mirror's CON device
+   * - NT1, PT1, NT2, PT2
+     - nodes of the series A, B and CI devices of the sum mirror
+
+The carry mirror and the two output inverters use the devices of gisel_inv_1, and the sum mirror,
+which drives only the SUM inverter, uses 0.42 um nfets and 0.84 um pfets. The layout holds three
+diffusion strips: the COUT inverter with the carry mirror, the sum mirror, and the SUM inverter.
+The carry node is a single diffusion column in each row, shared by the CI device and a B device,
+so the CI devices are the ones next to it. The sum mirror begins with its CON gate to keep the
+carry node's met1 wire short. CI, CON and SN, which switch together when CI ripples through, lie
+on met1 tracks whose neighbours carry A, B or nodes that hold still in that case. COUT is on the
+left edge and SUM on the right edge.
+
+In gisel_adder8 the CI of bit 2k is driven by the buffered CO of a carry stage, and the COUT of bit
+2k drives the CI of bit 2k+1. The carry mirror's CI pair is one finger in each row, as are its A
+and B pairs. The rest of the CI capacitance is the two CI pairs of the sum mirror. The unit test
+of the CI sizing drives a chain of two adders from gisel_inv_1, with 10 fF for the rest of the
+carry stage's load and 5 fF on the second SUM, on the schematic at the typical corner, and varies
+the width of every sum mirror pfet.
+
+.. list-table:: CI sizing (schematic, tt_027C_3v00, input edges of 50 ps)
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Sum pfet W (um)
+     - CI capacitance (fF)
+     - Input to second SUM, rise / fall (ps)
+     - Input to first COUT, rise / fall (ps)
+   * - 0.42
+     - 5.29
+     - 870 / 1082
+     - 451 / 417
+   * - 0.63
+     - 5.65
+     - 922 / 1003
+     - 465 / 434
+   * - 0.84
+     - 6.02
+     - 972 / 967
+     - 479 / 450
+   * - 1.05
+     - 6.39
+     - 1022 / 952
+     - 493 / 467
+
+At 0.84 um the slower SUM edge is fastest, and every narrower pfet saves CI capacitance only by
+slowing that edge. CI therefore has the smallest capacitance that this delay allows. Extraction
+adds the wiring of three gates and the pin, so the Liberty files give CI 10.84 fF at
+tt_027C_3v00 (11.05 fF at ff_000C_3v30 and 10.66 fF at ss_085C_2v70), against 14.62 fF for A and
+14.48 fF for B, which each reach four gates. Plan for about 11 fF when you load a carry output
+with a full adder.
+
+.. list-table:: Full adder delays at input slew 0.2 ns and load 8 fF, rise / fall (ps)
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Arc
+     - ff_000C_3v30
+     - tt_027C_3v00
+     - ss_085C_2v70
+   * - CI to COUT
+     - 314.1 / 354.4
+     - 397.1 / 447.2
+     - 552.3 / 611.0
+   * - CI to SUM
+     - 568.6 / 558.8
+     - 733.0 / 740.0
+     - 1036.2 / 1069.0
+   * - A to COUT
+     - 319.8 / 378.3
+     - 414.7 / 488.3
+     - 591.5 / 675.7
+   * - A to SUM
+     - 603.8 / 579.0
+     - 789.4 / 780.6
+     - 1125.8 / 1135.3
+
+The delays are entries of the committed Liberty files, which the ``make lib`` run on 8 cores that
+added the full adder wrote for every cell. The SUM arcs are non-unate, and each of their tables
+holds the slowest side state at every point.
 
 Carry stage
 -----------

@@ -567,6 +567,14 @@ def run_tool(command: list[str], cwd: Path) -> str:
     return output
 
 
+def simulate(model: str, bench: list[str], folder: Path) -> str:
+    """Run a bench of the given lines on a cell model in Icarus Verilog, returning what it printed."""
+    (folder / "model.v").write_text(model)
+    (folder / "bench.v").write_text("\n".join(bench) + "\n")
+    run_tool(["iverilog", "-o", "bench.vvp", "model.v", "bench.v"], folder)
+    return run_tool(["vvp", "-n", "bench.vvp"], folder)
+
+
 def check_tools(path: Path) -> None:
     """OpenSTA reads the file with no warning and finds the cell; Yosys reads it."""
     script = path.parent / "read.tcl"
@@ -636,10 +644,7 @@ def test_verilog_truth_table(clocked_text, tmp_path):
         lines += ["        #5 $display(\"low %b %b\", CO, CO_N);", "        CLK = 1;",
                   "        #5 $display(\"high %b %b\", CO, CO_N);", "        CLK = 0;"]
     lines += ["        #5 $display(\"low %b %b\", CO, CO_N);", "        $finish;", "    end", "endmodule"]
-    (tmp_path / "model.v").write_text(model)
-    (tmp_path / "bench.v").write_text("\n".join(lines) + "\n")
-    run_tool(["iverilog", "-o", "bench.vvp", "model.v", "bench.v"], tmp_path)
-    output = run_tool(["vvp", "-n", "bench.vvp"], tmp_path)
+    output = simulate(model, lines, tmp_path)
     found = re.findall(r"^(low|high) ([01x]) ([01x])$", output, re.M)
     print(f"{len(states)} legal states simulated, {len(found)} lines read")
     assert len(found) == 2 * len(states) + 1

@@ -327,7 +327,7 @@ def test_static_device_table_matches_plans():
                 assert float(width) == pytest.approx(device.w), (name, device_name)
                 assert device.fingers == count, (name, device_name)
                 listed.append((name, device_name))
-    static = ("nand2", "buf", "tiehi", "tielo")
+    static = ("nand2", "buf", "tiehi", "tielo", "fa")
     expected = [(name, device.name) for name in cells.CELLS if cells.get(name).family in static
                 for device in cells.get(name).devices]
     assert sorted(listed) == sorted(expected)

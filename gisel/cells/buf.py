@@ -1,6 +1,6 @@
 """Buffer family"""
 
-from gisel import device, tech
+from gisel import tech
 from gisel.cells import layout
 from gisel.cells.layout import gate_contact, li_jog
 from gisel.cells.plan import VGND, VNB, VPB, VPWR, Canvas, CellPlan, Device, Port, draw_row, draw_well_pins
@@ -46,13 +46,9 @@ def plan(drive: int) -> CellPlan:
 def gate_xs(fingers: int) -> list[int]:
     """Gate centres: the first stage's gate, then the output stage's after the diffusion spacing."""
     l_nm = snap(GATE_L)
-    first = layout.first_gate_site(l_nm)
-    edge = layout.site_x(first) + l_nm // 2 + device.end_extension()
-    low = edge + rule("difftap.15a") + device.end_extension() + l_nm // 2
-    site = first + 1
-    while layout.site_x(site) < low:
-        site += 1
-    return [layout.site_x(first)] + [layout.site_x(s) for s in layout.gate_sites(site, fingers)]
+    first = layout.site_x(layout.first_gate_site(l_nm))
+    second = layout.next_strip_site(first, l_nm)
+    return [first] + [layout.site_x(site) for site in layout.gate_sites(second, fingers)]
 
 
 def draw(plan: CellPlan) -> Canvas:

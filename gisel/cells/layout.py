@@ -54,6 +54,16 @@ def first_gate_site(l_nm: int) -> int:
     return site
 
 
+def next_strip_site(last_gate: int, l_nm: int) -> int:
+    """The first site for a gate of a new strip, diffusion spacing away from a strip ending at gate `last_gate`."""
+    edge = last_gate + l_nm // 2 + device.end_extension()
+    low = edge + rule("difftap.15a") + device.end_extension() + l_nm // 2
+    site = 0
+    while site_x(site) < low:
+        site += 1
+    return site
+
+
 def right_edge(last_gate: int, l_nm: int) -> int:
     """The cell edge that a strip ending at gate `last_gate` needs."""
     return last_gate + l_nm // 2 + device.end_extension() + snap(template.DIFF_KEEPOUT)

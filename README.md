@@ -12,6 +12,7 @@ The cells of this release are the carry stage, the static cells around it and th
 cells:
 
 - gisel_carry2_1 (two-bit self-clocked differential carry stage with buffered outputs)
+- gisel_fa_1 (static mirror full adder)
 - gisel_inv_1, gisel_inv_2, gisel_inv_4 (inverters)
 - gisel_nand2_1, gisel_nand2_2 (two-input NAND)
 - gisel_buf_1, gisel_buf_2, gisel_buf_4 (buffers)
