@@ -2,6 +2,7 @@
 
 import re
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import replace
 from pathlib import Path
 
@@ -230,24 +231,27 @@ def test_schematic_levels_in_ngspice(tmp_path):
     netlist.write_text(schematic + pulled(schematic, "VPWR") + pulled(schematic, "VGND"))
 
     # one deck for each variant, with an instance for each state and its own input sources
-    values = {}
-    for variant, subcircuit in variants.items():
+    names = [f"{output}_{k}" for k in range(len(states)) for output in ("cout", "sum")]
+    for subcircuit in variants.values():
         lines = [f"* {subcircuit} at its eight input states", f".include {models}", f".temp {CORNER.temp:g}",
                  f".include {netlist}", f"vdd vdd 0 {CORNER.vdd:g}"]
-        names = []
         for k, state in enumerate(states):
             lines += [f"v{pin.lower()}{k} {pin.lower()}{k} 0 {state[pin] * CORNER.vdd:g}" for pin in INPUTS]
             lines.append(f"x{k} a{k} b{k} ci{k} 0 0 vdd vdd cout{k} sum{k} {subcircuit}")
-            names += [f"cout_{k}", f"sum_{k}"]
         lines += [".op", ".control", "set num_threads=1", "run"]
         lines += [f"let {name} = v({name.replace('_', '')})" for name in names]
         lines += [f"print {' '.join(names)} > values_{subcircuit}.txt", "quit", ".endc", ".end", ""]
-        deck = tmp_path / f"{subcircuit}.sp"
-        deck.write_text("\n".join(lines))
-        print(f"running {deck.name}")
-        subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True, timeout=120,
-                       check=True)
-        values[variant] = read_levels(tmp_path / f"values_{subcircuit}.txt", names)
+        (tmp_path / f"{subcircuit}.sp").write_text("\n".join(lines))
+
+    # run the three decks at once
+    def run(subcircuit: str) -> dict[str, float]:
+        print(f"running {subcircuit}.sp")
+        subprocess.run(["ngspice", "-b", f"{subcircuit}.sp"], cwd=tmp_path, capture_output=True, text=True,
+                       timeout=120, check=True)
+        return read_levels(tmp_path / f"values_{subcircuit}.txt", names)
+
+    with ThreadPoolExecutor(len(variants)) as executor:
+        values = dict(zip(variants, executor.map(run, variants.values())))
 
     # compare both outputs with their rails
     for k, state in enumerate(states):
