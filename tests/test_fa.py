@@ -318,3 +318,21 @@ def test_width():
     assert PLAN.layout().width_nm == PLAN.width_nm
     with pytest.raises(GiselError, match="need more than 30 sites"):
         replace(PLAN, sites=30).layout()
+
+
+# user guide
+
+def test_user_guide_delays_are_the_committed_ones():
+    from gisel import datasheet, grid
+    from test_user_guide import GUIDE, numbers, read_table
+    slew, load = (grid.SLEWS_NS[grid.STATED[0]], grid.LOADS_FF[grid.STATED[1]])
+    title = f"Full adder delays at input slew {slew:g} ns and load {load:g} fF, rise / fall (ps)"
+    rows = read_table(GUIDE.read_text(), title, 4)
+    figures = {(row.corner, row.arc): row for row in datasheet.figures(CELL, datasheet.load_libraries(ROOT / "lib"))}
+    print(f"comparing the {len(rows)} rows of '{title}' with the committed Liberty files")
+    assert len(rows) == 4
+    for arc, cells_by_corner in rows.items():
+        for corner, text in zip(SPEC_CORNERS, cells_by_corner):
+            row = figures[(corner, arc)]
+            assert (row.slew, row.load) == (slew, load)
+            assert numbers(text) == [pytest.approx(row.rise * 1000, abs=0.06), pytest.approx(row.fall * 1000, abs=0.06)]

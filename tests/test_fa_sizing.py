@@ -154,3 +154,17 @@ def test_a_garbled_measurement_fails():
             "charge = -3e-14\n")
     with pytest.raises(AssertionError, match="no sumfall"):
         measured(text)
+
+
+def test_user_guide_table_is_this_run(sizes):
+    from test_user_guide import GUIDE, numbers, read_table
+    title = f"CI sizing (schematic, {CORNER.name}, input edges of 50 ps)"
+    rows = read_table(GUIDE.read_text(), title, 4)
+    print(f"comparing the {len(rows)} rows of '{title}' with this run")
+    assert sorted(float(width) for width in rows) == list(SUM_PFET_WIDTHS)
+    for width, (capacitance, to_sum, to_carry) in rows.items():
+        found = sizes[float(width)]
+        assert numbers(capacitance) == [pytest.approx(found["cin"], abs=0.006)], width
+        assert numbers(to_sum) == [pytest.approx(found["sum_rise"], abs=0.6), pytest.approx(found["sum_fall"], abs=0.6)]
+        assert numbers(to_carry) == [pytest.approx(found["cout_rise"], abs=0.6),
+                                     pytest.approx(found["cout_fall"], abs=0.6)]
