@@ -247,6 +247,8 @@ characteriser. R14, R15, R17 and R18 come with the parts that they concern.
        ngspice time of each corner. In the ``make lib`` run on 8 cores that wrote the committed
        Liberty files, characterisation of the 16 cells took 262 s for the three corners, with
        1,258, 1,258 and 1,222 arc transients and 1,919, 1,915 and 1,836 constraint transients
-       at ff_000C_3v30, tt_027C_3v00 and ss_085C_2v70. tests/test_step_control.py holds each deck
-       kind within its agreement with the 1 ps reference, and tests/test_include.py the
-       include's refusals.
+       at ff_000C_3v30, tt_027C_3v00 and ss_085C_2v70. Two CI runs on clean clones of the same
+       work then took 286 s and 332 s (2,221 s and 2,585 s of ngspice), so the first release's
+       cells sit at the 5-minute line and went past it on the slower run.
+       tests/test_step_control.py holds each deck kind within its agreement with the 1 ps
+       reference, and tests/test_include.py the include's refusals.
