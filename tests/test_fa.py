@@ -12,10 +12,10 @@ from gisel import cells, logic, template
 from gisel.cells import fa
 from gisel.characterise import include
 from gisel.corners import SPEC_CORNERS, TYPICAL
-from gisel.figures import ArcFigures, CellFigures, LibraryFigures, PinFigures, Table
+from gisel.figures import ArcFigures, CellFigures, LibraryFigures, PinFigures
 from gisel.tech import GiselError
 from gisel.views import liberty, spice, verilog
-from test_clocked import simulate
+from test_clocked import simulate, table
 
 ROOT = Path(__file__).resolve().parents[1]
 CELL = "gisel_fa_1"
@@ -123,12 +123,6 @@ def test_arcs_and_side_states():
 
 
 # Verilog model
-
-def table(first: float) -> Table:
-    """A 3 x 3 table, so that it holds the stated point (2, 2)."""
-    return Table((0.05, 0.2, 2.0), (1.0, 8.0, 80.0),
-                 tuple(tuple(first + 0.1 * i + 0.01 * j for j in range(3)) for i in range(3)))
-
 
 def adder_figures() -> CellFigures:
     """The adder with arcs whose stated entries tell the arc and the edge apart."""
