@@ -12,7 +12,7 @@ TYPICAL_LIB := build/lib/gisel__tt_027C_3v00.lib
 SOURCES := $(shell find gisel -name '*.py') pyproject.toml
 STAMPS := build/stamps
 
-.PHONY: all build extract lib views datasheets signoff unit test clean
+.PHONY: all build extract lib views datasheets signoff crosscheck unit test clean
 
 all: lib
 
@@ -56,12 +56,16 @@ signoff: lib
 	mkdir -p build
 	set -o pipefail; signoff run $(CONFIG) 2>&1 | tee $(SIGNOFF_LOG)
 
+# the figures of the last sign-off run against second estimates
+crosscheck: $(VENV)/installed
+	$(VENV)/bin/python -m pytest -q --signoff-figures
+
 unit: $(VENV)/installed
 	$(VENV)/bin/python -m pytest -q
 
-# unit tests, then the whole chain and the sign-off run, each timed
+# unit tests, then the whole chain, the sign-off run and the check of its figures, each timed
 test:
-	@for target in unit build extract lib datasheets signoff; do \
+	@for target in unit build extract lib datasheets signoff crosscheck; do \
 	    start=$$SECONDS; \
 	    $(MAKE) --no-print-directory $$target || exit 1; \
 	    echo "make $$target took $$((SECONDS - start)) s"; \

@@ -7,7 +7,7 @@ its severity, the fix (or the reason why there is none) and the test or run that
 
 This release builds the cells of the row template (gisel_inv_1, gisel_inv_2, gisel_inv_4,
 gisel_tap_1 and the fill cells) and their characterisation at the three corners, and adds the
-carry stage gisel_carry2_1. Most findings concern the carry stage and the 8-bit block. For each
+carry stage gisel_carry2_1 with its sign-off benches. Most findings concern the carry stage and the 8-bit block. For each
 row the table names what covers it now and the part that brings the rest of the cover. Every
 item that is not built or not met is listed in signoff/pending.
 
@@ -38,10 +38,12 @@ Findings of the plan review
        halves of the layout are mirror images, and each latch wire runs half its length on each
        gap track. test_sides_carry_equal_wiring in tests/test_carry2_layout.py extracts the cell
        with ``signoff extract`` and requires the wiring of Q and QN, XN and XP, and QB and QNB to
-       agree within 5 %. Still open are the bench carry2_lsb, with equal loads and with 20 fF
-       more on either output (row carry2_errors), which comes with the part *Carry-stage
-       benches*, and the bench adder8_worst (row adder8_errors), which comes with the part
-       *Routed 8-bit block gisel_adder8*. Both run on extracted netlists at every corner.
+       agree within 5 %. The bench carry2_lsb runs every legal vector on the extracted stage at
+       every corner, with the block's loads on both outputs and again with 20 fF more on CO and
+       with 20 fF more on CO_N (row carry2_errors). In the sign-off run it found no wrong
+       decision at any corner, as the report *Carry-stage benches* gives. Still open is the
+       bench adder8_worst (row adder8_errors), which comes with the part *Routed 8-bit block
+       gisel_adder8*.
    * - R2
      - The planted fault as first worded cannot be caught. A0, B0 and CI have equal weight, so
        exchanging CI with A0 changes none of the 32 input states. Moving the carry on the true
@@ -53,7 +55,7 @@ Findings of the plan review
        entries require the logic check and the row carry2_errors to fail. The exchange is
        recorded as an equivalent circuit, and the one-sided move is written as a case and listed
        if it is not caught.
-     - Partly covered. The fault patch moves the carry pair in the cell plan, and two [[fault]]
+     - Covered. The fault patch moves the carry pair in the cell plan, and two [[fault]]
        entries of the sign-off configuration apply it, carry_on_lsb_device_logic (logic check)
        and carry_on_lsb_device_errors (row carry2_errors). The module gisel.cells.weights counts
        each input's unit devices on each side and judges every legal state by the difference.
@@ -66,9 +68,10 @@ Findings of the plan review
        (0, 1, 0, 0, 1). These tests count units and simulate nothing. The patch also drops the LEF
        writer's refusal of an input that reaches no gate, so the faulty cell builds with A0 and
        A0_N as unconnected pins. Every sign-off run applies it, and the sign-off logic check
-       fails on the faulty cell, so carry_on_lsb_device_logic is caught. The entry on
-       carry2_errors needs the bench carry2_lsb of the part *Carry-stage benches*, and is listed
-       in signoff/pending until then. Both case patches were run once through the sign-off logic
+       fails on the faulty cell, so carry_on_lsb_device_logic is caught. On the faulty cell the
+       bench carry2_lsb decides 4 vectors wrongly in each of its three load sets at every
+       corner, (0, 1, 0, 0, 1), (0, 1, 1, 1, 0), (1, 0, 0, 0, 1) and (1, 0, 1, 1, 0), 12 errors
+       in all, so carry_on_lsb_device_errors is caught as well. Both case patches were run once through the sign-off logic
        check on a copy of the project. The one-sided move fails it, because the stage settles
        the 4 against 4 tie on (1, 0, 0, 0, 1) the wrong way. The exchange passes it, as an
        equivalent circuit must, and is listed with its reason in tests/misses.toml.
@@ -148,9 +151,14 @@ Findings of the plan review
      - The margin is the largest DC source in series with the gate of a deciding LSB input
        device at which both one-LSB senses still decide right, on the extracted stage with block
        loads, min 500 mV. Load imbalance is covered by the unequal-load runs of R1.
-     - Not covered in this release. The bench carry2_offset (row carry2_offset_margin) at every
-       corner, carry2_offset_yield over 30 mismatch samples at tt, and the small-signal hand
-       estimate test come with the part *Carry-stage benches*.
+     - Covered. The bench carry2_offset lowers the deciding gate of the carry pair through a
+       DC source in series, in both one-LSB senses, on the extracted stage with block loads at
+       every corner (row carry2_offset_margin), and runs once more in each of 30 mismatch
+       samples at tt_027C_3v00 (row carry2_offset_yield). Both rows hold, and the report
+       *Carry-stage benches* gives the margins and their spread over the samples.
+       test_offset_margin_against_the_unit_current_over_its_gm in tests/test_bench_figures.py,
+       run by ``make crosscheck`` after every sign-off run, compares the typical margin with the
+       deciding unit's current over its transconductance.
    * - R9
      - A comparison with the kit's high-voltage cell library cannot be built here, because only its
        flow configuration is installed, not its cells.
@@ -182,8 +190,9 @@ last column states the rule that each part must meet, and what of it is built.
      - partly built, listed in signoff/pending
      - The LEF of gisel_carry2_1 blocks met1 tracks 3 to 6 and met2 over the whole length of the
        latch wires (test_lef_blocks_routing_over_and_beside_the_latch in
-       tests/test_carry2_layout.py). The bench carry2_lsb must still run with a switching wire
-       at the closest position that the LEF allows. Part *Carry-stage benches*.
+       tests/test_carry2_layout.py). The bench carry2_lsb runs with equal and with unequal
+       output loads, but not yet with a switching wire at the closest position that the LEF
+       allows.
    * - The row adder8_precharge accepts a CLK low time after which DONE is still high from the
        previous addition. The sum comes out right, but a user who raises CLK and waits for DONE
        as the port table says takes a stale sum.

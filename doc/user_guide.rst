@@ -660,6 +660,12 @@ cross at the centre, so both see the same neighbours. The cell's LEF blocks met1
 and met2 over the whole length of the latch wires, so that no routed net runs beside one latch
 node only.
 
+Sign-off judges the stage against the rows carry2_errors, carry2_delay, carry2_setup_margin,
+carry2_offset_margin and carry2_offset_yield of the specification with three ngspice benches of
+its own (benches/carry2_lsb.sp, benches/carry2_setup.sp and benches/carry2_offset.sp), which run
+on the extracted netlists with the loads that the stage drives in gisel_adder8. The report
+*Carry-stage benches* describes them and gives their figures at each corner.
+
 Timing and power views
 ----------------------
 

@@ -30,7 +30,13 @@ def load_misses() -> list[dict]:
     return entries
 
 
+def pytest_addoption(parser):
+    parser.addoption("--signoff-figures", action="store_true",
+                     help="run only the tests that read the figures of the last sign-off run")
+
+
 def pytest_configure(config):
+    config.addinivalue_line("markers", "signoff_figures: reads the figures of the last sign-off run")
     config.stash[LISTED] = load_misses()
     config.stash[OUTCOMES] = {}
     config.stash[FIGURES] = []
@@ -44,6 +50,13 @@ def summary(request):
 
 @pytest.hookimpl(tryfirst=True)
 def pytest_collection_modifyitems(session, config, items):
+    # tests of the sign-off run's figures run only after it, in a run of their own
+    wanted = config.getoption("--signoff-figures")
+    kept = [item for item in items if (item.get_closest_marker("signoff_figures") is not None) == wanted]
+    if len(kept) != len(items):
+        config.hook.pytest_deselected(items=[item for item in items if item not in kept])
+        items[:] = kept
+
     root = config.rootpath
     listed = {entry["case"]: entry for entry in config.stash[LISTED] if entry["run"] == "pytest"}
     collected = {item.nodeid: item for item in items}

@@ -1,0 +1,351 @@
+"""Carry-stage figures of the sign-off run against second estimates"""
+
+import csv
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import pytest
+from liberty.parser import parse_liberty
+
+from gisel import benches
+from gisel.cells import carry2
+from gisel.characterise import include
+from gisel.corners import SPEC_CORNERS, TYPICAL
+from gisel.views import liberty
+from test_user_guide import numbers, read_table
+
+pytestmark = pytest.mark.signoff_figures
+
+ROOT = Path(__file__).resolve().parents[1]
+SPEC = ROOT / "build" / "signoff" / "gisel" / "spec"
+VALUES = SPEC / "values.csv"
+REPORT = ROOT / "doc" / "carry_stage.rst"
+CORNERS = ("ff_000C_3v30", "tt_027C_3v00", "ss_085C_2v70")
+SAMPLES = 30
+EXTRACTED = ROOT / "build" / "extracted"
+CORNER = SPEC_CORNERS[TYPICAL]
+VDD = CORNER.vdd
+
+# the bench's wire on each carry line, and its CLK ramp at the forwarding NAND's input
+WIRE_FF = 5.0
+CLK_RAMP_NS = 0.2
+
+# split search of the second simulation, in ps against the second stage's CLK
+RESOLUTION_PS = 5.0
+SPAN_PS = 1000.0
+LOAD_FF = 24.0
+
+
+@pytest.fixture(scope="module")
+def values() -> dict[tuple[str, str], float]:
+    """Each row's figure at each corner, as the last sign-off run wrote them."""
+    if not VALUES.is_file():
+        pytest.fail(f"no {VALUES}; run make signoff first")
+    with VALUES.open() as handle:
+        found = {(line["row"], line["where"]): float(line["value"]) for line in csv.DictReader(handle)}
+    print(f"read {len(found)} figures from {VALUES}")
+    return found
+
+
+def report_table(title: str, columns: int) -> dict[str, list[str]]:
+    return read_table(REPORT.read_text(), title, columns)
+
+
+def stated(title: str, row: str, column: int, columns: int = 4) -> float:
+    """One number of a table of the report."""
+    table = report_table(title, columns)
+    assert row in table, f"the report's table '{title}' has no row '{row}'"
+    found = numbers(table[row][column])
+    assert len(found) == 1, f"'{table[row][column]}' is not one number"
+    return found[0]
+
+
+def run_log(bench: str, point: str) -> str:
+    path = SPEC / bench / point / "run.log"
+    assert path.is_file(), f"no {path}; run make signoff first"
+    return path.read_text()
+
+
+def figure(values: dict, row: str) -> float:
+    key = (row, CORNER.name)
+    assert key in values, f"the sign-off run gave no {row} at {CORNER.name}"
+    return values[key]
+
+
+@pytest.fixture(scope="module")
+def models(tmp_path_factory) -> Path:
+    return include.write(CORNER.process, tmp_path_factory.mktemp("models"))
+
+
+def simulate(folder: Path, name: str, text: str, names: tuple[str, ...]) -> dict[str, float]:
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{name}.sp").write_text(text)
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    output = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(output)
+    assert done.returncode == 0, f"ngspice failed on {folder / name}.sp"
+    return benches.figures(output, names, str(folder / name))
+
+
+def opening(models: Path, cells: list[str]) -> list[str]:
+    lines = [f".include {models}", f".temp {CORNER.temp:g}", f".param vdd={VDD:g}"]
+    lines += [f".include {EXTRACTED / f'{cell}.spice'}" for cell in cells]
+    for cell in cells:
+        assert (EXTRACTED / f"{cell}.spice").is_file(), f"no extracted {cell}; run make extract first"
+    return lines + [".option method=gear reltol=1e-4 trtol=1 chgtol=1e-16", f"vvdd vdd 0 {VDD:g}"]
+
+
+def data_pins(carry: int) -> list[str]:
+    """The pins of the one-LSB pattern a1 b1 a0 b0 = 0 1 1 0, with the carry-in at `carry`."""
+    levels = {"a1": 0, "b1": 1, "a0": 1, "b0": 0, "ci": carry}
+    lines = []
+    for pin, level in levels.items():
+        lines += [f"v{pin} {pin} 0 {level * VDD:g}", f"v{pin}_n {pin}_n 0 {(1 - level) * VDD:g}"]
+    return lines
+
+
+# delay against the Liberty tables
+
+def lookup(group, slew_ns: float, load_pf: float) -> float:
+    """Bilinear interpolation in a table over input slew (index_1) and load (index_2)."""
+    slews = [float(value) for value in group["index_1"][0].value.split(",")] if "index_1" in group else None
+    loads = [float(value) for value in group["index_2"][0].value.split(",")]
+    table = group.get_array("values").tolist()
+    assert slews[0] <= slew_ns <= slews[-1] and loads[0] <= load_pf <= loads[-1], "point outside the table"
+    i = max(k for k in range(len(slews) - 1) if slews[k] <= slew_ns)
+    j = max(k for k in range(len(loads) - 1) if loads[k] <= load_pf)
+    x = (slew_ns - slews[i]) / (slews[i + 1] - slews[i])
+    y = (load_pf - loads[j]) / (loads[j + 1] - loads[j])
+    return ((1 - x) * (1 - y) * table[i][j] + x * (1 - y) * table[i + 1][j] + (1 - x) * y * table[i][j + 1]
+            + x * y * table[i + 1][j + 1])
+
+
+def pin_capacitance(library, cell: str, pin: str) -> float:
+    return float(library.get_groups("cell", cell)[0].get_groups("pin", pin)[0]["capacitance"])
+
+
+def timing(library, cell: str, pin: str, related: str):
+    groups = [group for group in library.get_groups("cell", cell)[0].get_groups("pin", pin)[0].get_groups("timing")
+              if liberty.text_of(group["related_pin"]) == related]
+    assert groups, f"{cell} has no arc from {related} to {pin}"
+    return groups
+
+
+def test_delay_against_the_liberty_tables(values):
+    path = ROOT / "build" / "lib" / f"{liberty.library_name(CORNER.name)}.lib"
+    assert path.is_file(), f"no {path}; run make lib first"
+    library = parse_liberty(path.read_text())
+
+    # the CLK edge from the NAND, and the load of each carry line
+    clock_pf = pin_capacitance(library, "gisel_carry2_1", "CLK")
+    ramp_slew = 0.6 * CLK_RAMP_NS
+    rises = [lookup(group.get_groups("rise_transition")[0], ramp_slew, clock_pf)
+             for group in timing(library, "gisel_nand2_1", "Y", "A")]
+    clock_slew = max(rises)
+    load_pf = (pin_capacitance(library, "gisel_carry2_1", "CI") + pin_capacitance(library, "gisel_nand2_1", "A")
+               + pin_capacitance(library, "gisel_fa_1", "CI") + WIRE_FF * 1e-3)
+
+    # slowest falling output at that point
+    estimate = max(lookup(group.get_groups("cell_fall")[0], clock_slew, load_pf)
+                   for pin in ("CO", "CO_N") for group in timing(library, "gisel_carry2_1", pin, "CLK")
+                   if group.get_groups("cell_fall"))
+    bench = figure(values, "carry2_delay")
+    print(f"CLK slew {clock_slew * 1000:.1f} ps, carry load {load_pf * 1000:.2f} fF: Liberty {estimate * 1000:.1f} ps, "
+          f"carry2_lsb {bench * 1000:.1f} ps at {CORNER.name}")
+    assert bench == pytest.approx(estimate, rel=0.15)
+    assert stated("Second estimates at tt_027C_3v00", "carry2_delay", 1) == round(estimate * 1000)
+    assert stated("Second estimates at tt_027C_3v00", "carry2_delay", 2) == round(bench * 1000)
+
+
+# offset margin against a small-signal estimate
+
+def test_offset_margin_against_the_unit_current_over_its_gm(values, models, tmp_path):
+    """The deciding unit loses its side's one-unit lead once its gate is lowered by I / gm.
+
+    The tail node is where the tail fingers, their gates at the supply, sink the current of the seven units that
+    conduct on a one-LSB vector, with the inner nodes still at the supply. The unit's gm is taken at that node,
+    for a 10 mV step of its gate.
+    """
+    units = len(carry2.TRUE_UNITS)
+    tail = carry2.TAIL_FINGERS
+    device = f"w={carry2.UNIT_W:g} l={carry2.GATE_L:g}"
+    deck = "\n".join([
+        "* deciding unit at the start of evaluation",
+        f".include {models}", f".temp {CORNER.temp:g}",
+        f"vd d 0 {VDD:g}", f"vg g 0 {VDD:g}",
+        f"xin d g t 0 sky130_fd_pr__nfet_g5v0d10v5 {device} m={units}",
+        f"xtail t g 0 0 sky130_fd_pr__nfet_g5v0d10v5 {device} m={tail}",
+        f"vd1 d1 0 {VDD:g}", f"vg1 g1 0 {VDD:g}", "vs1 s1 0 0",
+        f"xone d1 g1 s1 0 sky130_fd_pr__nfet_g5v0d10v5 {device}",
+        ".control", "setplot const", "let tail_v = 0", "let unit_a = 0", "let lowered_a = 0",
+        "op", "let tail_v = v(t)", "let unit_a = -i(vd) / " + str(units),
+        "alter vs1 dc = $&tail_v", "op", "let unit_a = -i(vd1)",
+        f"alter vg1 dc = {VDD - 0.01:g}", "op", "let lowered_a = -i(vd1)",
+        "let gm_s = (unit_a - lowered_a) / 0.01", "let estimate_mv = 1000 * unit_a / gm_s",
+        "print tail_v unit_a gm_s estimate_mv", ".endc", ".end"])
+    found = simulate(tmp_path, "unit", deck, ("tail_v", "unit_a", "gm_s", "estimate_mv"))
+    bench = figure(values, "carry2_offset_margin")
+    ratio = bench / found["estimate_mv"]
+    print(f"tail node {found['tail_v']:.3f} V, unit {found['unit_a'] * 1e6:.1f} uA, gm {found['gm_s'] * 1e6:.1f} uS: "
+          f"I / gm {found['estimate_mv']:.0f} mV, carry2_offset {bench:.0f} mV, ratio {ratio:.2f}")
+
+    # The unit's current falls more slowly than its tangent, so the stage bears somewhat more than I / gm.
+    assert 0.9 <= ratio <= 1.6
+    assert stated("Second estimates at tt_027C_3v00", "carry2_offset_margin", 1) == round(found["estimate_mv"])
+    assert stated("Second estimates at tt_027C_3v00", "carry2_offset_margin", 2) == round(bench)
+
+
+# setup margin against a second simulation
+
+def chain_deck(models: Path, carry: int) -> str:
+    """The first stage with its block loads and the forwarding NAND: its split, and the NAND's rise."""
+    line, other = ("co_n", "co") if carry else ("co", "co_n")
+    half, high, low = 0.5 * VDD, 0.9 * VDD, 0.1 * VDD
+    lines = ["* first stage and forwarding NAND", *opening(models, ["gisel_carry2_1", "gisel_nand2_1", "gisel_fa_1"]),
+             *data_pins(carry),
+             f"vclk_in clk_in 0 pwl(0 {VDD:g} 0.5n {VDD:g} {0.5 + CLK_RAMP_NS:g}n 0)",
+             "xclk clk_in vdd 0 0 vdd vdd clk gisel_nand2_1",
+             "xfirst a1 b1 a0 b0 ci a1_n b1_n a0_n b0_n ci_n clk 0 0 vdd vdd co co_n gisel_carry2_1",
+             "xfwd co co_n 0 0 vdd vdd clk2 gisel_nand2_1",
+             "xload a1 b1 a0 b0 co a1_n b1_n a0_n b0_n co_n clk2 0 0 vdd vdd lco lco_n gisel_carry2_1",
+             "xfa vdd 0 co 0 0 vdd vdd fc fs gisel_fa_1", "xfa_n vdd 0 co_n 0 0 vdd vdd fnc fns gisel_fa_1",
+             "cfc fc 0 11f", "cfnc fnc 0 11f", f"cw co 0 {WIRE_FF:g}f", f"cw_n co_n 0 {WIRE_FF:g}f",
+             ".control", "tran 5p 6n 0 50p",
+             f"meas tran split when v({line})={half:g} fall=1",
+             f"meas tran split_hi when v({line})={high:g} fall=1",
+             f"meas tran split_lo when v({line})={low:g} fall=1",
+             f"meas tran clock when v(clk2)={half:g} rise=1",
+             f"meas tran clock_lo when v(clk2)={low:g} rise=1",
+             f"meas tran clock_hi when v(clk2)={high:g} rise=1",
+             f"meas tran kept min v({other}) from=0 to=5.9n",
+             ".endc", ".end"]
+    return "\n".join(lines)
+
+
+def stage_deck(models: Path, carry: int, split_ps: float, split_ramp_ns: float, clock_ramp_ns: float) -> str:
+    """The second stage alone: CLK as a ramp crossing half the supply at 2 ns, and its carry pair both high until
+    the line that falls crosses half the supply `split_ps` after that."""
+    line, other = ("ci_n", "ci") if carry else ("ci", "ci_n")
+    right, wrong = ("co_n", "co") if carry else ("co", "co_n")
+    clock, split = 2.0, 2.0 + split_ps / 1000
+    stop = split + 3.0
+    lines = ["* second stage with a late split", *opening(models, ["gisel_carry2_1"]),
+             *[text for text in data_pins(carry) if not text.startswith(("vci ", "vci_n "))],
+             f"vclk clk 0 pwl(0 0 {clock - clock_ramp_ns / 2:.6g}n 0 {clock + clock_ramp_ns / 2:.6g}n {VDD:g})",
+             f"v{line} {line} 0 pwl(0 {VDD:g} {split - split_ramp_ns / 2:.6g}n {VDD:g} "
+             f"{split + split_ramp_ns / 2:.6g}n 0)",
+             f"v{other} {other} 0 {VDD:g}",
+             "xsecond a1 b1 a0 b0 ci a1_n b1_n a0_n b0_n ci_n clk 0 0 vdd vdd co co_n gisel_carry2_1",
+             f"cl co 0 {LOAD_FF:g}f", f"cl_n co_n 0 {LOAD_FF:g}f",
+             ".control", f"tran 5p {stop:.6g}n 0 50p",
+             f"meas tran fallen find v({right}) at={stop - 0.02:.6g}n",
+             f"meas tran kept min v({wrong}) from=0 to={stop - 0.02:.6g}n",
+             ".endc", ".end"]
+    return "\n".join(lines)
+
+
+def latest_split(models: Path, folder: Path, carry: int, chain: dict[str, float]) -> float:
+    """The latest split against the second stage's CLK, in ps, that it still decides right on, by bisection."""
+    forward = (chain["clock"] - chain["split"]) * 1e12
+    split_ramp = (chain["split_lo"] - chain["split_hi"]) / 0.8 * 1e9
+    clock_ramp = (chain["clock_hi"] - chain["clock_lo"]) / 0.8 * 1e9
+
+    def passes(split_ps: float) -> bool:
+        found = simulate(folder / f"split_{split_ps:.1f}", "stage",
+                         stage_deck(models, carry, split_ps, split_ramp, clock_ramp), ("fallen", "kept"))
+        return found["fallen"] < 0.1 * VDD and found["kept"] > 0.9 * VDD
+
+    early, late = -forward, SPAN_PS - forward
+    assert passes(early), f"carry {carry}: the second stage fails on the split that the NAND forwards"
+    assert not passes(late), f"carry {carry}: the second stage still decides right {late:.0f} ps after CLK"
+    while late - early > RESOLUTION_PS:
+        middle = (early + late) / 2
+        if passes(middle):
+            early = middle
+        else:
+            late = middle
+    return early
+
+
+def test_setup_margin_against_a_second_simulation(values, models, tmp_path):
+    def margin(carry: int) -> tuple[float, float]:
+        chain = simulate(tmp_path / f"chain_{carry}", "chain", chain_deck(models, carry),
+                         ("split", "split_hi", "split_lo", "clock", "clock_lo", "clock_hi", "kept"))
+        assert chain["kept"] > 0.9 * VDD, f"carry {carry}: the first stage's other output dipped"
+        forward = (chain["clock"] - chain["split"]) * 1e12
+        latest = latest_split(models, tmp_path / f"stage_{carry}", carry, chain)
+        print(f"  carry {carry}: NAND forwards {forward:.0f} ps before CLK, latest split {latest:.0f} ps after it")
+        return latest + forward, forward
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        found = list(pool.map(margin, (0, 1)))
+    second = min(margin for margin, _ in found)
+    bench = figure(values, "carry2_setup_margin")
+    print(f"setup margin {second:.0f} ps from ramps on a lone second stage, carry2_setup {bench:.0f} ps at "
+          f"{CORNER.name}")
+    assert bench == pytest.approx(second, abs=max(30.0, 0.1 * second))
+    assert stated("Second estimates at tt_027C_3v00", "carry2_setup_margin", 1) == round(second)
+    assert stated("Second estimates at tt_027C_3v00", "carry2_setup_margin", 2) == round(bench)
+
+
+# the report against the sign-off run
+
+ROWS = {
+    "carry2_errors (wrong decisions)": ("carry2_errors", 1, 0),
+    "carry2_delay (ns)": ("carry2_delay", 1, 3),
+    "carry2_setup_margin (ps)": ("carry2_setup_margin", 1, 0),
+    "carry2_offset_margin (mV)": ("carry2_offset_margin", 1, 0),
+}
+FURTHER = {
+    "NAND forwarding lead of CLK over the split (ps)": ("carry2_setup", "forward_ps"),
+    "latest split after CLK (ps)": ("carry2_setup", "latest_ps"),
+    "offset margin, carry-in 0 (mV)": ("carry2_offset", "margin_carry0_mv"),
+    "offset margin, carry-in 1 (mV)": ("carry2_offset", "margin_carry1_mv"),
+    "offset margin, carry-in 0 from the tie cells (mV)": ("carry2_offset", "margin_tie_mv"),
+}
+
+
+def rounded(value: float, digits: int) -> float:
+    return round(value, digits) if digits else float(round(value))
+
+
+def test_report_figures_are_the_sign_off_run(values):
+    table = report_table("Carry-stage figures", 4)
+    assert set(table) == set(ROWS)
+    for label, (row, _, digits) in ROWS.items():
+        for column, corner in enumerate(CORNERS):
+            key = (row, corner)
+            assert key in values, f"the sign-off run gave no {row} at {corner}"
+            print(f"  {row} at {corner}: report {table[label][column]}, sign-off {values[key]:g}")
+            assert numbers(table[label][column]) == [rounded(values[key], digits)], (row, corner)
+
+
+def test_report_further_figures_are_the_sign_off_run():
+    table = report_table("Further bench figures", 4)
+    assert set(table) == set(FURTHER)
+    for label, (bench, name) in FURTHER.items():
+        for column, corner in enumerate(CORNERS):
+            found = benches.figures(run_log(bench, corner), (name,), f"{bench} at {corner}")[name]
+            print(f"  {name} at {corner}: report {table[label][column]}, sign-off {found:g}")
+            assert numbers(table[label][column]) == [round(found)], (name, corner)
+
+
+def test_report_mismatch_spread_is_the_sign_off_run(values):
+    margins, open_senses = [], 0
+    for sample in range(1, SAMPLES + 1):
+        point = f"{CORNER.name}_sample_{sample}"
+        found = benches.figures(run_log("carry2_offset", point),
+                                ("margin_mv", "margin_carry0_mv", "margin_carry1_mv", "correct"), point)
+        assert values[("carry2_offset_yield", f"{CORNER.name} sample {sample}")] == found["correct"]
+        margins.append(found["margin_mv"])
+        open_senses += 1000 * VDD in (found["margin_carry0_mv"], found["margin_carry1_mv"])
+    mean = sum(margins) / len(margins)
+    deviation = (sum((margin - mean) ** 2 for margin in margins) / (len(margins) - 1)) ** 0.5
+    print(f"offset margin over {len(margins)} samples: least {min(margins):.0f}, mean {mean:.0f}, "
+          f"deviation {deviation:.0f} mV, {open_senses} with one sense open")
+    table = read_table(REPORT.read_text(), "Offset margin over the 30 mismatch samples (mV)", 4)
+    assert len(table) == 1
+    (least, row), = table.items()
+    assert numbers(least) + [number for cell in row for number in numbers(cell)] == [
+        round(min(margins)), round(mean), round(deviation), open_senses]

@@ -66,10 +66,17 @@ klayout 0.30.12 pinned). It then runs the whole chain into build/:
 Each step runs again only when the package's sources have changed since the last one.
 
 `make test` runs the unit tests with pytest, and then the chain step by step (`make build`,
-`make extract`, `make lib`, `make datasheets` and `make signoff`), printing the time of each.
-`make signoff` keeps the run's output in build/signoff.log and fails exactly when `signoff run`
-exits with a non-zero status, so `make test` fails on FAIL and ERROR. An OPEN verdict does not
-fail `make test`, but it is still not a sign-off.
+`make extract`, `make lib`, `make datasheets`, `make signoff` and `make crosscheck`), printing
+the time of each. `make signoff` keeps the run's output in build/signoff.log and fails exactly
+when `signoff run` exits with a non-zero status, so `make test` fails on FAIL and ERROR. An OPEN
+verdict does not fail `make test`, but it is still not a sign-off.
+
+The sign-off run also runs the benches of the carry stage in benches/ (carry2_lsb, carry2_setup
+and carry2_offset), plain ngspice decks that it simulates on the extracted netlists at every
+corner. `make crosscheck` then compares the figures of that run at the typical corner with a
+second estimate of each: the stage delay with the Liberty tables, the offset margin with the
+deciding unit's current over its transconductance, and the setup margin with a second
+simulation of a lone stage.
 
 A test case that fails today stays in the suite and is listed in tests/misses.toml with what
 was seen and why. pytest marks a listed test as an expected failure and prints the list at the
@@ -86,6 +93,7 @@ end of every run, and CI prints the file before the tests.
 | `make datasheets` | writes build/datasheets/CELL.pdf, one page per cell |
 | `make views` | rewrites the committed views in lef/, spice/, verilog/ and lib/ and the track set flow/tracks.tcl from the build. Each written file starts with a line naming the command that wrote it. |
 | `make signoff` | runs the whole sign-off, `signoff run signoff/gisel.toml` |
+| `make crosscheck` | checks the carry-stage figures of the last sign-off run against second estimates |
 | `make clean` | removes build/ |
 
 To characterise at a corner of your own, give its process, supply in V and temperature in C:
