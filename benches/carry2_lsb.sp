@@ -25,6 +25,15 @@ vci_n ci_n 0 {vdd}
 cextra co 0 0
 cextra_n co_n 0 0
 
+* A routed wire over the latch at the place that the LEF allows and that couples most unequally onto
+* its two nodes (met3 at y = 1.85 um over the whole latch), with the capacitance to each node that
+* python -m gisel.coupling extracts with Magic. In the last two runs it switches with CLK, rising and
+* then falling, and it is not there in the others.
+eagg agg agg_base clk 0 0
+vagg agg_base 0 0
+cagg_q agg xdut.q 0
+cagg_qn agg xdut.qn 0
+
 .control
 * every value that the runs set is made here, in the constant plot, so that it outlives each run's plot
 let supply = @vvdd[dc]
@@ -35,6 +44,7 @@ let wrong = 0
 let void = 0
 let slowest = 0
 let slowest_unequal = 0
+let slowest_wire = 0
 let total = 0
 let load = 0
 let vector = 0
@@ -63,14 +73,24 @@ let v_co_n = 0
 let m_co = 0
 let m_co_n = 0
 
-* equal loads, then 20 fF more on CO, then 20 fF more on CO_N
-while load lt 3
+* equal loads, then 20 fF more on CO, then 20 fF more on CO_N, then equal loads with the switching wire
+while load lt 5
   if load eq 1
     alter cextra = 20f
   end
   if load eq 2
     alter cextra = 0
     alter cextra_n = 20f
+  end
+  if load eq 3
+    alter cextra_n = 0
+    alter cagg_q = 0.0777f
+    alter cagg_qn = 0.137f
+    alter @eagg[gain] = 1
+  end
+  if load eq 4
+    alter @eagg[gain] = -1
+    alter @vagg[dc] = $&supply
   end
 
   let vector = 0
@@ -143,8 +163,11 @@ while load lt 3
       if (load eq 0) and (took gt slowest)
         let slowest = took
       end
-      if (load gt 0) and (took gt slowest_unequal)
+      if (load gt 0) and (load lt 3) and (took gt slowest_unequal)
         let slowest_unequal = took
+      end
+      if (load gt 2) and (took gt slowest_wire)
+        let slowest_wire = took
       end
     else
       let wrong = wrong + 1
@@ -162,8 +185,10 @@ if void eq 0
   if slowest gt 0
     let delay_ns = slowest * 1e9
     let delay_unequal_ns = slowest_unequal * 1e9
+    let delay_wire_ns = slowest_wire * 1e9
     print delay_ns
     print delay_unequal_ns
+    print delay_wire_ns
   else
     echo no delay: no vector decided right with equal loads
   end

@@ -16,8 +16,9 @@ samples at tt_027C_3v00.
      - Figures
    * - carry2_lsb
      - every legal vector (32), with the block's loads on both outputs, then with 20 fF more on
-       CO and with 20 fF more on CO_N
-     - ``errors``, ``delay_ns``, ``delay_unequal_ns``
+       CO, with 20 fF more on CO_N, and with a routed wire over the latch that switches with CLK,
+       rising and then falling
+     - ``errors``, ``delay_ns``, ``delay_unequal_ns``, ``delay_wire_ns``
    * - carry2_setup
      - two stages in a chain with the forwarding NAND, and the latest split of the second
        stage's carry pair that still decides right, on the four one-LSB patterns of bits 1 and 0
@@ -53,10 +54,23 @@ carry2_lsb
 ~~~~~~~~~~
 
 The bench runs each legal vector once from the precharged state, for 3.3 ns after CLK rises.
-``errors`` counts the wrong decisions over the three load sets (96 runs). ``delay_ns`` is the
+``errors`` counts the wrong decisions over the five load sets (160 runs). ``delay_ns`` is the
 time from CLK at 50 % to the falling output at 50 %, in the slowest vector with equal loads, which
-is the row carry2_delay. ``delay_unequal_ns`` is the same with the unequal loads, and no row
-judges it.
+is the row carry2_delay. ``delay_unequal_ns`` and ``delay_wire_ns`` are the same with the unequal
+loads and with the switching wire, and no row judges them.
+
+The LEF of the stage blocks met1 over and beside the latch wires and met2 over the whole latch,
+so a router can come closest to a latch node with met1 on the first free track above it or with
+met3 on the tracks over it. ``python -m gisel.coupling`` draws each such wire that the LEF leaves
+free, over the whole latch and over each half of the cell, on the stage's own layout, and
+extracts it with Magic and the kit's rules. The wire that couples most unequally onto the two
+latch nodes is met3 at y = 1.85 um over the whole latch, with 0.0777 fF to Q and 0.137 fF to
+QN, because QN crosses over Q in met2 just below it. The last two load sets put these
+capacitances between the two latch nodes and a wire that follows CLK, rising with it and then
+falling against it, so that the wire's edge lands on the latch while the stage decides.
+tests/test_coupling.py repeats the extraction and requires the deck to hold the worst wire's
+figures. With the wire the stage decides every vector right at every corner, and its slowest
+decision is 6 to 11 ps later than without it.
 
 carry2_setup
 ~~~~~~~~~~~~
@@ -138,6 +152,10 @@ signoff/pending.
      - ff_000C_3v30
      - tt_027C_3v00
      - ss_085C_2v70
+   * - CLK to the falling output with the switching wire (ns)
+     - 0.366
+     - 0.492
+     - 0.735
    * - NAND forwarding lead of CLK over the split (ps)
      - 179
      - 233
@@ -237,8 +255,8 @@ Run time
 --------
 
 In the sign-off run on 8 cores that made the figures above (``signoff run signoff/gisel.toml
---only spec``), the three benches at the three corners and the 30 mismatch samples took 396 s of
-wall time and 48 minutes of processor time. A transient of the stage with its loads takes about
-1 s. carry2_lsb runs 96 of them at each corner, carry2_setup 88 and carry2_offset 33, and
+--only spec``), the three benches at the three corners and the 30 mismatch samples took 360 s of
+wall time and 45 minutes of processor time. A transient of the stage with its loads takes about
+1 s. carry2_lsb runs 160 of them at each corner, carry2_setup 88 and carry2_offset 33, and
 loading the kit's models adds several seconds to each run. The fault entry on carry2_errors runs
 carry2_lsb once more on the faulty stage at each corner.

@@ -187,12 +187,15 @@ last column states the rule that each part must meet, and what of it is built.
        shapes, so a router can run a net on a free met1 track beside a long latch wire. The
        benches run the bare cell and one routing of the block, so they can all pass.
      - the plan, sections Carry stage, Row template (free met1 tracks) and Data flow (LEF)
-     - partly built, listed in signoff/pending
+     - built
      - The LEF of gisel_carry2_1 blocks met1 tracks 3 to 6 and met2 over the whole length of the
        latch wires (test_lef_blocks_routing_over_and_beside_the_latch in
-       tests/test_carry2_layout.py). The bench carry2_lsb runs with equal and with unequal
-       output loads, but not yet with a switching wire at the closest position that the LEF
-       allows.
+       tests/test_carry2_layout.py). ``python -m gisel.coupling`` extracts with Magic every met1
+       and met3 wire next to the latch that the LEF leaves free, and the bench carry2_lsb runs
+       every legal vector with the one that couples most unequally onto the two latch nodes,
+       switching with CLK in both directions (row carry2_errors), at every corner.
+       tests/test_coupling.py repeats the extraction and requires the bench to hold that wire's
+       capacitances, and a test on stand-in cells shows that the bench's wire reaches the latch.
    * - The row adder8_precharge accepts a CLK low time after which DONE is still high from the
        previous addition. The sum comes out right, but a user who raises CLK and waits for DONE
        as the port table says takes a stale sum.

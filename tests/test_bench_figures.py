@@ -21,7 +21,7 @@ ROOT = Path(__file__).resolve().parents[1]
 SPEC = ROOT / "build" / "signoff" / "gisel" / "spec"
 VALUES = SPEC / "values.csv"
 REPORT = ROOT / "doc" / "carry_stage.rst"
-CORNERS = ("ff_000C_3v30", "tt_027C_3v00", "ss_085C_2v70")
+CORNERS = tuple(SPEC_CORNERS)
 SAMPLES = 30
 EXTRACTED = ROOT / "build" / "extracted"
 CORNER = SPEC_CORNERS[TYPICAL]
@@ -292,17 +292,18 @@ def test_setup_margin_against_a_second_simulation(values, models, tmp_path):
 # the report against the sign-off run
 
 ROWS = {
-    "carry2_errors (wrong decisions)": ("carry2_errors", 1, 0),
-    "carry2_delay (ns)": ("carry2_delay", 1, 3),
-    "carry2_setup_margin (ps)": ("carry2_setup_margin", 1, 0),
-    "carry2_offset_margin (mV)": ("carry2_offset_margin", 1, 0),
+    "carry2_errors (wrong decisions)": ("carry2_errors", 0),
+    "carry2_delay (ns)": ("carry2_delay", 3),
+    "carry2_setup_margin (ps)": ("carry2_setup_margin", 0),
+    "carry2_offset_margin (mV)": ("carry2_offset_margin", 0),
 }
 FURTHER = {
-    "NAND forwarding lead of CLK over the split (ps)": ("carry2_setup", "forward_ps"),
-    "latest split after CLK (ps)": ("carry2_setup", "latest_ps"),
-    "offset margin, carry-in 0 (mV)": ("carry2_offset", "margin_carry0_mv"),
-    "offset margin, carry-in 1 (mV)": ("carry2_offset", "margin_carry1_mv"),
-    "offset margin, carry-in 0 from the tie cells (mV)": ("carry2_offset", "margin_tie_mv"),
+    "CLK to the falling output with the switching wire (ns)": ("carry2_lsb", "delay_wire_ns", 3),
+    "NAND forwarding lead of CLK over the split (ps)": ("carry2_setup", "forward_ps", 0),
+    "latest split after CLK (ps)": ("carry2_setup", "latest_ps", 0),
+    "offset margin, carry-in 0 (mV)": ("carry2_offset", "margin_carry0_mv", 0),
+    "offset margin, carry-in 1 (mV)": ("carry2_offset", "margin_carry1_mv", 0),
+    "offset margin, carry-in 0 from the tie cells (mV)": ("carry2_offset", "margin_tie_mv", 0),
 }
 
 
@@ -313,7 +314,7 @@ def rounded(value: float, digits: int) -> float:
 def test_report_figures_are_the_sign_off_run(values):
     table = report_table("Carry-stage figures", 4)
     assert set(table) == set(ROWS)
-    for label, (row, _, digits) in ROWS.items():
+    for label, (row, digits) in ROWS.items():
         for column, corner in enumerate(CORNERS):
             key = (row, corner)
             assert key in values, f"the sign-off run gave no {row} at {corner}"
@@ -324,11 +325,11 @@ def test_report_figures_are_the_sign_off_run(values):
 def test_report_further_figures_are_the_sign_off_run():
     table = report_table("Further bench figures", 4)
     assert set(table) == set(FURTHER)
-    for label, (bench, name) in FURTHER.items():
+    for label, (bench, name, digits) in FURTHER.items():
         for column, corner in enumerate(CORNERS):
             found = benches.figures(run_log(bench, corner), (name,), f"{bench} at {corner}")[name]
             print(f"  {name} at {corner}: report {table[label][column]}, sign-off {found:g}")
-            assert numbers(table[label][column]) == [round(found)], (name, corner)
+            assert numbers(table[label][column]) == [rounded(found, digits)], (name, corner)
 
 
 def test_report_mismatch_spread_is_the_sign_off_run(values):

@@ -27,6 +27,7 @@ RUNS = {
     "lsb_carries_on_3": ("carry2_lsb", {"fake_bias": 1.5}, None),
     "lsb_drops_4": ("carry2_lsb", {"fake_bias": -1.5}, None),
     "lsb_stuck": ("carry2_lsb", {"fake_stuck": 1}, None),
+    "lsb_feels_the_wire": ("carry2_lsb", {"fake_kick": 10, "fake_latch_r": 1e12}, None),
     "setup": ("carry2_setup", {"fake_late": 0.2}, None),
     "setup_ties_high": ("carry2_setup", {"fake_late": 0.2, "fake_tie": 1, "patterns": 1}, None),
     "setup_ties_low": ("carry2_setup", {"fake_late": 0.2, "fake_tie": 0, "patterns": 1}, None),
@@ -116,12 +117,22 @@ def test_lsb_delay_just_either_side_of_the_limit(outputs, key, passes):
 @pytest.mark.parametrize("key", ["lsb_carries_on_3", "lsb_drops_4"])
 def test_lsb_counts_every_wrong_decision(outputs, key):
     # a bias of 1.5 units decides the 7 legal states of weighted sum 3 as carries, and -1.5 the 7 of sum 4 as
-    # none, in each of the three load sets
-    assert figures(outputs, key)["errors"] == 21
+    # none, in each of the five load sets
+    assert figures(outputs, key)["errors"] == 35
+
+
+def test_lsb_switching_wire_reaches_the_latch(outputs):
+    # The stand-in's latch nodes float, so the wire's edge leaves qn 0.145 V from q, which a kick of 10 units
+    # per volt turns into 1.45 units: the rising wire carries the states of weighted sum 3, and the falling
+    # one drops those of sum 4. The runs without the wire stay right.
+    assert figures(outputs, "lsb_feels_the_wire", ("errors",))["errors"] == 14
+    wrong = [line.split()[5] for line in output(outputs, "lsb_feels_the_wire").splitlines()
+             if line.startswith("wrong decision")]
+    assert wrong == ["3"] * 7 + ["4"] * 7
 
 
 def test_lsb_gives_no_delay_when_nothing_falls(outputs):
-    assert figures(outputs, "lsb_stuck", ("errors",))["errors"] == 96
+    assert figures(outputs, "lsb_stuck", ("errors",))["errors"] == 160
     with pytest.raises(GiselError, match="delay_ns is printed 0 times"):
         figures(outputs, "lsb_stuck", ("delay_ns",))
 

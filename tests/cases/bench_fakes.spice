@@ -5,13 +5,13 @@
 * 0.5 for neither). It takes that side too if its pair split less than fake_setup ns before CLK rose,
 * and on a difference of fewer than 0.25 units. The output that falls crosses half the supply
 * fake_delay ns (CO) or fake_delay_n ns (CO_N) after CLK did, or as soon as the stage decides, if that
-* is later. fake_bias adds units to the true side, and fake_stuck = 1 keeps both outputs high. The
-* NAND's output lags its inputs by an RC of fake_nand_tau, and the tie cells hold their outputs
-* through 2 kohm.
+* is later. fake_bias adds units to the true side, and so does fake_kick for each volt by which the
+* latch node qn stands above q. fake_stuck = 1 keeps both outputs high. The NAND's output lags its
+* inputs by an RC of fake_nand_tau, and the tie cells hold their outputs through 2 kohm.
 
 .param fake_delay=0.3 fake_delay_n=0.3 fake_bias=0 fake_offset=1.5 fake_late=0.2 fake_setup=-1 fake_tie=0.5
 .param fake_stuck=0
-.param fake_nand_tau=144p fake_ci_cap=10f
+.param fake_nand_tau=144p fake_ci_cap=10f fake_kick=0 fake_latch_r=1k
 
 .subckt gisel_carry2_1 A1 B1 A0 B0 CI A1_N B1_N A0_N B0_N CI_N CLK VGND VNB VPB VPWR CO CO_N
 * time since CLK rose, 1 V per ns, drained while CLK is low
@@ -42,10 +42,16 @@ bcomp comp 0 v = {2 * min(1, max(0, (v(A1_N) - vdd + fake_offset) / 1m + 0.5))
 * side taken: 1 for carry 1 (CO_N falls); a late or near tie takes fake_tie
 blate late 0 v = {max(min(1, max(0, (v(wait) - fake_late) / 0.001 + 0.5)),
 + v(CLK) > vdd / 2 ? min(1, max(0, (fake_setup - v(ago)) / 0.001 + 0.5)) : 0)}
-bnear near 0 v = {min(1, max(0, 1 - 4 * abs(v(true) - v(comp) + fake_bias)))}
-bpick pick 0 v = {min(1, max(0, (v(true) - v(comp) + fake_bias) * 5 + 0.5))}
+bnear near 0 v = {min(1, max(0, 1 - 4 * abs(v(true) - v(comp) + fake_bias + fake_kick * (v(qn) - v(q)))))}
+bpick pick 0 v = {min(1, max(0, (v(true) - v(comp) + fake_bias + fake_kick * (v(qn) - v(q))) * 5 + 0.5))}
 bside side 0 v = {max(v(late), v(near)) * fake_tie + (1 - max(v(late), v(near))) * v(pick)}
 bready ready 0 v = {(1 - fake_stuck) * max(v(late), 1 - v(both))}
+
+* latch nodes, which a bench may couple a wire onto
+rq q VGND {fake_latch_r}
+cq q VGND 1f
+rqn qn VGND {fake_latch_r}
+cqn qn VGND 1f
 
 * outputs
 bco CO VGND v = {vdd * (1 - v(ready) * (1 - v(side)) * min(1, max(0, (v(since) - fake_delay) / 0.02 + 0.5)))}
