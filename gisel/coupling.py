@@ -39,10 +39,10 @@ def um(nm: int) -> float:
 
 def latch_span(canvas: Canvas) -> tuple[float, float]:
     """The x extent of the latch wires in met1."""
-    shapes = [shape.rect for shape in canvas.shapes if shape.layer == "met1" and shape.net in LATCH]
-    if {shape.net for shape in canvas.shapes if shape.layer == "met1" and shape.net in LATCH} != set(LATCH):
+    shapes = [shape for shape in canvas.shapes if shape.layer == "met1" and shape.net in LATCH]
+    if {shape.net for shape in shapes} != set(LATCH):
         raise GiselError(f"{canvas.name} draws no met1 for both latch nodes {' and '.join(LATCH)}")
-    return um(min(rect[0] for rect in shapes)), um(max(rect[2] for rect in shapes))
+    return um(min(shape.rect[0] for shape in shapes)), um(max(shape.rect[2] for shape in shapes))
 
 
 def blocked(canvas: Canvas, layer: str, y: float, width: float, span: tuple[float, float]) -> bool:

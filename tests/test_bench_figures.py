@@ -1,7 +1,6 @@
 """Carry-stage figures of the sign-off run against second estimates"""
 
 import csv
-import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -78,22 +77,17 @@ def models(tmp_path_factory) -> Path:
     return include.write(CORNER.process, tmp_path_factory.mktemp("models"))
 
 
-def simulate(folder: Path, name: str, text: str, names: tuple[str, ...]) -> dict[str, float]:
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / f"{name}.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-    output = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(output)
-    assert done.returncode == 0, f"ngspice failed on {folder / name}.sp"
-    return benches.figures(output, names, str(folder / name))
+def simulate(folder: Path, lines: list[str], names: tuple[str, ...], models: Path,
+             cells: tuple[str, ...] = ()) -> dict[str, float]:
+    """Run a deck of this test as the benches run, with the typical models and the extracted cells."""
+    source = folder / "deck" / "second.sp"
+    source.parent.mkdir(parents=True, exist_ok=True)
+    source.write_text("\n".join(lines) + "\n")
+    netlists = [EXTRACTED / f"{cell}.spice" for cell in cells]
+    return benches.figures(benches.run(source, netlists, CORNER, models, folder), names, str(source))
 
 
-def opening(models: Path, cells: list[str]) -> list[str]:
-    lines = [f".include {models}", f".temp {CORNER.temp:g}", f".param vdd={VDD:g}"]
-    lines += [f".include {EXTRACTED / f'{cell}.spice'}" for cell in cells]
-    for cell in cells:
-        assert (EXTRACTED / f"{cell}.spice").is_file(), f"no extracted {cell}; run make extract first"
-    return lines + [".option method=gear reltol=1e-4 trtol=1 chgtol=1e-16", f"vvdd vdd 0 {VDD:g}"]
+SOLVER = [".option method=gear reltol=1e-4 trtol=1 chgtol=1e-16", "vvdd vdd 0 {vdd}"]
 
 
 def data_pins(carry: int) -> list[str]:
@@ -170,9 +164,8 @@ def test_offset_margin_against_the_unit_current_over_its_gm(values, models, tmp_
     units = len(carry2.TRUE_UNITS)
     tail = carry2.TAIL_FINGERS
     device = f"w={carry2.UNIT_W:g} l={carry2.GATE_L:g}"
-    deck = "\n".join([
+    deck = [
         "* deciding unit at the start of evaluation",
-        f".include {models}", f".temp {CORNER.temp:g}",
         f"vd d 0 {VDD:g}", f"vg g 0 {VDD:g}",
         f"xin d g t 0 sky130_fd_pr__nfet_g5v0d10v5 {device} m={units}",
         f"xtail t g 0 0 sky130_fd_pr__nfet_g5v0d10v5 {device} m={tail}",
@@ -183,8 +176,8 @@ def test_offset_margin_against_the_unit_current_over_its_gm(values, models, tmp_
         "alter vs1 dc = $&tail_v", "op", "let unit_a = -i(vd1)",
         f"alter vg1 dc = {VDD - 0.01:g}", "op", "let lowered_a = -i(vd1)",
         "let gm_s = (unit_a - lowered_a) / 0.01", "let estimate_mv = 1000 * unit_a / gm_s",
-        "print tail_v unit_a gm_s estimate_mv", ".endc", ".end"])
-    found = simulate(tmp_path, "unit", deck, ("tail_v", "unit_a", "gm_s", "estimate_mv"))
+        "print tail_v unit_a gm_s estimate_mv", ".endc"]
+    found = simulate(tmp_path, deck, ("tail_v", "unit_a", "gm_s", "estimate_mv"), models)
     bench = figure(values, "carry2_offset_margin")
     ratio = bench / found["estimate_mv"]
     print(f"tail node {found['tail_v']:.3f} V, unit {found['unit_a'] * 1e6:.1f} uA, gm {found['gm_s'] * 1e6:.1f} uS: "
@@ -198,12 +191,11 @@ def test_offset_margin_against_the_unit_current_over_its_gm(values, models, tmp_
 
 # setup margin against a second simulation
 
-def chain_deck(models: Path, carry: int) -> str:
+def chain_deck(carry: int) -> list[str]:
     """The first stage with its block loads and the forwarding NAND: its split, and the NAND's rise."""
     line, other = ("co_n", "co") if carry else ("co", "co_n")
     half, high, low = 0.5 * VDD, 0.9 * VDD, 0.1 * VDD
-    lines = ["* first stage and forwarding NAND", *opening(models, ["gisel_carry2_1", "gisel_nand2_1", "gisel_fa_1"]),
-             *data_pins(carry),
+    lines = ["* first stage and forwarding NAND", *SOLVER, *data_pins(carry),
              f"vclk_in clk_in 0 pwl(0 {VDD:g} 0.5n {VDD:g} {0.5 + CLK_RAMP_NS:g}n 0)",
              "xclk clk_in vdd 0 0 vdd vdd clk gisel_nand2_1",
              "xfirst a1 b1 a0 b0 ci a1_n b1_n a0_n b0_n ci_n clk 0 0 vdd vdd co co_n gisel_carry2_1",
@@ -219,18 +211,18 @@ def chain_deck(models: Path, carry: int) -> str:
              f"meas tran clock_lo when v(clk2)={low:g} rise=1",
              f"meas tran clock_hi when v(clk2)={high:g} rise=1",
              f"meas tran kept min v({other}) from=0 to=5.9n",
-             ".endc", ".end"]
-    return "\n".join(lines)
+             ".endc"]
+    return lines
 
 
-def stage_deck(models: Path, carry: int, split_ps: float, split_ramp_ns: float, clock_ramp_ns: float) -> str:
+def stage_deck(carry: int, split_ps: float, split_ramp_ns: float, clock_ramp_ns: float) -> list[str]:
     """The second stage alone: CLK as a ramp crossing half the supply at 2 ns, and its carry pair both high until
     the line that falls crosses half the supply `split_ps` after that."""
     line, other = ("ci_n", "ci") if carry else ("ci", "ci_n")
     right, wrong = ("co_n", "co") if carry else ("co", "co_n")
     clock, split = 2.0, 2.0 + split_ps / 1000
     stop = split + 3.0
-    lines = ["* second stage with a late split", *opening(models, ["gisel_carry2_1"]),
+    lines = ["* second stage with a late split", *SOLVER,
              *[text for text in data_pins(carry) if not text.startswith(("vci ", "vci_n "))],
              f"vclk clk 0 pwl(0 0 {clock - clock_ramp_ns / 2:.6g}n 0 {clock + clock_ramp_ns / 2:.6g}n {VDD:g})",
              f"v{line} {line} 0 pwl(0 {VDD:g} {split - split_ramp_ns / 2:.6g}n {VDD:g} "
@@ -241,8 +233,8 @@ def stage_deck(models: Path, carry: int, split_ps: float, split_ramp_ns: float, 
              ".control", f"tran 5p {stop:.6g}n 0 50p",
              f"meas tran fallen find v({right}) at={stop - 0.02:.6g}n",
              f"meas tran kept min v({wrong}) from=0 to={stop - 0.02:.6g}n",
-             ".endc", ".end"]
-    return "\n".join(lines)
+             ".endc"]
+    return lines
 
 
 def latest_split(models: Path, folder: Path, carry: int, chain: dict[str, float]) -> float:
@@ -252,8 +244,8 @@ def latest_split(models: Path, folder: Path, carry: int, chain: dict[str, float]
     clock_ramp = (chain["clock_hi"] - chain["clock_lo"]) / 0.8 * 1e9
 
     def passes(split_ps: float) -> bool:
-        found = simulate(folder / f"split_{split_ps:.1f}", "stage",
-                         stage_deck(models, carry, split_ps, split_ramp, clock_ramp), ("fallen", "kept"))
+        found = simulate(folder / f"split_{split_ps:.1f}", stage_deck(carry, split_ps, split_ramp, clock_ramp),
+                         ("fallen", "kept"), models, ("gisel_carry2_1",))
         return found["fallen"] < 0.1 * VDD and found["kept"] > 0.9 * VDD
 
     early, late = -forward, SPAN_PS - forward
@@ -270,8 +262,9 @@ def latest_split(models: Path, folder: Path, carry: int, chain: dict[str, float]
 
 def test_setup_margin_against_a_second_simulation(values, models, tmp_path):
     def margin(carry: int) -> tuple[float, float]:
-        chain = simulate(tmp_path / f"chain_{carry}", "chain", chain_deck(models, carry),
-                         ("split", "split_hi", "split_lo", "clock", "clock_lo", "clock_hi", "kept"))
+        chain = simulate(tmp_path / f"chain_{carry}", chain_deck(carry),
+                         ("split", "split_hi", "split_lo", "clock", "clock_lo", "clock_hi", "kept"), models,
+                         ("gisel_carry2_1", "gisel_nand2_1", "gisel_fa_1"))
         assert chain["kept"] > 0.9 * VDD, f"carry {carry}: the first stage's other output dipped"
         forward = (chain["clock"] - chain["split"]) * 1e12
         latest = latest_split(models, tmp_path / f"stage_{carry}", carry, chain)
