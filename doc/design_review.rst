@@ -69,9 +69,9 @@ Findings of the plan review
        writer's refusal of an input that reaches no gate, so the faulty cell builds with A0 and
        A0_N as unconnected pins. Every sign-off run applies it, and the sign-off logic check
        fails on the faulty cell, so carry_on_lsb_device_logic is caught. On the faulty cell the
-       bench carry2_lsb decides 4 vectors wrongly in each of its three load sets at every
-       corner, (0, 1, 0, 0, 1), (0, 1, 1, 1, 0), (1, 0, 0, 0, 1) and (1, 0, 1, 1, 0), 12 errors
-       in all, so carry_on_lsb_device_errors is caught as well. Both case patches were run once through the sign-off logic
+       bench carry2_lsb decides 4 vectors wrongly in each of its five load sets at every corner,
+       (0, 1, 0, 0, 1), (0, 1, 1, 1, 0), (1, 0, 0, 0, 1) and (1, 0, 1, 1, 0), 20 errors in
+       all, so carry_on_lsb_device_errors is caught as well. Both case patches were run once through the sign-off logic
        check on a copy of the project. The one-sided move fails it, because the stage settles
        the 4 against 4 tie on (1, 0, 0, 0, 1) the wrong way. The exchange passes it, as an
        equivalent circuit must, and is listed with its reason in tests/misses.toml.
