@@ -37,12 +37,12 @@ def um(nm: int) -> float:
     return nm / 1000
 
 
-def latch_span(canvas: Canvas) -> tuple[float, float]:
-    """The x extent of the latch wires in met1."""
+def latch_shapes(canvas: Canvas) -> list:
+    """The met1 shapes of the latch nodes, which must both have some."""
     shapes = [shape for shape in canvas.shapes if shape.layer == "met1" and shape.net in LATCH]
     if {shape.net for shape in shapes} != set(LATCH):
         raise GiselError(f"{canvas.name} draws no met1 for both latch nodes {' and '.join(LATCH)}")
-    return um(min(shape.rect[0] for shape in shapes)), um(max(shape.rect[2] for shape in shapes))
+    return shapes
 
 
 def blocked(canvas: Canvas, layer: str, y: float, width: float, span: tuple[float, float]) -> bool:
@@ -58,10 +58,10 @@ def blocked(canvas: Canvas, layer: str, y: float, width: float, span: tuple[floa
 def wires(canvas: Canvas) -> list[Wire]:
     """Every wire on a met1 or met3 track next to the latch that the LEF leaves free over its whole length, each
     over that length and over each half of the cell."""
-    span = latch_span(canvas)
+    shapes = latch_shapes(canvas)
+    span = um(min(shape.rect[0] for shape in shapes)), um(max(shape.rect[2] for shape in shapes))
     centre = um(canvas.width_nm) / 2
-    latch_y = [um((shape.rect[1] + shape.rect[3]) // 2) for shape in canvas.shapes
-               if shape.layer == "met1" and shape.net in LATCH]
+    latch_y = [um((shape.rect[1] + shape.rect[3]) // 2) for shape in shapes]
     found = []
     for layer in DRAWN:
         tracks = template.TRACKS[layer]
@@ -90,6 +90,12 @@ def write_gds(canvas: Canvas, found: list[Wire], path: Path) -> list[str]:
     layout = db.Layout()
     layout.read(str(cell_gds))
     cell = layout.cell(canvas.name)
+
+    # each latch node is labelled at the centre of its first met1 shape
+    labels = {}
+    for shape in latch_shapes(canvas):
+        x0, y0, x1, y1 = shape.rect
+        labels.setdefault(shape.net, db.DVector(um(x0 + x1) / 2, um(y0 + y1) / 2))
     names = []
     for index, wire in enumerate(found):
         name = f"coupling_{index}"
@@ -97,11 +103,8 @@ def write_gds(canvas: Canvas, found: list[Wire], path: Path) -> list[str]:
         top.insert(db.CellInstArray(cell.cell_index(), db.Trans()))
         top.flatten(False)
 
-        # label each latch node at the centre of its first met1 shape
-        for net in LATCH:
-            x0, y0, x1, y1 = next(shape.rect for shape in canvas.shapes if shape.layer == "met1" and shape.net == net)
-            top.shapes(layout.layer(*LAYER.MET1_LABEL)).insert(
-                db.DText(net, db.DTrans(db.DVector(um(x0 + x1) / 2, um(y0 + y1) / 2))))
+        for net, place in labels.items():
+            top.shapes(layout.layer(*LAYER.MET1_LABEL)).insert(db.DText(net, db.DTrans(place)))
 
         # the wire, at its track's width
         half = template.TRACKS[wire.layer].width / 2

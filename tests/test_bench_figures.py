@@ -103,7 +103,7 @@ def data_pins(carry: int) -> list[str]:
 
 def lookup(group, slew_ns: float, load_pf: float) -> float:
     """Bilinear interpolation in a table over input slew (index_1) and load (index_2)."""
-    slews = [float(value) for value in group["index_1"][0].value.split(",")] if "index_1" in group else None
+    slews = [float(value) for value in group["index_1"][0].value.split(",")]
     loads = [float(value) for value in group["index_2"][0].value.split(",")]
     table = group.get_array("values").tolist()
     assert slews[0] <= slew_ns <= slews[-1] and loads[0] <= load_pf <= loads[-1], "point outside the table"
@@ -192,24 +192,19 @@ def test_offset_margin_against_the_unit_current_over_its_gm(values, models, tmp_
 # setup margin against a second simulation
 
 def chain_deck(carry: int) -> list[str]:
-    """The first stage with its block loads and the forwarding NAND: its split, and the NAND's rise."""
+    """The first stage in the benches' own test circuit, with its block loads and the forwarding NAND, whose
+    output fwd clocks the next stage: the first stage's split, and the NAND's rise."""
     line, other = ("co_n", "co") if carry else ("co", "co_n")
     half, high, low = 0.5 * VDD, 0.9 * VDD, 0.1 * VDD
     lines = ["* first stage and forwarding NAND", *SOLVER, *data_pins(carry),
-             f"vclk_in clk_in 0 pwl(0 {VDD:g} 0.5n {VDD:g} {0.5 + CLK_RAMP_NS:g}n 0)",
-             "xclk clk_in vdd 0 0 vdd vdd clk gisel_nand2_1",
-             "xfirst a1 b1 a0 b0 ci a1_n b1_n a0_n b0_n ci_n clk 0 0 vdd vdd co co_n gisel_carry2_1",
-             "xfwd co co_n 0 0 vdd vdd clk2 gisel_nand2_1",
-             "xload a1 b1 a0 b0 co a1_n b1_n a0_n b0_n co_n clk2 0 0 vdd vdd lco lco_n gisel_carry2_1",
-             "xfa vdd 0 co 0 0 vdd vdd fc fs gisel_fa_1", "xfa_n vdd 0 co_n 0 0 vdd vdd fnc fns gisel_fa_1",
-             "cfc fc 0 11f", "cfnc fnc 0 11f", f"cw co 0 {WIRE_FF:g}f", f"cw_n co_n 0 {WIRE_FF:g}f",
+             f".include {benches.BENCHES / 'carry2_block.inc'}",
              ".control", "tran 5p 6n 0 50p",
              f"meas tran split when v({line})={half:g} fall=1",
              f"meas tran split_hi when v({line})={high:g} fall=1",
              f"meas tran split_lo when v({line})={low:g} fall=1",
-             f"meas tran clock when v(clk2)={half:g} rise=1",
-             f"meas tran clock_lo when v(clk2)={low:g} rise=1",
-             f"meas tran clock_hi when v(clk2)={high:g} rise=1",
+             f"meas tran clock when v(fwd)={half:g} rise=1",
+             f"meas tran clock_lo when v(fwd)={low:g} rise=1",
+             f"meas tran clock_hi when v(fwd)={high:g} rise=1",
              f"meas tran kept min v({other}) from=0 to=5.9n",
              ".endc"]
     return lines
@@ -237,9 +232,9 @@ def stage_deck(carry: int, split_ps: float, split_ramp_ns: float, clock_ramp_ns:
     return lines
 
 
-def latest_split(models: Path, folder: Path, carry: int, chain: dict[str, float]) -> float:
-    """The latest split against the second stage's CLK, in ps, that it still decides right on, by bisection."""
-    forward = (chain["clock"] - chain["split"]) * 1e12
+def latest_split(models: Path, folder: Path, carry: int, chain: dict[str, float], forward: float) -> float:
+    """The latest split against the second stage's CLK, in ps, that it still decides right on, by bisection
+    from the split that the NAND forwards `forward` ps before CLK."""
     split_ramp = (chain["split_lo"] - chain["split_hi"]) / 0.8 * 1e9
     clock_ramp = (chain["clock_hi"] - chain["clock_lo"]) / 0.8 * 1e9
 
@@ -261,19 +256,18 @@ def latest_split(models: Path, folder: Path, carry: int, chain: dict[str, float]
 
 
 def test_setup_margin_against_a_second_simulation(values, models, tmp_path):
-    def margin(carry: int) -> tuple[float, float]:
+    def margin(carry: int) -> float:
         chain = simulate(tmp_path / f"chain_{carry}", chain_deck(carry),
                          ("split", "split_hi", "split_lo", "clock", "clock_lo", "clock_hi", "kept"), models,
                          ("gisel_carry2_1", "gisel_nand2_1", "gisel_fa_1"))
         assert chain["kept"] > 0.9 * VDD, f"carry {carry}: the first stage's other output dipped"
         forward = (chain["clock"] - chain["split"]) * 1e12
-        latest = latest_split(models, tmp_path / f"stage_{carry}", carry, chain)
+        latest = latest_split(models, tmp_path / f"stage_{carry}", carry, chain, forward)
         print(f"  carry {carry}: NAND forwards {forward:.0f} ps before CLK, latest split {latest:.0f} ps after it")
-        return latest + forward, forward
+        return latest + forward
 
     with ThreadPoolExecutor(max_workers=2) as pool:
-        found = list(pool.map(margin, (0, 1)))
-    second = min(margin for margin, _ in found)
+        second = min(pool.map(margin, (0, 1)))
     bench = figure(values, "carry2_setup_margin")
     print(f"setup margin {second:.0f} ps from ramps on a lone second stage, carry2_setup {bench:.0f} ps at "
           f"{CORNER.name}")
