@@ -1,15 +1,22 @@
 """Cell datasheets"""
 
 import argparse
+import itertools
+import math
+import numbers
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db
+from matplotlib.axes import Axes
 from matplotlib.backends.backend_pdf import FigureCanvasPdf
-from matplotlib.collections import PolyCollection
+from matplotlib.collections import LineCollection, PolyCollection
 from matplotlib.figure import Figure
+from matplotlib.font_manager import FontProperties
 from matplotlib.patches import Rectangle
+from matplotlib.text import Text
+from matplotlib.transforms import Affine2D, Bbox
 
 from gisel import cells, template
 from gisel import grid as grids
@@ -23,6 +30,21 @@ DRAWN = (("nwell", LAYER.NWELL, "#c8c8c8"), ("diff", LAYER.DIFF, "#2ca02c"), ("t
          ("poly", LAYER.POLY, "#d62728"), ("li1", LAYER.LI1, "#9467bd"), ("met1", LAYER.MET1, "#1f77b4"))
 SOURCE = "gisel characterise (ngspice on the netlist of signoff extract)"
 A4 = (8.27, 11.69)
+
+# page geometry in figure fractions
+Box = tuple[float, float, float, float]
+LEFT, RIGHT, TOP, BOTTOM = 0.07, 0.93, 0.97, 0.025
+GAP = 0.014
+INNER_GAP = 0.006
+COLUMN_GAP = 0.03
+PICTURE_HEIGHT = 0.30
+
+# table fonts in pt, tried from the largest down, and the row pitch and cell margin as multiples of the font size
+TABLE_SIZES = (8, 7, 6)
+MINIMUM_SIZE = 6
+ROW_PITCH = 1.75
+CELL_PAD = 0.5
+DIGITS = 3
 
 
 @dataclass(frozen=True)
@@ -181,6 +203,187 @@ def read_layout(name: str, folder: Path):
     return polygons, labels, boundary
 
 
+def significant(value: float) -> str:
+    """A figure of the page to three significant digits, keeping trailing zeros so that it reads as three.
+
+    Plain notation is used from 1e-4 up to 1e6 (0.320, 14.9, 1230), exponent notation outside that range.
+    """
+    if not isinstance(value, numbers.Real) or isinstance(value, bool):
+        raise GiselError(f"a figure of the page is {value!r}, not a number")
+    if not math.isfinite(value):
+        raise GiselError(f"a figure of the page is {value}, not a finite number")
+    if value == 0:
+        return "0"
+
+    # round first, so that 999.6 takes the exponent of 1000
+    mantissa, exponent = f"{value:.{DIGITS - 1}e}".split("e")
+    exponent = int(exponent)
+    if not -4 <= exponent < 6:
+        return f"{mantissa}e{exponent:+03d}"
+    return f"{float(f'{mantissa}e{exponent}'):.{max(DIGITS - 1 - exponent, 0)}f}"
+
+
+def overlap(first: Box, second: Box) -> bool:
+    """True when two boxes share some area; boxes that only touch along an edge do not."""
+    return (min(first[2], second[2]) > max(first[0], second[0])
+            and min(first[3], second[3]) > max(first[1], second[1]))
+
+
+def check_blocks(cell: str, boxes: dict[str, Box]) -> None:
+    """Refuse a page whose blocks leave the page or overlap, naming the blocks."""
+    if not boxes:
+        raise GiselError(f"{cell}: the page has no blocks")
+    for name, box in boxes.items():
+        if len(box) != 4 or not all(math.isfinite(edge) for edge in box) or box[0] > box[2] or box[1] > box[3]:
+            raise GiselError(f"{cell}: the {name} block has no valid box {tuple(box)}")
+        if box[0] < 0 or box[1] < 0 or box[2] > 1 or box[3] > 1:
+            edges = ", ".join(f"{edge:.4f}" for edge in box)
+            raise GiselError(f"{cell}: the {name} block lies outside the page ({edges})")
+    names = list(boxes)
+    clashes = [f"the {first} block overlaps the {second} block" for index, first in enumerate(names)
+               for second in names[index + 1:] if overlap(boxes[first], boxes[second])]
+    if clashes:
+        raise GiselError(f"{cell}: {'; '.join(clashes)}")
+
+
+class DoesNotFit(GiselError):
+    """A block that runs past the margins of the page."""
+
+
+class Grid:
+    """A table drawn on the figure itself: a frame, rules between the cells and one text in each.
+
+    Its artists share one translation at the front of their transform, so that the table moves as one.
+    """
+
+    def __init__(self, sheet: "Sheet", header: list[str], body: list[list[str]], size: int):
+        self.shift = Affine2D()
+        transform = self.shift + sheet.figure.transFigure
+        rows = [header] + body
+        pad = CELL_PAD * size / 72 / A4[0]
+        pitch = ROW_PITCH * size / 72 / A4[1]
+        widths = [max(sheet.width(row[column], size) for row in rows) + 2 * pad for column in range(len(header))]
+        edges = list(itertools.accumulate(widths, initial=0.0))
+        self.width, self.height = edges[-1], pitch * len(rows)
+
+        # shade the header, then draw the frame and the rules
+        self.frame = Rectangle((0, 0), self.width, self.height, fill=False, linewidth=0.6, transform=transform)
+        rules = [[(x, 0), (x, self.height)] for x in edges[1:-1]]
+        rules += [[(0, index * pitch), (self.width, index * pitch)] for index in range(1, len(rows))]
+        self.artists = [Rectangle((0, self.height - pitch), self.width, pitch, facecolor="#e4e4e4",
+                                  edgecolor="none", transform=transform),
+                        LineCollection(rules, colors="black", linewidths=0.6, transform=transform), self.frame]
+
+        # write the cells, left-aligned
+        self.cells = []
+        for index, row in enumerate(rows):
+            middle = self.height - (index + 0.5) * pitch
+            self.cells.append([Text(edge + pad, middle, text, fontsize=size, va="center", ha="left",
+                                    parse_math=False, transform=transform) for edge, text in zip(edges, row)])
+        for artist in self.artists + [text for row in self.cells for text in row]:
+            sheet.figure.add_artist(artist)
+
+    def get_window_extent(self, renderer=None) -> Bbox:
+        return self.frame.get_window_extent(renderer)
+
+    def get_position(self) -> tuple[float, float]:
+        return tuple(self.shift.get_matrix()[:2, 2])
+
+    def set_position(self, position: tuple[float, float]) -> None:
+        self.shift.clear().translate(*position)
+
+
+class Sheet:
+    """An A4 page whose blocks are drawn one at a time, each placed from the measured extents of those above."""
+
+    def __init__(self, cell: str, size: int):
+        self.cell = cell
+        self.size = size
+        self.figure = Figure(figsize=A4, dpi=72)
+        FigureCanvasPdf(self.figure)
+
+        # Measure with the renderer that savefig uses for the PDF, which matplotlib hands out only through this
+        # private call; a fresh renderer for every measurement would also defeat its cache of text metrics.
+        self.renderer = self.figure._get_renderer()
+        self.blocks: dict[str, list] = {}
+        self.placed: dict[str, Box] = {}
+        self.widths: dict[tuple[str, int], float] = {}
+        self.cursor = TOP
+
+    def extent(self, artists) -> Bbox:
+        """The drawn extent of some artists in figure fractions."""
+        boxes = []
+        for artist in artists:
+            if isinstance(artist, Axes):
+                boxes.append(artist.get_tightbbox(self.renderer))
+            else:
+                boxes.append(artist.get_window_extent(self.renderer))
+        return Bbox.union(boxes).transformed(self.figure.transFigure.inverted())
+
+    def put(self, artists, left: float, top: float) -> Bbox:
+        """Move some artists so that their extent starts at left and top."""
+        found = self.extent(artists)
+        right, down = left - found.x0, top - found.y1
+        for artist in artists:
+            if isinstance(artist, Axes):
+                artist.set_position(artist.get_position(original=True).translated(right, down))
+            else:
+                x, y = artist.get_position()
+                artist.set_position((x + right, y + down))
+        return found.translated(right, down)
+
+    def refuse(self, name: str, edge: str) -> DoesNotFit:
+        return DoesNotFit(f"{self.cell}: the {name} block does not fit on the A4 page with {self.size} pt tables "
+                          f"({edge})")
+
+    def place(self, name: str, parts: list[list], left: float = LEFT, top: float | None = None) -> Bbox:
+        """Stack the parts of one block from top (the cursor by default) down, and refuse a block off the page."""
+        top = self.cursor if top is None else top
+        found = []
+        for part in parts:
+            found.append(self.put(part, left, top))
+            top = found[-1].y0 - INNER_GAP
+        box = Bbox.union(found)
+        if box.x1 > RIGHT:
+            raise self.refuse(name, f"its right edge at {box.x1:.3f} of the width, past {RIGHT}")
+        if box.y0 < BOTTOM:
+            raise self.refuse(name, f"its bottom at {box.y0:.3f} of the height, below {BOTTOM}")
+        self.blocks[name] = [artist for part in parts for artist in part]
+        self.placed[name] = tuple(float(edge) for edge in box.extents)
+        self.cursor = min(self.cursor, box.y0 - GAP)
+        return box
+
+    def boxes(self) -> dict[str, Box]:
+        """The blocks of the page and their boxes in figure fractions, measured afresh."""
+        return {name: tuple(float(edge) for edge in self.extent(artists).extents)
+                for name, artists in self.blocks.items()}
+
+    def text(self, text: str, fontsize: float, **style):
+        return self.figure.text(LEFT, 0.5, text, fontsize=fontsize, va="top", ha="left", **style)
+
+    def heading(self, text: str):
+        return self.text(text, 10 if self.size >= 8 else 9, weight="bold")
+
+    def width(self, text: str, size: int) -> float:
+        """The width of a line of text in figure fractions, as the PDF renderer sets it."""
+        if (text, size) not in self.widths:
+            width, _, _ = self.renderer.get_text_width_height_descent(text, FontProperties(size=size), ismath=False)
+            self.widths[text, size] = width / self.figure.dpi / A4[0]
+        return self.widths[text, size]
+
+    def table(self, header: list[str], body: list[list[str]]) -> Grid:
+        return Grid(self, header, body, self.size)
+
+    def picture(self, layout, width: float):
+        """The layout in an axes of the given width and the height that its aspect needs, up to a limit."""
+        axes = self.figure.add_axes((LEFT, 0.5, width, width))
+        draw_layout(axes, *layout)
+        (x0, x1), (y0, y1) = axes.get_xlim(), axes.get_ylim()
+        height = min(width * A4[0] / A4[1] * (y1 - y0) / (x1 - x0), PICTURE_HEIGHT)
+        axes.set_position((LEFT, 0.5, width, height))
+        return axes
+
+
 def draw_layout(axes, polygons, labels, boundary) -> None:
     for label, _, colour in DRAWN:
         axes.add_collection(PolyCollection(polygons[label], facecolors=colour, edgecolors=colour, alpha=0.45,
@@ -201,134 +404,144 @@ def draw_layout(axes, polygons, labels, boundary) -> None:
     axes.set_ylabel("y (µm)")
     axes.legend(loc="upper left", bbox_to_anchor=(1.02, 1.0), fontsize=7, frameon=False)
 
-
-def draw_table(figure: Figure, box: tuple[float, float, float, float], title: str, header: list[str],
-               body: list[list[str]], fontsize: int = 8, stretch: float = 1.3) -> None:
-    axes = figure.add_axes(box)
-    axes.axis("off")
-    axes.set_title(title, loc="left", fontsize=10 if fontsize >= 8 else 9, weight="bold")
-    table = axes.table(cellText=body, colLabels=header, loc="upper left", cellLoc="left")
-    table.auto_set_font_size(False)
-    table.set_fontsize(fontsize)
-    table.auto_set_column_width(range(len(header)))
-    table.scale(1, stretch)
+    # leave the shapes out of the measured extent: they are clipped to the axes, and measuring them is slow
+    for artist in axes.collections + axes.patches + axes.lines:
+        artist.set_in_layout(False)
 
 
-def titled_page(plan) -> Figure:
-    """An A4 page with the cell's name, description and size at the top."""
-    number = liberty.number
-    figure = Figure(figsize=A4)
-    FigureCanvasPdf(figure)
+def place_title(sheet: Sheet, plan) -> None:
     height = template.ROW_HEIGHT
-    figure.text(0.07, 0.955, plan.name, fontsize=18, weight="bold")
-    figure.text(0.07, 0.935, plan.about, fontsize=11)
-    figure.text(0.07, 0.915, f"{number(plan.width)} × {number(height)} µm, area {number(plan.width * height)} µm²",
-                fontsize=10)
-    return figure
+    dimensions = (f"{significant(plan.width)} × {significant(height)} µm, "
+                  f"area {significant(plan.width * height)} µm²")
+    sheet.place("title", [[sheet.text(plan.name, 18, weight="bold")], [sheet.text(plan.about, 11)],
+                          [sheet.text(dimensions, 10)]])
 
 
-def clocked_page(name: str, libraries: list[liberty.LibraryView], gds: Path) -> Figure:
+def place_footer(sheet: Sheet, name: str, libraries: list[liberty.LibraryView], gds: Path) -> None:
+    lines = [f"Figures from {SOURCE}, libraries:"]
+    lines += [f"    {library.name}  {library.path}" for library in libraries]
+    lines.append(f"Layout from {Path(gds) / f'{name}.gds'}")
+    sheet.place("footer", [[sheet.text("\n".join(lines), max(sheet.size - 1, MINIMUM_SIZE), linespacing=1.4)]])
+
+
+def place_pins(sheet: Sheet, plan, left: float, top: float) -> Bbox:
+    body = [[port.name, port.direction, port.use] for port in plan.ports]
+    return sheet.place("pins", [[sheet.heading("Pins")], [sheet.table(["pin", "direction", "use"], body)]], left,
+                       top)
+
+
+def place_function(sheet: Sheet, text: str, left: float, top: float) -> Bbox:
+    body = sheet.text(text, sheet.size + 1, linespacing=1.4)
+    return sheet.place("function", [[sheet.heading("Function")], [body]], left, top)
+
+
+def delay_table(rows: list[Row]) -> tuple[list[str], list[list[str]]]:
+    header = ["corner", "arc", "slew (ns)", "load (fF)", "rise (ns)", "fall (ns)", "rise tran. (ns)",
+              "fall tran. (ns)", "energy (pJ)"]
+    body = [[row.corner, row.arc] + [significant(value) for value in (
+        row.slew, row.load, row.rise, row.fall, row.rise_transition, row.fall_transition, row.energy)]
+            for row in rows]
+    return header, body
+
+
+def clocked_page(sheet: Sheet, name: str, libraries: list[liberty.LibraryView], gds: Path, layout) -> None:
     """Lay out the one page of a clocked cell: its ff function, clock-to-output figures, setup and hold."""
     plan = cells.get(name)
     rows = figures(name, libraries)
     limits = constraints(name, libraries)
     found = statics(name, libraries)
-    layout = read_layout(name, gds)
-    number = liberty.number
-    figure = titled_page(plan)
+    clock = plan.clocked.clock
+    place_title(sheet, plan)
 
-    # layout picture, pins and function
-    draw_layout(figure.add_axes((0.09, 0.77, 0.45, 0.12)), *layout)
-    draw_table(figure, (0.70, 0.62, 0.24, 0.27), "Pins", ["pin", "direction", "use"],
-               [[port.name, port.direction, port.use] for port in plan.ports], fontsize=7, stretch=1.0)
-    figure.text(0.07, 0.725, "Function", fontsize=10, weight="bold")
-    figure.text(0.07, 0.71, function_text(plan), fontsize=8, va="top", linespacing=1.4)
+    # layout picture and function on the left, pins on the right
+    top = sheet.cursor
+    picture = sheet.place("layout", [[sheet.picture(layout, 0.45)]], LEFT, top)
+    function = place_function(sheet, function_text(plan), LEFT, picture.y0 - GAP)
+    place_pins(sheet, plan, max(0.70, picture.x1 + COLUMN_GAP, function.x1 + COLUMN_GAP), top)
 
     # clock to output
-    i, j = grids.STATED
-    title = (f"{plan.clocked.clock} to output at grid point {grids.STATED} of the tables: rise at the falling "
-             f"{plan.clocked.clock} (precharge), fall at the rising {plan.clocked.clock}")
-    header = ["corner", "arc", "slew (ns)", "load (fF)", "rise (ns)", "fall (ns)", "rise tran. (ns)",
-              "fall tran. (ns)", "energy (pJ)"]
-    body = [[row.corner, row.arc, number(row.slew), number(row.load), number(row.rise), number(row.fall),
-             number(row.rise_transition), number(row.fall_transition), number(row.energy)] for row in rows]
-    draw_table(figure, (0.07, 0.50, 0.86, 0.08), title, header, body, fontsize=7, stretch=1.1)
+    header, body = delay_table(rows)
+    note = f"rise at the falling {clock} (precharge), fall at the rising {clock}"
+    sheet.place("delay", [[sheet.heading(f"{clock} to output at grid point {grids.STATED} of the tables")],
+                          [sheet.text(note, sheet.size + 1)], [sheet.table(header, body)]])
 
     # setup and hold of the true pins, whose complements take the opposite edge
     true_pins = [pin for pin, _ in clocked.pairs(plan)]
-    title = (f"Setup and hold against the rising {plan.clocked.clock} at grid point {grids.CONSTRAINT_STATED}; "
-             "a complement pin takes the opposite edge")
-    header = ["corner", "pin", f"{plan.clocked.clock} slew (ns)", "data slew (ns)", "setup rise (ns)",
-              "setup fall (ns)", "hold rise (ns)", "hold fall (ns)"]
-    body = [[row.corner, row.pin, number(row.clock_slew), number(row.data_slew), number(row.setup_rise),
-             number(row.setup_fall), number(row.hold_rise), number(row.hold_fall)]
+    header = ["corner", "pin", f"{clock} slew (ns)", "data slew (ns)", "setup rise (ns)", "setup fall (ns)",
+              "hold rise (ns)", "hold fall (ns)"]
+    body = [[row.corner, row.pin] + [significant(value) for value in (
+        row.clock_slew, row.data_slew, row.setup_rise, row.setup_fall, row.hold_rise, row.hold_fall)]
             for row in limits if row.pin in true_pins]
-    draw_table(figure, (0.07, 0.15, 0.86, 0.28), title, header, body, fontsize=7, stretch=1.0)
+    title = f"Setup and hold against the rising {clock} at grid point {grids.CONSTRAINT_STATED}"
+    sheet.place("constraints", [[sheet.heading(title)], [sheet.text("a complement pin takes the opposite edge",
+                                                                    sheet.size + 1)], [sheet.table(header, body)]])
 
     # leakage and input capacitance
     inputs = [port.name for port in plan.inputs]
     header = ["corner", "leakage (nW)"] + [f"C({pin})" for pin in inputs]
-    body = [[corner, number(leakage)] + [f"{capacitance[pin]:.2f}" for pin in inputs]
+    body = [[corner, significant(leakage)] + [significant(capacitance[pin]) for pin in inputs]
             for corner, leakage, capacitance in found]
-    draw_table(figure, (0.07, 0.07, 0.86, 0.05), "Leakage and input capacitance (fF)", header, body, fontsize=6,
-               stretch=1.1)
-
-    # footer
-    lines = [f"Figures from {SOURCE}, libraries:"]
-    lines += [f"    {library.name}  {library.path}" for library in libraries]
-    lines.append(f"Layout from {Path(gds) / f'{name}.gds'}")
-    figure.text(0.07, 0.005, "\n".join(lines), fontsize=6, va="bottom", linespacing=1.4)
-    return figure
+    sheet.place("leakage", [[sheet.heading("Leakage and input capacitance (fF)")], [sheet.table(header, body)]])
+    place_footer(sheet, name, libraries, gds)
 
 
-def page(name: str, libraries: list[liberty.LibraryView], gds: Path) -> Figure:
-    """Lay out the one page of a cell's datasheet."""
+def combinational_page(sheet: Sheet, name: str, libraries: list[liberty.LibraryView], gds: Path, layout) -> None:
+    """Lay out the one page of a cell without a clock: layout, pins, functions, arcs and statics."""
     plan = cells.get(name)
-    if plan.clocked:
-        return clocked_page(name, libraries, gds)
     rows = figures(name, libraries)
     found = statics(name, libraries)
-    layout = read_layout(name, gds)
-    number = liberty.number
-    figure = titled_page(plan)
+    place_title(sheet, plan)
 
-    # layout picture
-    draw_layout(figure.add_axes((0.09, 0.5, 0.4, 0.39)), *layout)
-
-    # pins and functions
-    draw_table(figure, (0.64, 0.74, 0.3, 0.15), "Pins", ["pin", "direction", "use"],
-               [[port.name, port.direction, port.use] for port in plan.ports])
+    # layout picture on the left, pins and functions on the right
+    top = sheet.cursor
+    picture = sheet.place("layout", [[sheet.picture(layout, 0.40)]], LEFT, top)
+    pins = place_pins(sheet, plan, max(0.64, picture.x1 + COLUMN_GAP), top)
     functions = "\n".join(f"{pin} = {function}" for pin, function in plan.functions.items())
-    figure.text(0.64, 0.66, "Function", fontsize=10, weight="bold")
-    figure.text(0.64, 0.645, functions or "none: the cell has no outputs", fontsize=9, va="top")
+    place_function(sheet, functions or "none: the cell has no outputs", pins.x0, pins.y0 - GAP)
 
     # timing and energy
-    i, j = grids.STATED
     if rows:
+        header, body = delay_table(rows)
         title = f"Delay, transition and energy at grid point {grids.STATED} of the tables"
-        header = ["corner", "arc", "slew (ns)", "load (fF)", "rise (ns)", "fall (ns)", "rise tran. (ns)",
-                  "fall tran. (ns)", "energy (pJ)"]
-        body = [[row.corner, row.arc, number(row.slew), number(row.load), number(row.rise), number(row.fall),
-                 number(row.rise_transition), number(row.fall_transition), number(row.energy)] for row in rows]
-        draw_table(figure, (0.07, 0.27, 0.86, 0.15), title, header, body)
+        sheet.place("delay", [[sheet.heading(title)], [sheet.table(header, body)]])
     else:
-        figure.text(0.07, 0.41, "Timing", fontsize=10, weight="bold")
-        figure.text(0.07, 0.39, "none: the cell has no inputs and no timing arcs", fontsize=9)
+        sheet.place("delay", [[sheet.heading("Timing")],
+                              [sheet.text("none: the cell has no inputs and no timing arcs", sheet.size + 1)]])
 
     # leakage and input capacitance
     inputs = [port.name for port in plan.inputs]
     header = ["corner", "leakage (nW)"] + [f"C({pin}) (fF)" for pin in inputs]
-    body = [[corner, number(leakage)] + [number(capacitance[pin]) for pin in inputs]
+    body = [[corner, significant(leakage)] + [significant(capacitance[pin]) for pin in inputs]
             for corner, leakage, capacitance in found]
-    draw_table(figure, (0.07, 0.12, 0.86, 0.12), "Leakage and input capacitance" if inputs else "Leakage (no inputs)",
-               header, body)
+    title = "Leakage and input capacitance" if inputs else "Leakage (no inputs)"
+    sheet.place("leakage", [[sheet.heading(title)], [sheet.table(header, body)]])
+    place_footer(sheet, name, libraries, gds)
 
-    # footer
-    lines = [f"Figures from {SOURCE}, libraries:"]
-    lines += [f"    {library.name}  {library.path}" for library in libraries]
-    lines.append(f"Layout from {Path(gds) / f'{name}.gds'}")
-    figure.text(0.07, 0.02, "\n".join(lines), fontsize=7, va="bottom", linespacing=1.5)
-    return figure
+
+def lay_out(name: str, libraries: list[liberty.LibraryView], gds: Path) -> Sheet:
+    """Lay out the one page of a cell's datasheet with the largest table font at which every block fits."""
+    plan = cells.get(name)
+    layout = read_layout(name, gds)
+    draw = clocked_page if plan.clocked else combinational_page
+
+    def at(size: int) -> Sheet:
+        sheet = Sheet(name, size)
+        draw(sheet, name, libraries, gds, layout)
+        check_blocks(name, sheet.placed)
+        return sheet
+
+    # take the largest table font that fits, refusing the page if the smallest does not
+    for size in TABLE_SIZES[:-1]:
+        try:
+            return at(size)
+        except DoesNotFit:
+            pass
+    return at(TABLE_SIZES[-1])
+
+
+def page(name: str, libraries: list[liberty.LibraryView], gds: Path) -> Figure:
+    """The one page of a cell's datasheet."""
+    return lay_out(name, libraries, gds).figure
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -342,14 +555,14 @@ def main(argv: list[str] | None = None) -> int:
     # lay out every page before the first is written
     try:
         libraries = load_libraries(Path(args.lib))
-        pages = {name: page(name, libraries, Path(args.gds)) for name in args.cells}
+        sheets = {name: lay_out(name, libraries, Path(args.gds)) for name in args.cells}
     except GiselError as error:
         print(f"gisel: error: {error}", file=sys.stderr)
         return 2
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
-    for name, figure in pages.items():
+    for name, sheet in sheets.items():
         path = out / f"{name}.pdf"
-        figure.savefig(path, metadata={"CreationDate": None})
-        print(f"wrote {path}", flush=True)
+        sheet.figure.savefig(path, metadata={"CreationDate": None})
+        print(f"wrote {path} ({sheet.size} pt tables)", flush=True)
     return 0
