@@ -70,7 +70,7 @@ capacitances between the two latch nodes and a wire that follows CLK, rising wit
 falling against it, so that the wire's edge lands on the latch while the stage decides.
 tests/test_coupling.py repeats the extraction and requires the deck to hold the worst wire's
 figures. With the wire the stage decides every vector right at every corner, and its slowest
-decision is 6 to 11 ps later than without it.
+decision is 6 to 10 ps later than without it.
 
 carry2_setup
 ~~~~~~~~~~~~
@@ -126,19 +126,20 @@ Figures
      - 0
      - 0
    * - carry2_delay (ns)
-     - 0.360
-     - 0.485
-     - 0.724
+     - 0.352
+     - 0.471
+     - 0.699
    * - carry2_setup_margin (ps)
-     - 331
-     - 452
-     - 675
+     - 312
+     - 421
+     - 613
    * - carry2_offset_margin (mV)
-     - 1115
-     - 1119
-     - 1002
+     - 1147
+     - 1131
+     - 1007
 
-The figures are those of the sign-off run on the first form of the stage, as it writes them in
+The figures are those of the sign-off run on the first form of the stage, with the five-site
+gisel_nand2_1 of one series stack clocking it and loading its carry pair, as it writes them in
 build/signoff/gisel/spec/values.csv and in each bench's log, and ``make crosscheck`` requires
 every figure of the tables below to agree with the sign-off run that precedes it. Every row holds
 its limit at every corner except carry2_delay, which misses 0.6 ns at ss_085C_2v70 and stands in
@@ -153,29 +154,29 @@ signoff/pending.
      - tt_027C_3v00
      - ss_085C_2v70
    * - CLK to the falling output with the switching wire (ns)
-     - 0.366
-     - 0.492
-     - 0.735
+     - 0.358
+     - 0.479
+     - 0.709
    * - NAND forwarding lead of CLK over the split (ps)
-     - 179
-     - 233
-     - 328
+     - 167
+     - 213
+     - 292
    * - latest split after CLK (ps)
-     - 152
-     - 219
-     - 347
+     - 145
+     - 208
+     - 321
    * - offset margin, carry-in 0 (mV)
      - 1167
      - 1131
-     - 1002
+     - 1007
    * - offset margin, carry-in 1 (mV)
-     - 1115
-     - 1119
-     - 1034
+     - 1147
+     - 1154
+     - 1065
    * - offset margin, carry-in 0 from the tie cells (mV)
-     - 1076
-     - 1055
-     - 939
+     - 1070
+     - 1049
+     - 933
 
 Mismatch
 --------
@@ -192,16 +193,16 @@ offset, so the row holds. The margin itself has no row in the samples, but each 
      - Mean
      - Standard deviation
      - Samples with one sense open
-   * - 516
-     - 853
-     - 135
-     - 26
+   * - 598
+     - 832
+     - 151
+     - 24
 
 Mismatch takes away most of the 0.6 V by which the nominal stage clears the row
-carry2_offset_margin at tt_027C_3v00. The least of the 30 samples keeps 16 mV above the limit
-of 500 mV, and the mean less three standard deviations (448 mV) lies below it, so a stage with an
+carry2_offset_margin at tt_027C_3v00. The least of the 30 samples keeps 98 mV above the limit
+of 500 mV, and the mean less three standard deviations (380 mV) lies below it, so a stage with an
 unlucky draw still decides right with no offset, but with less offset margin than the nominal
-stage is held to. In 26 of the samples the mismatch favours one side so strongly that the tied
+stage is held to. In 24 of the samples the mismatch favours one side so strongly that the tied
 trial decides right in that sense, and the other sense sets the margin.
 
 Second estimates
@@ -221,18 +222,18 @@ made apart from the bench.
    * - carry2_delay
      - the typical Liberty tables: the NAND's rise into the stage's CLK pin, then CLK to the
        slower falling output at the sum of the Liberty pin capacitances and the wire
-     - 482 ps
-     - 485 ps
+     - 473 ps
+     - 471 ps
    * - carry2_offset_margin
      - the deciding unit's current over its transconductance, at the tail node where four tail
        fingers carry the seven units of a one-LSB vector
      - 900 mV
-     - 1119 mV
+     - 1131 mV
    * - carry2_setup_margin
      - the latest split on a lone second stage, driven by ramps that copy the first stage's
        split and the NAND's rise, plus the NAND's lead from a run of the first stage
-     - 449 ps
-     - 452 ps
+     - 422 ps
+     - 421 ps
 
 The linear estimate of the offset margin takes the deciding unit's current to fall along its
 tangent, but the current falls more slowly than that, so the stage bears about a quarter more
@@ -242,7 +243,7 @@ delay and setup figures to lie within 15 % and within 30 ps or 10 % of theirs.
 Delay against the limit
 -----------------------
 
-carry2_delay misses its limit of 0.6 ns at ss_085C_2v70 by 124 ps. At the review of the plan, the
+carry2_delay misses its limit of 0.6 ns at ss_085C_2v70 by 99 ps. At the review of the plan, the
 first form of the stage took 686 ps at ss with 24 fF on each output, 284 ps of it to the latch
 node and 401 ps in the two buffer inverters. A resize that doubled the tail, widened the latch
 nfets and the output nfet by half and doubled the first inverter's pfet took 523 ps, but needed
@@ -254,9 +255,9 @@ then.
 Run time
 --------
 
-In the sign-off run on 8 cores that made the figures above (``signoff run signoff/gisel.toml
---only spec``), the three benches at the three corners and the 30 mismatch samples took 360 s of
-wall time and 45 minutes of processor time. A transient of the stage with its loads takes about
+In the sign-off run on 8 cores that made the figures above (``signoff run signoff/gisel.toml``),
+the spec check, which runs the three benches at the three corners and the 30 mismatch samples,
+took 311 s of wall time. A transient of the stage with its loads takes about
 1 s. carry2_lsb runs 160 of them at each corner, carry2_setup 88 and carry2_offset 33, and
 loading the kit's models adds several seconds to each run. The fault entry on carry2_errors runs
 carry2_lsb once more on the faulty stage at each corner.

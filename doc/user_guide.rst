@@ -71,6 +71,14 @@ is the cell width.
      - a tap at each end of every row, with 0 sites between the tap and the end of the row
    * - Cell width
      - a whole number of sites
+   * - Gate pitch
+     - 0.96 um (two sites) between adjacent gates of the static cells, so that every gate and every
+       contacted column lies on a li1 track. The output fingers of gisel_buf_4 sit at the contacted
+       pitch of 0.78 um (the 0.5 um gate, 0.055 um from gate to contact on both sides and the
+       0.17 um contact), which saves a site, and each of its output columns is widened onto the
+       nearest li1 track. The closer pitch of two series gates with no contact between them saves
+       no site in gisel_nand2_1 or gisel_nand2_2, because their pfets take a contact between the
+       same two gates, so it is not used.
 
 The edge keepouts hold poly, diffusion and tap back from the cell boundary, so that the shapes of
 two abutting cells keep their spacing in any order of the cells. The implants, wells and rails run
@@ -126,23 +134,23 @@ Cells and pins
      - A, Y, VPWR, VGND, VPB, VNB
    * - gisel_nand2_1
      - Y = !(A&B)
-     - 9 (4.32 um)
+     - 5 (2.40 um)
      - A, B, Y, VPWR, VGND, VPB, VNB
    * - gisel_nand2_2
      - Y = !(A&B)
-     - 17 (8.16 um)
+     - 9 (4.32 um)
      - A, B, Y, VPWR, VGND, VPB, VNB
    * - gisel_buf_1
      - X = A
-     - 6 (2.88 um)
+     - 5 (2.40 um)
      - A, X, VPWR, VGND, VPB, VNB
    * - gisel_buf_2
      - X = A
-     - 8 (3.84 um)
+     - 7 (3.36 um)
      - A, X, VPWR, VGND, VPB, VNB
    * - gisel_buf_4
      - X = A
-     - 12 (5.76 um)
+     - 10 (4.80 um)
      - A, X, VPWR, VGND, VPB, VNB
    * - gisel_fa_1
      - SUM = A^B^CI, COUT = (A&B)|(A&CI)|(B&CI)
@@ -333,20 +341,32 @@ NAND2, buffers and tie cells
 
 These cells are drawn by one layout module (gisel/cells/layout.py) from the same template. Each
 cell is a row of gates that run from the nfet row through the gap to the pfet row, with adjacent
-gates two sites apart. Every gate and every contacted diffusion column therefore lies on a li1
-track, so an input pin is a li1 strip over its own gate. Gates of one net that are neighbours are
-joined by a poly bar in the gap, and other gates of that net by a met1 strap. The node between two
-series nfets takes no contact.
+gates two sites apart unless a closer pitch saves a site (see the row template table). Every gate
+and every contacted diffusion column at the two-site pitch lies on a li1 track, so an input pin is
+a li1 strip over its own gate. Gates of one net that are neighbours are joined by a poly bar in the
+gap, and other gates of that net by a met1 strap. The node between two series nfets takes no
+contact.
 
-gisel_nand2_1 has two series stacks of two nfets, and gisel_nand2_2 four. Each stack is B next to
-Y and A next to VGND, so the two inputs of drive 1 each see 1.5 um of nfet, and the pfets of each
-input are 1.5 um in all. The pfet row is drawn in 0.75 um fingers, so that every pfet shares its
-gate column with an nfet.
+gisel_nand2_1 has one series stack of two 0.75 um nfets, A next to Y and B next to VGND, and one
+1.5 um pfet per input. The pfets share their middle column, which is Y, and the outer nfet column
+(also Y) joins it by a li1 jog under the A gate, so the input pins start at met1 track 3, above that
+jog. Because A is next to Y, a transition on A with B high never charges the node between the
+nfets, which B holds at VGND. The input next to Y gives the faster fall at fast input slews, and the one
+next to VGND at slow ones. In the typical Liberty of the sign-off run (make lib), A falls faster
+than B at input slews up to 0.1 ns and B is the faster from 0.2 ns. gisel_nand2_2 is two such stacks, mirrored so that they share VGND,
+and two pfets per input. Its two A gates are strapped on met1 track 4 and its two pfet Y columns on
+met1 track 7.
 
 A buffer is an inverter of a small first stage followed by an output inverter of the same size
-as the inverter of that drive. The first stage of drives 1 and 2 is 0.42 um over 0.84 um, a gate
-area of 0.63 um² against the 1.125 um² of gisel_inv_1, which keeps the input light. The first stage of drive 4 is a
-full finger pair, so that it drives four output fingers with a fanout of four.
+as the inverter of that drive. Both stages sit in one diffusion per row and share its source
+column. The diffusion steps down from the output width to the first stage's width one end extension
+from the output gate, and the shared column takes the contacts of the narrower width. The first
+stage of drives 1 and 2 is 0.42 um over 0.84 um, a gate area of 0.63 um² against the 1.125 um² of
+gisel_inv_1, which keeps the input light. Its narrow pfet leaves room to contact the input gate
+above the pfet row, so the first stage's output crosses to the output gates in li1 through the gap
+and the input pin covers met1 tracks 8 and 9. The first stage of drive 4 is a full finger pair, so
+that it drives four output fingers with a fanout of four. Its input is contacted in the gap (met1
+tracks 4 and 5), and the first stage's output crosses under it on met1 track 3.
 
 A tie cell holds its output through a device, and the gate of that device through the other
 device. In gisel_tiehi_1 the pfet drives HI and its gate is held low by the nfet, whose gate is HI.
@@ -362,22 +382,22 @@ the gap and the pfet gate above the pfet row.
      - Model
      - W (um)
      - Fingers
-   * - gisel_nand2_1 series nfets (MNA0 to MNA1, MNB0 to MNB1)
+   * - gisel_nand2_1 series nfets (MNA0, MNB0)
      - nfet
      - 0.75
      - 1 each
    * - gisel_nand2_1 pfets (MPA, MPB)
      - pfet
-     - 0.75
-     - 2 each
-   * - gisel_nand2_2 series nfets (MNA0 to MNA3, MNB0 to MNB3)
+     - 1.5
+     - 1 each
+   * - gisel_nand2_2 series nfets (MNA0 to MNA1, MNB0 to MNB1)
      - nfet
      - 0.75
      - 1 each
    * - gisel_nand2_2 pfets (MPA, MPB)
      - pfet
-     - 0.75
-     - 4 each
+     - 1.5
+     - 2 each
    * - gisel_buf_1 and gisel_buf_2 first stage nfet (MNI)
      - nfet
      - 0.42
@@ -710,6 +730,11 @@ as process, supply and temperature (for example ``tt,3.3,25``). The process must
 sf or fs, the supply must lie between 1.62 V and 5.5 V and the temperature between -40 C and
 125 C. Any other corner is refused with a message that names the fault.
 
+``--slews`` and ``--loads`` replace the library's grid with one of your own, for example to read a
+cell at a single point of interest. Each takes at least two rising values, slews in ns within
+0.05 ns to 2 ns and loads in fF per unit of drive within 1 fF to 80 fF, so a load of 10 fF on a
+drive-2 cell is given as 5. A library written on such a grid is not the one that CI signs off.
+
 .. list-table:: Characterisation
    :header-rows: 1
    :widths: 30 70
@@ -788,7 +813,11 @@ times the drive). A comment in each model names that entry.
 ``make datasheets`` writes a one-page datasheet of each cell into build/datasheets. It shows the
 layout, the pins and the function, and, for each corner, the delay, transition and energy of
 every arc at the same centre point, the input capacitance and the leakage. Its footer names the
-Liberty files that the figures were read from.
+Liberty files that the figures were read from. Figures are given to three significant digits,
+with trailing zeros kept (0.320 ns). The page is laid out from the top down, each block placed
+below the measured extent of the one above it. Tables are set in 8 pt, and in 7 pt or 6 pt when
+the page would not otherwise fit. A page that does not fit at 6 pt is refused with the name of the
+block that runs off it, and no file is written.
 
 Clocked cells
 ~~~~~~~~~~~~~

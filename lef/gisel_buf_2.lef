@@ -6,7 +6,7 @@ MACRO gisel_buf_2
   CLASS CORE ;
   FOREIGN gisel_buf_2 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 3.840 BY 4.070 ;
+  SIZE 3.360 BY 4.070 ;
   SYMMETRY X Y R90 ;
   SITE gisel_site ;
   PIN A
@@ -15,7 +15,7 @@ MACRO gisel_buf_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.635 0.470 0.805 3.600 ;
+        RECT 0.635 3.060 0.805 3.600 ;
     END
   END A
   PIN VGND
@@ -24,7 +24,7 @@ MACRO gisel_buf_2
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 -0.240 3.840 0.240 ;
+        RECT 0.000 -0.240 3.360 0.240 ;
     END
   END VGND
   PIN VNB
@@ -49,7 +49,7 @@ MACRO gisel_buf_2
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 3.830 3.840 4.310 ;
+        RECT 0.000 3.830 3.360 4.310 ;
     END
   END VPWR
   PIN X
@@ -58,23 +58,21 @@ MACRO gisel_buf_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 2.555 0.780 2.725 3.675 ;
+        RECT 2.075 0.780 2.245 3.675 ;
     END
   END X
   OBS
     LAYER li1 ;
-      RECT 0.000 -0.085 3.840 0.085 ;
-      RECT 0.245 0.085 0.415 1.115 ;
-      RECT 1.685 0.085 1.855 1.450 ;
-      RECT 3.425 0.085 3.595 1.450 ;
-      RECT 1.025 0.785 1.195 1.760 ;
-      RECT 2.075 1.680 2.245 2.010 ;
-      RECT 1.025 1.760 2.075 1.930 ;
-      RECT 1.025 1.930 1.195 3.005 ;
-      RECT 1.685 2.325 1.855 3.985 ;
-      RECT 3.425 2.325 3.595 3.985 ;
-      RECT 0.245 2.335 0.415 3.985 ;
-      RECT 0.000 3.985 3.840 4.155 ;
+      RECT 0.000 -0.085 3.360 0.085 ;
+      RECT 1.115 0.085 1.285 1.115 ;
+      RECT 2.945 0.085 3.115 1.450 ;
+      RECT 0.245 0.785 0.415 1.760 ;
+      RECT 1.595 1.680 1.765 2.010 ;
+      RECT 0.245 1.760 1.595 1.930 ;
+      RECT 0.245 1.930 0.415 3.005 ;
+      RECT 2.945 2.325 3.115 3.985 ;
+      RECT 1.115 2.335 1.285 3.985 ;
+      RECT 0.000 3.985 3.360 4.155 ;
   END
 END gisel_buf_2
 

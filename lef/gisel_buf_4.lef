@@ -6,7 +6,7 @@ MACRO gisel_buf_4
   CLASS CORE ;
   FOREIGN gisel_buf_4 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 5.760 BY 4.070 ;
+  SIZE 4.800 BY 4.070 ;
   SYMMETRY X Y R90 ;
   SITE gisel_site ;
   PIN A
@@ -15,7 +15,7 @@ MACRO gisel_buf_4
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.635 0.470 0.805 3.600 ;
+        RECT 0.635 1.580 0.805 2.120 ;
     END
   END A
   PIN VGND
@@ -24,7 +24,7 @@ MACRO gisel_buf_4
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 -0.240 5.760 0.240 ;
+        RECT 0.000 -0.240 4.800 0.240 ;
     END
   END VGND
   PIN VNB
@@ -49,37 +49,35 @@ MACRO gisel_buf_4
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 3.830 5.760 4.310 ;
+        RECT 0.000 3.830 4.800 4.310 ;
     END
   END VPWR
   PIN X
-    ANTENNADIFFAREA 2.070000 ;
+    ANTENNADIFFAREA 1.260000 ;
     DIRECTION OUTPUT ;
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 2.555 0.780 2.725 1.760 ;
-        RECT 4.475 0.780 4.645 3.675 ;
-        RECT 2.555 1.760 4.475 1.930 ;
-        RECT 2.555 1.930 2.725 3.675 ;
+        RECT 1.985 0.780 2.245 1.760 ;
+        RECT 3.515 0.780 3.715 3.675 ;
+        RECT 1.985 1.760 3.515 1.930 ;
+        RECT 1.985 1.930 2.245 3.675 ;
     END
   END X
   OBS
     LAYER li1 ;
-      RECT 0.000 -0.085 5.760 0.085 ;
-      RECT 0.245 0.085 0.415 1.450 ;
-      RECT 1.685 0.085 1.855 1.450 ;
-      RECT 3.515 0.085 3.685 1.450 ;
-      RECT 5.345 0.085 5.515 1.450 ;
-      RECT 1.025 0.780 1.195 1.760 ;
-      RECT 2.075 1.680 2.245 2.010 ;
-      RECT 1.025 1.760 2.075 1.930 ;
-      RECT 1.025 1.930 1.195 3.675 ;
-      RECT 0.245 2.325 0.415 3.985 ;
-      RECT 1.685 2.325 1.855 3.985 ;
-      RECT 3.515 2.325 3.685 3.985 ;
-      RECT 5.345 2.325 5.515 3.985 ;
-      RECT 0.000 3.985 5.760 4.155 ;
+      RECT 0.000 -0.085 4.800 0.085 ;
+      RECT 1.115 0.085 1.285 1.450 ;
+      RECT 2.765 0.085 2.935 1.450 ;
+      RECT 4.325 0.085 4.495 1.450 ;
+      RECT 0.245 0.780 0.415 3.675 ;
+      RECT 1.595 1.210 1.765 2.010 ;
+      RECT 1.115 2.325 1.285 3.985 ;
+      RECT 2.765 2.325 2.935 3.985 ;
+      RECT 4.325 2.325 4.495 3.985 ;
+      RECT 0.000 3.985 4.800 4.155 ;
+    LAYER met1 ;
+      RECT 0.185 1.180 1.825 1.410 ;
   END
 END gisel_buf_4
 

@@ -6,25 +6,25 @@ MACRO gisel_nand2_1
   CLASS CORE ;
   FOREIGN gisel_nand2_1 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 4.320 BY 4.070 ;
+  SIZE 2.400 BY 4.070 ;
   SYMMETRY X Y R90 ;
   SITE gisel_site ;
   PIN A
-    ANTENNAGATEAREA 1.500000 ;
+    ANTENNAGATEAREA 1.125000 ;
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.595 0.470 1.765 3.600 ;
+        RECT 0.635 1.210 0.805 3.600 ;
     END
   END A
   PIN B
-    ANTENNAGATEAREA 1.500000 ;
+    ANTENNAGATEAREA 1.125000 ;
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.635 0.470 0.805 3.600 ;
+        RECT 1.595 1.210 1.765 3.600 ;
     END
   END B
   PIN VGND
@@ -33,7 +33,7 @@ MACRO gisel_nand2_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 -0.240 4.320 0.240 ;
+        RECT 0.000 -0.240 2.400 0.240 ;
     END
   END VGND
   PIN VNB
@@ -58,31 +58,27 @@ MACRO gisel_nand2_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 3.830 4.320 4.310 ;
+        RECT 0.000 3.830 2.400 4.310 ;
     END
   END VPWR
   PIN Y
-    ANTENNADIFFAREA 1.140000 ;
+    ANTENNADIFFAREA 0.888750 ;
     DIRECTION OUTPUT ;
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.155 0.780 0.415 2.960 ;
-        RECT 3.905 0.780 4.165 2.960 ;
+        RECT 1.115 0.840 1.285 3.675 ;
     END
   END Y
   OBS
     LAYER li1 ;
-      RECT 0.000 -0.085 4.320 0.085 ;
-      RECT 2.075 0.085 2.245 1.450 ;
-      RECT 3.515 0.840 3.685 2.010 ;
-      RECT 1.115 2.290 1.285 3.985 ;
-      RECT 2.075 2.290 2.245 2.960 ;
-      RECT 3.035 2.290 3.205 3.985 ;
-      RECT 0.000 3.985 4.320 4.155 ;
-    LAYER met1 ;
-      RECT 0.575 0.810 3.745 1.040 ;
-      RECT 0.185 2.660 4.135 2.890 ;
+      RECT 0.000 -0.085 2.400 0.085 ;
+      RECT 1.985 0.085 2.155 1.450 ;
+      RECT 0.245 0.780 0.415 1.450 ;
+      RECT 0.415 0.840 1.115 1.010 ;
+      RECT 0.245 2.325 0.415 3.985 ;
+      RECT 1.985 2.325 2.155 3.985 ;
+      RECT 0.000 3.985 2.400 4.155 ;
   END
 END gisel_nand2_1
 

@@ -22,7 +22,7 @@ def table(name: str) -> list[tuple]:
 
 # cell plans
 
-@pytest.mark.parametrize("drive, stacks", [(1, 2), (2, 4)])
+@pytest.mark.parametrize("drive, stacks", [(1, 1), (2, 2)])
 def test_nand2_devices(drive, stacks):
     found = table(f"gisel_nand2_{drive}")
     print(f"gisel_nand2_{drive}: {len(found)} devices")
@@ -32,15 +32,35 @@ def test_nand2_devices(drive, stacks):
     pfets = [row for row in found if row[1] == "pfet_g5v0d10v5"]
     assert len(nfets) == 2 * stacks and len(pfets) == 2
     for k in range(stacks):
-        assert (f"MNB{k}", "nfet_g5v0d10v5", 0.75, 1, "Y", "B", f"N{k}", "VNB") in found
-        assert (f"MNA{k}", "nfet_g5v0d10v5", 0.75, 1, f"N{k}", "A", "VGND", "VNB") in found
-    assert ("MPA", "pfet_g5v0d10v5", 0.75, stacks, "Y", "A", "VPWR", "VPB") in found
-    assert ("MPB", "pfet_g5v0d10v5", 0.75, stacks, "Y", "B", "VPWR", "VPB") in found
+        assert (f"MNA{k}", "nfet_g5v0d10v5", 0.75, 1, "Y", "A", f"N{k}", "VNB") in found
+        assert (f"MNB{k}", "nfet_g5v0d10v5", 0.75, 1, f"N{k}", "B", "VGND", "VNB") in found
+    assert ("MPA", "pfet_g5v0d10v5", 1.5, stacks, "Y", "A", "VPWR", "VPB") in found
+    assert ("MPB", "pfet_g5v0d10v5", 1.5, stacks, "Y", "B", "VPWR", "VPB") in found
 
-    # each series nfet and each pfet of drive 1 is 1.5 um wide in all
+    # drive 2 doubles both the series stacks and the pfets of drive 1
     for gate in ("A", "B"):
-        assert sum(row[2] * row[3] for row in nfets if row[5] == gate) == pytest.approx(1.5 * drive)
         assert sum(row[2] * row[3] for row in pfets if row[5] == gate) == pytest.approx(1.5 * drive)
+
+
+@pytest.mark.parametrize("drive", [1, 2])
+def test_nand2_a_next_to_y(drive):
+    from gisel.cells import nand2
+    plan = cells.get(f"gisel_nand2_{drive}")
+    gates, nfet, pfet = nand2.columns(nand2.DRIVES[drive])
+    print(f"gisel_nand2_{drive}: gates {gates}, nfet nodes {nfet}, pfet nodes {pfet}")
+
+    # in the plan, A drains into Y and B sources from VGND
+    for device in plan.devices:
+        if device.name.startswith("MNA"):
+            assert device.drain == "Y" and device.source.startswith("N"), device.name
+        if device.name.startswith("MNB"):
+            assert device.source == "VGND" and device.drain.startswith("N"), device.name
+
+    # in the drawn strip, every A gate has Y on one side and every B gate VGND
+    for k, gate in enumerate(gates):
+        sides = {nfet[k], nfet[k + 1]}
+        assert ("Y" if gate == "A" else "VGND") in sides, (k, gate, sides)
+        assert pfet[k] != pfet[k + 1] and "Y" in {pfet[k], pfet[k + 1]}, (k, gate)
 
 
 @pytest.mark.parametrize("drive, first", [(1, (0.42, 0.84)), (2, (0.42, 0.84)), (4, (0.75, 1.5))])
@@ -51,6 +71,26 @@ def test_buffer_devices(drive, first):
                      ("MPI", "pfet_g5v0d10v5", first[1], 1, "AN", "A", "VPWR", "VPB"),
                      ("MNO", "nfet_g5v0d10v5", 0.75, drive, "X", "AN", "VGND", "VNB"),
                      ("MPO", "pfet_g5v0d10v5", 1.5, drive, "X", "AN", "VPWR", "VPB")]
+
+
+@pytest.mark.parametrize("drive, pitches", [(1, [960]), (2, [960, 960]), (4, [960, 780, 780, 780])])
+def test_buffer_gate_pitches(drive, pitches):
+    from gisel.cells import buf
+    xs = buf.gate_xs(drive)
+    found = [b - a for a, b in zip(xs, xs[1:])]
+    print(f"gisel_buf_{drive}: gates at {xs} nm, pitches {found} nm")
+    assert found == pitches
+
+
+def test_contacted_pitch_is_the_tightest_legal_one():
+    from gisel.cells import layout
+    from gisel.cells.plan import Canvas
+    pitch = layout.contacted_pitch(500)
+    print(f"contacted pitch of 0.5 um gates: {pitch} nm")
+    assert pitch == 780
+    layout.strip(Canvas("pitch_ok", 4800), tech.NFET, 0.75, 0.5, [720, 720 + pitch], ["VGND", "X", "VGND"])
+    with pytest.raises(GiselError, match="no room for a contact"):
+        layout.strip(Canvas("pitch_short", 4800), tech.NFET, 0.75, 0.5, [720, 720 + pitch - 5], ["VGND", "X", "VGND"])
 
 
 @pytest.mark.parametrize("name, output, inner", [("gisel_tiehi_1", "HI", "LN"), ("gisel_tielo_1", "LO", "HN")])
@@ -79,8 +119,8 @@ def test_unsupported_drive_refused(name):
         cells.get(name)
 
 
-@pytest.mark.parametrize("name, sites", [("gisel_nand2_1", 9), ("gisel_nand2_2", 17), ("gisel_buf_1", 6),
-                                         ("gisel_buf_2", 8), ("gisel_buf_4", 12), ("gisel_tiehi_1", 3),
+@pytest.mark.parametrize("name, sites", [("gisel_nand2_1", 5), ("gisel_nand2_2", 9), ("gisel_buf_1", 5),
+                                         ("gisel_buf_2", 7), ("gisel_buf_4", 10), ("gisel_tiehi_1", 3),
                                          ("gisel_tielo_1", 3)])
 def test_widths(name, sites):
     plan = cells.get(name)
@@ -216,3 +256,83 @@ def test_strip_refuses_a_finger_wider_than_its_row():
     print("an nfet finger of 0.8 um in a row of 0.75 um")
     with pytest.raises(GiselError, match="wider than the template's device row"):
         layout.strip(canvas, tech.NFET, 0.8, 0.5, [720], ["VGND", "Y"])
+
+
+# diffusion strips of two widths
+
+def step_strip(widths: list[float], pitch: int):
+    """Draw a strip of two gates, returning the canvas, the strip and every diffusion box drawn."""
+    from gisel.cells import layout
+    from gisel.cells.plan import Canvas
+    canvas = Canvas("strip_step", 4800)
+    boxes = []
+    draw_box = canvas.box
+
+    def box(layer, x0, y0, x1, y1, net=None):
+        if layer == tech.LAYER.DIFF:
+            boxes.append((x0, y0, x1, y1))
+        draw_box(layer, x0, y0, x1, y1, net)
+
+    canvas.box = box
+    drawn = layout.strip(canvas, tech.NFET, widths, 0.5, [720, 720 + pitch], ["AN", "VGND", "X"])
+    return canvas, drawn, boxes
+
+
+@pytest.mark.parametrize("widths", [[0.42, 0.75], [0.75, 0.42]])
+def test_strip_steps_down_away_from_the_wider_gate(widths):
+    from gisel import device
+    canvas, drawn, boxes = step_strip(widths, 960)
+    print(f"widths {widths}: diffusion boxes {boxes}")
+    wide = max(boxes, key=lambda box: box[3] - box[1])
+    narrow = min(boxes, key=lambda box: box[3] - box[1])
+    wide_gate = drawn.gates[widths.index(0.75)]
+    narrow_gate = drawn.gates[widths.index(0.42)]
+
+    # the wide diffusion reaches one end extension past its gate towards the narrow one, and no further
+    reach = abs((wide[0] if narrow_gate < wide_gate else wide[2]) - wide_gate) - 250
+    assert reach == device.end_extension()
+    assert narrow[3] - narrow[1] == 420 and wide[3] - wide[1] == 750
+
+    # the shared node takes the contacts of the narrower width, and its area counts the step
+    assert drawn.spans[1][1] <= drawn.y0 + 420
+    assert canvas.diffusion_nm2["VGND"] == 460 * 420 + device.end_extension() * (750 - 420)
+
+
+@pytest.mark.parametrize("widths", [[0.42, 0.75], [0.75, 0.42]])
+def test_strip_refuses_a_step_under_poly_spacing(widths):
+    from gisel import device
+    from gisel.tech import rule
+    room = device.end_extension() + rule("poly.4")
+    print(f"widths {widths}: a node just wide enough for the step, and one 5 nm short")
+    step_strip(widths, 500 + room)
+    with pytest.raises(GiselError, match="under poly.4"):
+        step_strip(widths, 500 + room - 5)
+
+
+def test_strip_refuses_a_wrong_width_count():
+    print("a strip of two gates given three widths")
+    with pytest.raises(GiselError, match="a strip of 2 gates has 3 widths"):
+        step_strip([0.42, 0.75, 0.75], 960)
+
+
+# NAND2 figures of the committed typical Liberty
+
+@pytest.mark.parametrize("name", ["gisel_nand2_1", "gisel_nand2_2"])
+def test_nand2_falls_no_slower_from_a(name):
+    from gisel import grid as grids
+    from gisel.views import liberty
+    path = Path(__file__).resolve().parents[1] / "lib" / f"{liberty.library_name(TYPICAL)}.lib"
+    view = liberty.load(path).cells[name]
+    falls = {}
+
+    # The input next to Y falls faster at fast input slews, and the one next to VGND at slow ones, whose device
+    # turns on with its source already at VGND, so the point is the fast slew of the review's comparison.
+    i, j = grids.SLEWS_NS.index(0.1), grids.STATED[1]
+    for timing in view.timings:
+        table = timing.tables["cell_fall"]
+        falls[timing.related] = table.values[i][j]
+        point = (table.slews[i], table.loads[j])
+    print(f"{name} in {path.name} at {point[0]:g} ns and {point[1]:g} fF: fall from A {falls['A'] * 1000:.1f} ps, "
+          f"from B {falls['B'] * 1000:.1f} ps")
+    assert set(falls) == {"A", "B"}
+    assert falls["A"] <= falls["B"]

@@ -111,6 +111,14 @@ def expected() -> dict[str, tuple[list[float], list[str]]]:
         "Row ends": ([template.TAP_END_SITES], ["each end of every row"]),
         "Cell width": ([], ["whole number of sites"]),
     })
+
+    # gate pitches of the static cells, the contacted one from its rules
+    from gisel.cells import layout
+    from gisel.tech import rule
+    length = 500
+    rows["Gate pitch"] = ([layout.GATE_PITCH_SITES * template.SITE_WIDTH, layout.contacted_pitch(length) / 1000,
+                           length / 1000, rule("licon.11") / 1000, rule("licon.1") / 1000],
+                          ["two sites", "gisel_buf_4", "saves no site"])
     return rows
 
 
@@ -267,7 +275,7 @@ def test_characterisation_table_matches_the_characteriser():
 def table_devices(cell: str) -> list[str]:
     """Device names in a cell of the carry device table, with ranges such as MT0 to MT6 expanded."""
     names = []
-    for match in re.finditer(r"\b(M[A-Z]+)(\d+) to (M[A-Z]+)(\d+)|\b(M[A-Z_]+)\b", cell):
+    for match in re.finditer(r"\b(M[A-Z]+)(\d+) to (M[A-Z]+)(\d+)|\b(M[A-Z_]+\d*)\b", cell):
         if match.group(5):
             names.append(match.group(5))
         else:

@@ -60,19 +60,15 @@ def test_lef_size_site_and_pins(name):
 
 @pytest.mark.parametrize("name", [name for name in cells.CELLS if cells.get(name).inputs or cells.get(name).outputs])
 def test_signal_pins_on_grid_and_tracks(name):
-    print(f"checking the pins of {name} against the li1 and met1 tracks")
+    from test_carry2_layout import access_tracks, obstructions, pin_rects
+    print(f"checking the pins of {name} against the li1 and met1 tracks and the met1 obstructions")
     plan = cells.get(name)
-    pins = lef_pins(lef.macro(plan, plan.layout()))
-    half = 0.085
-    tracks = [template.met1_track_y(index) for index in template.MET1_SIGNAL_TRACKS]
+    text = lef.macro(plan, plan.layout())
+    blocked = obstructions(text, "met1")
     for port in plan.inputs + plan.outputs:
-        reachable = set()
-        for x0, y0, x1, y1 in pins[port.name]:
-            on_site = [template.site_x(site) for site in range(plan.sites)
-                       if x0 - 1e-9 <= template.site_x(site) - half and template.site_x(site) + half <= x1 + 1e-9]
-            if on_site:
-                reachable |= {track for track in tracks if y0 - 1e-9 <= track - half and track + half <= y1 + 1e-9}
-        assert len(reachable) >= 2, f"{port.name} meets fewer than two met1 tracks on the site grid"
+        reachable = sorted({track for pin in pin_rects(text, port.name) for track in access_tracks(pin, blocked)})
+        print(f"  {port.name}: met1 tracks {reachable}")
+        assert len(reachable) >= 2, f"{port.name} meets fewer than two free met1 tracks on the site grid"
 
 
 def test_lef_obstructions_cover_rails_on_li1():

@@ -14,7 +14,7 @@ module gisel_buf_1 (
 
     specify
         // cell_rise and cell_fall of gisel__tt_027C_3v00 at input slew 0.2 ns and load 8 fF
-        (A => X) = (0.257, 0.284);
+        (A => X) = (0.255, 0.282);
     endspecify
 endmodule
 `endcelldefine

@@ -14,7 +14,7 @@ module gisel_buf_2 (
 
     specify
         // cell_rise and cell_fall of gisel__tt_027C_3v00 at input slew 0.2 ns and load 16 fF
-        (A => X) = (0.318, 0.357);
+        (A => X) = (0.317, 0.355);
     endspecify
 endmodule
 `endcelldefine

@@ -14,7 +14,7 @@ module gisel_buf_4 (
 
     specify
         // cell_rise and cell_fall of gisel__tt_027C_3v00 at input slew 0.2 ns and load 32 fF
-        (A => X) = (0.341, 0.377);
+        (A => X) = (0.340, 0.375);
     endspecify
 endmodule
 `endcelldefine

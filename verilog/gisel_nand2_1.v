@@ -15,8 +15,8 @@ module gisel_nand2_1 (
 
     specify
         // cell_rise and cell_fall of gisel__tt_027C_3v00 at input slew 0.2 ns and load 8 fF
-        (A => Y) = (0.215, 0.130);
-        (B => Y) = (0.193, 0.135);
+        (A => Y) = (0.178, 0.196);
+        (B => Y) = (0.189, 0.192);
     endspecify
 endmodule
 `endcelldefine

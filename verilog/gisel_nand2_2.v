@@ -15,8 +15,8 @@ module gisel_nand2_2 (
 
     specify
         // cell_rise and cell_fall of gisel__tt_027C_3v00 at input slew 0.2 ns and load 16 fF
-        (A => Y) = (0.213, 0.128);
-        (B => Y) = (0.189, 0.131);
+        (A => Y) = (0.180, 0.199);
+        (B => Y) = (0.190, 0.193);
     endspecify
 endmodule
 `endcelldefine

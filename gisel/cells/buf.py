@@ -1,8 +1,8 @@
 """Buffer family"""
 
-from gisel import tech
+from gisel import tech, template
 from gisel.cells import layout
-from gisel.cells.layout import gate_contact, li_jog
+from gisel.cells.layout import gate_contact, li_jog, wire
 from gisel.cells.plan import VGND, VNB, VPB, VPWR, Canvas, CellPlan, Device, Port, draw_row, draw_well_pins
 from gisel.device import snap
 from gisel.tech import LAYER, GiselError, rule
@@ -16,6 +16,13 @@ PFET_W = 1.5
 
 # first stage (nfet W, pfet W): small for drives 1 and 2 to keep the input light, one full finger pair for drive 4
 FIRST = {1: (0.42, 0.84), 2: (0.42, 0.84), 4: (0.75, 1.5)}
+
+# met1 tracks of the input pin, over the first pfet where its gate is contacted above it, else in the gap
+ABOVE_PIN_TRACKS = (8, 9)
+GAP_PIN_TRACKS = (4, 5)
+
+# met1 track that carries the first stage's output under an input pin in the gap
+INNER_TRACK = 3
 
 
 def plan(drive: int) -> CellPlan:
@@ -44,11 +51,18 @@ def plan(drive: int) -> CellPlan:
 
 
 def gate_xs(fingers: int) -> list[int]:
-    """Gate centres: the first stage's gate, then the output stage's after the diffusion spacing."""
+    """Gate centres: the first stage's gate, then the output fingers, which share its source column.
+
+    The output fingers sit at the contacted pitch instead of two sites apart where that saves a site.
+    """
     l_nm = snap(GATE_L)
-    first = layout.site_x(layout.first_gate_site(l_nm))
-    second = layout.next_strip_site(first, l_nm)
-    return [first] + [layout.site_x(site) for site in layout.gate_sites(second, fingers)]
+    first = layout.first_gate_site(l_nm)
+    xs = [layout.site_x(site) for site in layout.gate_sites(first, fingers + 1)]
+    close = layout.contacted_pitch(l_nm)
+    tight = xs[:2] + [xs[1] + close * k for k in range(1, fingers)]
+    if layout.sites_to(layout.right_edge(tight[-1], l_nm)) < layout.sites_to(layout.right_edge(xs[-1], l_nm)):
+        return tight
+    return xs
 
 
 def draw(plan: CellPlan) -> Canvas:
@@ -59,46 +73,60 @@ def draw(plan: CellPlan) -> Canvas:
     draw_well_pins(canvas)
     l_nm = snap(GATE_L)
     half_l = l_nm // 2
+    half = rule("li.1") // 2
     xs = gate_xs(fingers)
     first_x, second_xs = xs[0], xs[1:]
 
-    # first stage, then the output stage with its sources on the outer and every second column
-    output = ["VGND" if k % 2 == 0 else "X" for k in range(fingers + 1)]
-    strips = [layout.strip(canvas, tech.NFET, first_n.w, GATE_L, [first_x], ["VGND", "AN"]),
-              layout.strip(canvas, tech.PFET, first_p.w, GATE_L, [first_x], ["VPWR", "AN"]),
-              layout.strip(canvas, tech.NFET, second_n.w, GATE_L, second_xs, output),
-              layout.strip(canvas, tech.PFET, second_p.w, GATE_L, second_xs,
-                           ["VPWR" if net == "VGND" else net for net in output])]
-    layout.rails(canvas, strips)
-    nfet_top = max(strips[0].top, strips[2].top)
-    pfet_y = strips[1].y0
+    # one strip per row: the first stage's output, its gate, the shared source, then the output fingers
+    output = ["X" if k % 2 == 0 else "VGND" for k in range(fingers)]
+    nfet = layout.strip(canvas, tech.NFET, [first_n.w] + [second_n.w] * fingers, GATE_L, xs,
+                        ["AN", "VGND"] + output)
+    pfet = layout.strip(canvas, tech.PFET, [first_p.w] + [second_p.w] * fingers, GATE_L, xs,
+                        ["AN", "VPWR"] + ["VPWR" if net == "VGND" else net for net in output])
+    layout.rails(canvas, [nfet, pfet])
 
-    # gates through the gap
-    contact_y = layout.gap_contact_y(nfet_top, pfet_y)
+    # gates through the gap, from the top of each gate's own diffusion
+    contact_y = layout.gap_contact_y(nfet.top, pfet.y0)
     contact = rule("licon.1")
-    for x, nfet in [(first_x, strips[0])] + [(x, strips[2]) for x in second_xs]:
-        canvas.box(LAYER.POLY, x - half_l, nfet.top, x + half_l, pfet_y)
-    bar = rule("licon.8a")
-    canvas.box(LAYER.POLY, second_xs[0] - half_l, contact_y - bar, second_xs[-1] + half_l, contact_y + contact + bar)
+    widths = [first_n.w] + [second_n.w] * fingers
+    for x, w in zip(xs, widths):
+        canvas.box(LAYER.POLY, x - half_l, nfet.y0 + snap(w), x + half_l, pfet.y0)
+    if fingers > 1:
+        bar = rule("licon.8a")
+        canvas.box(LAYER.POLY, second_xs[0] - half_l, contact_y - bar, second_xs[-1] + half_l,
+                   contact_y + contact + bar)
 
-    # input pin over the first gate
-    pin_y0, pin_y1 = layout.pin_span()
-    gate_contact(canvas, first_x, contact_y, l_nm, "A", (pin_y0, pin_y1))
-    half = rule("li.1") // 2
-    canvas.pin(plan.port("A"), first_x - half, pin_y0, first_x + half, pin_y1)
-
-    # first stage's output through the gap and over to the output stage's gates
+    # first stage's output through the gap
+    an_x = nfet.node("AN")[0]
+    layout.li_column(canvas, an_x, nfet.spans[0][0], pfet.spans[0][1], "AN")
     middle = contact_y + contact // 2
-    an_x = strips[0].node("AN")[0]
-    layout.li_column(canvas, an_x, strips[0].spans[1][0], strips[1].spans[1][1], "AN")
-    gate_contact(canvas, second_xs[0], contact_y, l_nm, "AN", (middle, middle))
-    li_jog(canvas, an_x, second_xs[0], middle, "AN")
+
+    # A narrow first pfet leaves room to contact the input above it, so that the first stage's output reaches the
+    # output gates in li1 across the gap; that wire is shorter and couples less to A than a met1 crossing.
+    top_y = pfet.y0 + snap(first_p.w) + rule("licon.9")
+    rail = snap(template.ROW_HEIGHT) - snap(template.LI1_RAIL_WIDTH) // 2
+    if top_y + contact + rule("li.5") + rule("li.3") <= rail:
+        canvas.box(LAYER.POLY, first_x - half_l, pfet.y0 + snap(first_p.w), first_x + half_l,
+                   top_y + contact + rule("licon.8a"))
+        pin_y0 = layout.track_y(ABOVE_PIN_TRACKS[0]) - half
+        pin_y1 = max(top_y + contact + rule("li.5"), layout.track_y(ABOVE_PIN_TRACKS[-1]) + half)
+        gate_contact(canvas, first_x, top_y, l_nm, "A", (pin_y0, pin_y1))
+        canvas.pin(plan.port("A"), first_x - half, pin_y0, first_x + half, pin_y1)
+        gate_contact(canvas, second_xs[0], contact_y, l_nm, "AN", (middle, middle))
+        li_jog(canvas, an_x, second_xs[0], middle, "AN")
+    else:
+        pin_y0, pin_y1 = layout.track_y(GAP_PIN_TRACKS[0]) - half, layout.track_y(GAP_PIN_TRACKS[-1]) + half
+        gate_contact(canvas, first_x, contact_y, l_nm, "A", (pin_y0, pin_y1))
+        canvas.pin(plan.port("A"), first_x - half, pin_y0, first_x + half, pin_y1)
+        inner_y = layout.track_y(INNER_TRACK)
+        gate_contact(canvas, second_xs[0], contact_y, l_nm, "AN", (inner_y - rule("ct.1") // 2, contact_y))
+        wire(canvas, "AN", INNER_TRACK, [an_x, second_xs[0]])
 
     # output columns through the gap, joined there
-    outputs = strips[2].node("X")
+    outputs = nfet.node("X")
     for x in outputs:
-        low = strips[2].spans[strips[2].nodes.index(x)][0]
-        high = strips[3].spans[strips[3].nodes.index(x)][1]
+        low = nfet.spans[nfet.nodes.index(x)][0]
+        high = pfet.spans[pfet.nodes.index(x)][1]
         x0, x1 = layout.on_track(x - half, x + half)
         canvas.box(LAYER.LI1, x0, low, x1, high, "X")
         canvas.pin(plan.port("X"), x0, low, x1, high)

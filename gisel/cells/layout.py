@@ -73,58 +73,83 @@ def sites_to(edge_nm: int) -> int:
     return template.sites_for(edge_nm / 1000)
 
 
-def strip(canvas: Canvas, model: str, w: float, l: float, gates: list[int], nets: list[str],
+def strip(canvas: Canvas, model: str, w: float | list[float], l: float, gates: list[int], nets: list[str],
           floating: tuple[str, ...] = ()) -> Strip:
     """Draw one diffusion strip with a gate at every x in `gates` and the nodes between them on `nets`.
 
-    Nodes on a net in `floating` join two series devices and take no contact.
+    Nodes on a net in `floating` join two series devices and take no contact. `w` is one width for every gate or
+    a width per gate; where the width changes, the diffusion steps down one end extension from the wider gate
+    and the node takes the contacts of the narrower.
     """
     if len(nets) != len(gates) + 1:
         raise GiselError(f"{canvas.name}: a strip of {len(gates)} gates has {len(gates) + 1} nodes, not {len(nets)}")
-    w_nm, l_nm = snap(w), snap(l)
+    widths = [snap(value) for value in (w if isinstance(w, (list, tuple)) else [w] * len(gates))]
+    if len(widths) != len(gates):
+        raise GiselError(f"{canvas.name}: a strip of {len(gates)} gates has {len(widths)} widths")
+    l_nm = snap(l)
     half_l = l_nm // 2
     limit = template.NFET_FINGER_MAX if model == tech.NFET else template.PFET_FINGER_MAX
-    if w_nm > snap(limit):
-        raise GiselError(f"{canvas.name}: a finger of {w} um is wider than the template's device row")
+    if max(widths) > snap(limit):
+        raise GiselError(f"{canvas.name}: a finger of {device.um(max(widths))} um is wider than the template's "
+                         "device row")
     y0 = snap(template.NFET_DIFF_Y[0]) if model == tech.NFET else snap(template.PFET_DIFF_Y[0])
     end = device.end_extension()
     contact = rule("licon.1")
     to_gate = rule("licon.11")
 
-    # diffusion and gates
-    x0, x1 = gates[0] - half_l - end, gates[-1] + half_l + end
-    canvas.box(LAYER.DIFF, x0, y0, x1, y0 + w_nm)
-    for x in gates:
-        canvas.box(LAYER.POLY, x - half_l, y0 - rule("poly.8"), x + half_l, y0 + w_nm + rule("poly.8"))
-
-    # node centres and diffusion areas
-    edges = [x0] + [edge for x in gates for edge in (x - half_l, x + half_l)] + [x1]
-    nodes = []
+    # node edges, node centres and the width of each node
+    edges = [gates[0] - half_l - end] + [edge for x in gates for edge in (x - half_l, x + half_l)] + [
+        gates[-1] + half_l + end]
+    nodes, node_w = [], []
     for k, (left, right) in enumerate(zip(edges[::2], edges[1::2])):
         if k == 0:
             nodes.append(right - to_gate - contact // 2)
+            node_w.append(widths[0])
         elif k == len(gates):
             nodes.append(left + to_gate + contact // 2)
+            node_w.append(widths[-1])
         else:
             nodes.append((left + right) // 2)
+            node_w.append(min(widths[k - 1], widths[k]))
             if nets[k] not in floating and right - left < 2 * to_gate + contact:
                 raise GiselError(f"{canvas.name}: no room for a contact between gates at {left} and {right} nm")
-        canvas.diffusion_nm2[nets[k]] = canvas.diffusion_nm2.get(nets[k], 0) + (right - left) * w_nm
+
+    # diffusion of each gate, the wider one reaching an end extension into a node where the width steps
+    for k, x in enumerate(gates):
+        left, right = edges[2 * k], edges[2 * k + 3]
+        if k > 0 and widths[k] > widths[k - 1]:
+            left = x - half_l - end
+        if k < len(gates) - 1 and widths[k] > widths[k + 1]:
+            right = x + half_l + end
+        canvas.box(LAYER.DIFF, left, y0, right, y0 + widths[k])
+        canvas.box(LAYER.POLY, x - half_l, y0 - rule("poly.8"), x + half_l, y0 + widths[k] + rule("poly.8"))
+    for k in range(1, len(gates)):
+        narrow, wide = sorted((widths[k - 1], widths[k]))
+        room = edges[2 * k + 1] - edges[2 * k] - end
+        if narrow != wide and room < rule("poly.4"):
+            raise GiselError(f"{canvas.name}: the diffusion steps {device.um(room)} um from a gate, under poly.4")
+
+    # diffusion area of each node
+    for k, (left, right) in enumerate(zip(edges[::2], edges[1::2])):
+        area = (right - left) * node_w[k]
+        if 0 < k < len(gates) and widths[k - 1] != widths[k]:
+            area += min(end, right - left) * (max(widths[k - 1], widths[k]) - node_w[k])
+        canvas.diffusion_nm2[nets[k]] = canvas.diffusion_nm2.get(nets[k], 0) + area
 
     # contact columns with li1 over them
-    count = device.contact_count(w_nm, rule("licon.5c"))
-    if count < 1:
-        raise GiselError(f"{canvas.name}: W = {w} um holds no contact")
-    offsets = device.contact_offsets(w_nm, count)
     spans = {}
     for k, (x, net) in enumerate(zip(nodes, nets)):
         if net in floating:
             continue
+        count = device.contact_count(node_w[k], rule("licon.5c"))
+        if count < 1:
+            raise GiselError(f"{canvas.name}: W = {device.um(node_w[k])} um holds no contact")
+        offsets = device.contact_offsets(node_w[k], count)
         for bottom in offsets:
             canvas.box(LAYER.LICON1, x - contact // 2, y0 + bottom, x + contact // 2, y0 + bottom + contact)
         spans[k] = (y0 + offsets[0] - rule("li.5"), y0 + offsets[-1] + contact + rule("li.5"))
         canvas.box(LAYER.LI1, x - contact // 2, spans[k][0], x + contact // 2, spans[k][1], net)
-    return Strip(model, y0, w_nm, l_nm, list(gates), nodes, list(nets), spans)
+    return Strip(model, y0, max(widths), l_nm, list(gates), nodes, list(nets), spans)
 
 
 def rails(canvas: Canvas, strips: list[Strip]) -> None:
@@ -211,3 +236,8 @@ def on_track(x0: int, x1: int) -> tuple[int, int]:
     track = offset + round(((x0 + x1) / 2 - offset) / pitch) * pitch
     half = rule("li.1") // 2
     return min(x0, track - half), max(x1, track + half)
+
+
+def contacted_pitch(l_nm: int) -> int:
+    """The closest pitch of two gates with a contacted column between them."""
+    return l_nm + 2 * rule("licon.11") + rule("licon.1")

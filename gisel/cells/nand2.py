@@ -1,43 +1,50 @@
 """Two-input NAND"""
 
-from gisel import tech
+from gisel import tech, template
 from gisel.cells import layout
 from gisel.cells.layout import gate_contact, track_y, wire
 from gisel.cells.plan import VGND, VNB, VPB, VPWR, Canvas, CellPlan, Device, Port, draw_row, draw_well_pins
 from gisel.device import snap
 from gisel.tech import LAYER, GiselError, rule
 
-# series stacks of each drive; each nfet of a stack is 1.5 um as two parallel stacks of 0.75 um fingers
-DRIVES = {1: 2, 2: 4}
+# series stacks of each drive, and one pfet finger per input and stack
+DRIVES = {1: 1, 2: 2}
 NFET_W = 0.75
-PFET_W = 0.75
+PFET_W = 1.5
 GATE_L = 0.5
 
-# gate order of one pair of stacks: B next to the output, A next to VGND
-PATTERN = ("B", "A", "A", "B")
+# gate order of a stack and of its mirror image: A next to the output, B next to VGND
+PATTERN = ("A", "B", "B", "A")
 
-# met1 tracks of the cell's own wires
-STRAP_TRACKS = {"B": 2, "A": 3}
+# met1 tracks of the cell's own wires: the strap of A's two gates and the join of Y's pfet columns
+STRAP_TRACK = 4
 OUTPUT_TRACK = 7
+
+# lowest met1 track of an input pin, above the li1 jog that brings Y from the nfet row
+PIN_TRACK = 3
+JOG_TRACK = 2
 
 
 def devices(stacks: int) -> tuple[Device, ...]:
     found = []
     for k in range(stacks):
-        found += [Device(f"MNB{k}", tech.NFET, NFET_W, GATE_L, 1, "Y", "B", f"N{k}", "VNB"),
-                  Device(f"MNA{k}", tech.NFET, NFET_W, GATE_L, 1, f"N{k}", "A", "VGND", "VNB")]
+        found += [Device(f"MNA{k}", tech.NFET, NFET_W, GATE_L, 1, "Y", "A", f"N{k}", "VNB"),
+                  Device(f"MNB{k}", tech.NFET, NFET_W, GATE_L, 1, f"N{k}", "B", "VGND", "VNB")]
     found += [Device("MPA", tech.PFET, PFET_W, GATE_L, stacks, "Y", "A", "VPWR", "VPB"),
               Device("MPB", tech.PFET, PFET_W, GATE_L, stacks, "Y", "B", "VPWR", "VPB")]
     return tuple(found)
 
 
 def columns(stacks: int) -> tuple[list[str], list[str], list[str]]:
-    """Gate nets and the nfet and pfet node nets, left to right, for `stacks` series stacks."""
-    gates = list(PATTERN * (stacks // 2))
-    nfet, pfet = ["Y"], ["Y"]
-    for k in range(stacks // 2):
-        nfet += [f"N{2 * k}", "VGND", f"N{2 * k + 1}", "Y"]
-        pfet += ["VPWR", "Y", "VPWR", "Y"]
+    """Gate nets and the nfet and pfet node nets, left to right, for `stacks` series stacks.
+
+    Y takes the outer nfet columns and the pfet column between the gates of each stack.
+    """
+    gates, nfet, pfet = [], ["Y"], ["VPWR"]
+    for k in range(stacks):
+        gates += PATTERN[:2] if k % 2 == 0 else PATTERN[2:]
+        nfet += [f"N{k}", "VGND" if k % 2 == 0 else "Y"]
+        pfet += ["Y", "VPWR"]
     return gates, nfet, pfet
 
 
@@ -83,6 +90,7 @@ def draw(plan: CellPlan) -> Canvas:
     draw_well_pins(canvas)
     l_nm = snap(GATE_L)
     half_l = l_nm // 2
+    half = rule("li.1") // 2
     xs = [layout.site_x(site) for site in layout.gate_sites(layout.first_gate_site(l_nm), len(gate_nets))]
 
     # diffusion strips, series nodes left floating
@@ -91,12 +99,29 @@ def draw(plan: CellPlan) -> Canvas:
     pfet = layout.strip(canvas, tech.PFET, PFET_W, GATE_L, xs, pfet_nets)
     layout.rails(canvas, [nfet, pfet])
 
+    # Y: each outer nfet column jogs in li1 under its A gate to the pfet column of its stack
+    jog_y = track_y(JOG_TRACK)
+    outer, inner = nfet.node("Y"), pfet.node("Y")
+    if len(outer) != len(inner):
+        raise GiselError(f"{plan.name}: {len(outer)} nfet output columns for {len(inner)} pfet ones")
+    for low, high in zip(outer, inner):
+        span = nfet.spans[nfet.nodes.index(low)]
+        if not span[0] <= jog_y - half and jog_y + half <= span[1]:
+            raise GiselError(f"{plan.name}: met1 track {JOG_TRACK} leaves the nfet output column")
+        layout.li_jog(canvas, low, high, jog_y, "Y")
+        top = pfet.spans[pfet.nodes.index(high)][1]
+        canvas.box(LAYER.LI1, high - half, jog_y - half, high + half, top, "Y")
+        canvas.pin(plan.port("Y"), high - half, jog_y - half, high + half, top)
+    if len(inner) > 1:
+        wire(canvas, "Y", OUTPUT_TRACK, inner)
+
     # gates through the gap, each run of one net joined by a poly bar and contacted at its first gate
     contact_y = layout.gap_contact_y(nfet.top, pfet.y0)
     for x in xs:
         canvas.box(LAYER.POLY, x - half_l, nfet.top, x + half_l, pfet.y0)
-    pin_y0, pin_y1 = layout.pin_span()
-    pinned = set()
+    pin_y0, pin_y1 = track_y(PIN_TRACK) - half, track_y(template.MET1_SIGNAL_TRACKS[-1]) + half
+    if pin_y0 < jog_y + half + rule("li.3"):
+        raise GiselError(f"{plan.name}: the input pins meet the output's li1 jog")
     taps = {"A": [], "B": []}
     for first, last in runs(gate_nets):
         net = gate_nets[first]
@@ -104,33 +129,14 @@ def draw(plan: CellPlan) -> Canvas:
         canvas.box(LAYER.POLY, xs[first] - half_l, contact_y - bar, xs[last] + half_l,
                    contact_y + rule("licon.1") + bar)
         x = xs[first]
-        if net not in pinned:
-            gate_contact(canvas, x, contact_y, l_nm, net, (pin_y0, pin_y1))
-            half = rule("li.1") // 2
-            canvas.pin(plan.port(net), x - half, pin_y0, x + half, pin_y1)
-            pinned.add(net)
-        else:
-            gate_contact(canvas, x, contact_y, l_nm, net, (track_y(STRAP_TRACKS[net]) - rule("ct.1") // 2, contact_y))
+        gate_contact(canvas, x, contact_y, l_nm, net, (pin_y0, pin_y1))
+        canvas.pin(plan.port(net), x - half, pin_y0, x + half, pin_y1)
         taps[net].append(x)
 
-    # strap the runs of each input in met1 over the nfets
+    # strap the gates of an input that are not neighbours in met1
     for net, found in taps.items():
         if len(found) > 1:
-            wire(canvas, net, STRAP_TRACKS[net], found)
-
-    # output: columns shared by both rows run through the gap, and every pfet output column is strapped in met1
-    shared = [x for x in nfet.node("Y") if x in pfet.node("Y")]
-    if not shared:
-        raise GiselError(f"{plan.name}: no output column is shared by both rows")
-    for x in shared:
-        index = nfet.nodes.index(x)
-        low = nfet.spans[index][0]
-        high = pfet.spans[pfet.nodes.index(x)][1]
-        x0, x1 = layout.on_track(x - rule("li.1") // 2, x + rule("li.1") // 2)
-        canvas.box(LAYER.LI1, x0, low, x1, high, "Y")
-        canvas.pin(plan.port("Y"), x0, low, x1, high)
-    wire(canvas, "Y", OUTPUT_TRACK, pfet.node("Y"))
+            wire(canvas, net, STRAP_TRACK, found)
     if canvas.width_nm < layout.right_edge(xs[-1], l_nm):
         raise GiselError(f"{plan.name}: the strips need more than {plan.sites} sites")
     return canvas
-

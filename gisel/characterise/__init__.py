@@ -7,6 +7,7 @@ import time
 from pathlib import Path
 
 from gisel import cells, corners, tech
+from gisel import grid as grids
 from gisel.characterise import flow
 from gisel.tech import GiselError
 from gisel.views import liberty
@@ -27,6 +28,10 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--workers", type=int, default=os.cpu_count() or 1,
                         help="ngspice processes at once (default: the core count)")
     parser.add_argument("--pdk", default=None, help="process kit (default: $PDK, else sky130A)")
+    parser.add_argument("--slews", nargs="+", type=float, default=list(grids.SLEWS_NS),
+                        help="input slew index in ns, at least two rising values (default: the library's)")
+    parser.add_argument("--loads", nargs="+", type=float, default=list(grids.LOADS_FF),
+                        help="load index in fF per unit of drive, at least two rising values (default: the library's)")
     args = parser.parse_args(argv)
 
     # check every request before the first run
@@ -40,6 +45,7 @@ def main(argv: list[str] | None = None) -> int:
         plans = [cells.get(name) for name in args.cells]
         if args.workers < 1:
             raise GiselError(f"--workers {args.workers} must be at least 1")
+        grids.grid(1, tuple(args.slews), tuple(args.loads))
     except GiselError as error:
         print(f"gisel: error: {error}", file=sys.stderr)
         return 2
@@ -49,7 +55,7 @@ def main(argv: list[str] | None = None) -> int:
     start = time.monotonic()
     try:
         libraries = flow.characterise(plans, chosen, Path(args.extracted), Path(args.work), args.workers,
-                                      Path(args.models))
+                                      Path(args.models), tuple(args.slews), tuple(args.loads))
     except GiselError as error:
         print(f"gisel: error: {error}", file=sys.stderr)
         return 1

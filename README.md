@@ -76,7 +76,8 @@ and carry2_offset), plain ngspice decks that it simulates on the extracted netli
 corner. `make crosscheck` then compares the figures of that run at the typical corner with a
 second estimate of each: the stage delay with the Liberty tables, the offset margin with the
 deciding unit's current over its transconductance, and the setup margin with a second
-simulation of a lone stage.
+simulation of a lone stage. It also compares the energy per cycle from A of gisel_nand2_1 in the
+typical Liberty with C V² of its output and inner node, from the extracted netlist.
 
 A test case that fails today stays in the suite and is listed in tests/misses.toml with what
 was seen and why. pytest marks a listed test as an expected failure and prints the list at the
@@ -93,7 +94,7 @@ end of every run, and CI prints the file before the tests.
 | `make datasheets` | writes build/datasheets/CELL.pdf, one page per cell |
 | `make views` | rewrites the committed views in lef/, spice/, verilog/ and lib/ and the track set flow/tracks.tcl from the build. Each written file starts with a line naming the command that wrote it. |
 | `make signoff` | runs the whole sign-off, `signoff run signoff/gisel.toml` |
-| `make crosscheck` | checks the carry-stage figures of the last sign-off run against second estimates |
+| `make crosscheck` | checks the carry-stage figures of the last sign-off run and the NAND2 energy against second estimates |
 | `make clean` | removes build/ |
 
 To characterise at a corner of your own, give its process, supply in V and temperature in C:
@@ -103,6 +104,9 @@ To characterise at a corner of your own, give its process, supply in V and tempe
 ```
 
 This writes mylib/gisel__tt_025C_3v30.lib. Only the corners of the specification run in CI.
+
+`--slews` and `--loads` (in fF per unit of drive) give a grid of your own, for example
+`--slews 0.1 0.2 --loads 2.5 5 10` to read every drive at 0.1 ns and 10 fF.
 
 ## Continuous integration
 
