@@ -79,8 +79,8 @@ def draw(plan: CellPlan) -> Canvas:
 
     # one strip per row: the first stage's output, its gate, the shared source, then the output fingers
     output = ["X" if k % 2 == 0 else "VGND" for k in range(fingers)]
-    nfet = layout.strip(canvas, tech.NFET, [first_n.w] + [second_n.w] * fingers, GATE_L, xs,
-                        ["AN", "VGND"] + output)
+    nfet_widths = [first_n.w] + [second_n.w] * fingers
+    nfet = layout.strip(canvas, tech.NFET, nfet_widths, GATE_L, xs, ["AN", "VGND"] + output)
     pfet = layout.strip(canvas, tech.PFET, [first_p.w] + [second_p.w] * fingers, GATE_L, xs,
                         ["AN", "VPWR"] + ["VPWR" if net == "VGND" else net for net in output])
     layout.rails(canvas, [nfet, pfet])
@@ -88,8 +88,7 @@ def draw(plan: CellPlan) -> Canvas:
     # gates through the gap, from the top of each gate's own diffusion
     contact_y = layout.gap_contact_y(nfet.top, pfet.y0)
     contact = rule("licon.1")
-    widths = [first_n.w] + [second_n.w] * fingers
-    for x, w in zip(xs, widths):
+    for x, w in zip(xs, nfet_widths):
         canvas.box(LAYER.POLY, x - half_l, nfet.y0 + snap(w), x + half_l, pfet.y0)
     if fingers > 1:
         bar = rule("licon.8a")

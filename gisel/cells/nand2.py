@@ -106,7 +106,7 @@ def draw(plan: CellPlan) -> Canvas:
         raise GiselError(f"{plan.name}: {len(outer)} nfet output columns for {len(inner)} pfet ones")
     for low, high in zip(outer, inner):
         span = nfet.spans[nfet.nodes.index(low)]
-        if not span[0] <= jog_y - half and jog_y + half <= span[1]:
+        if not (span[0] <= jog_y - half and jog_y + half <= span[1]):
             raise GiselError(f"{plan.name}: met1 track {JOG_TRACK} leaves the nfet output column")
         layout.li_jog(canvas, low, high, jog_y, "Y")
         top = pfet.spans[pfet.nodes.index(high)][1]
