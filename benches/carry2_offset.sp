@@ -1,7 +1,10 @@
-* carry2_offset: input-offset margin of gisel_carry2_1 on the one-LSB decision, in both senses
+* carry2_offset: input-offset margin of gisel_carry2_1 on the one-LSB decision, in both senses and from the tie cells
 
 .param vdd=3.0
-.option method=gear reltol=1e-4 trtol=1 chgtol=1e-16
+
+* With the default truncation tolerance, no figure of this bench moved by more than 1 mV against
+* trtol=1 on the stage's schematic at tt_027C_3v00, and the run took half the time.
+.option method=gear reltol=1e-4 trtol=7 chgtol=1e-16
 
 * supply
 vvdd vdd 0 {vdd}
@@ -18,8 +21,8 @@ vb0_n b0_n 0 {vdd}
 
 * The carry pair decides. Each of its pins is fed through a DC source in series, which lowers the
 * deciding pin by the trial's offset, and its pin reaches only the gate of its one input unit. The feed
-* is an ideal level, or in the last search the tie cells that drive stage 0 of gisel_adder8; the unused
-* feed is cut off by a 1 Tohm resistor.
+* of the pair and of EN is an ideal level, or in the last search the three tie cells that drive stage 0
+* of gisel_adder8, each on its own pin; the unused feed is cut off by a 1 Tohm resistor.
 vci_off ci ci_feed 0
 vci_n_off ci_n ci_n_feed 0
 vci ci_level 0 0
@@ -30,11 +33,16 @@ xlo lo 0 0 vdd vdd gisel_tielo_1
 xhi hi 0 0 vdd vdd gisel_tiehi_1
 rci_tie lo ci_feed 1e12
 rci_n_tie hi ci_n_feed 1e12
+ven en_level 0 {vdd}
+ren en_level en 1m
+xen_hi en_hi 0 0 vdd vdd gisel_tiehi_1
+ren_tie en_hi en 1e12
 
 * the stage under test with its CLK and its loads in gisel_adder8
 .include carry2_block.inc
 
 .control
+set num_threads=1
 * every value that the runs set is made here, in the constant plot, so that it outlives each run's plot
 let supply = @vvdd[dc]
 let low = 0.1 * supply
@@ -79,6 +87,8 @@ while search lt 3
     alter rci_n = 1e12
     alter rci_tie = 1e-3
     alter rci_n_tie = 1e-3
+    alter ren = 1e12
+    alter ren_tie = 1e-3
   end
 
   let lo = first_mv
@@ -174,18 +184,27 @@ end
 echo transients $&total
 let correct = right_both
 print correct
-if (faults eq 0) and (closed gt 0) and right_both
-  let margin_mv = smallest
-  print margin_mv
+let ideal = (faults eq 0) and (closed gt 0) and right_both
+let tied = (tie_status eq 1) or (tie_status eq 4)
+if ideal
+  let margin_ideal_mv = smallest
+  print margin_ideal_mv
   print margin_carry0_mv
   print margin_carry1_mv
 else
-  echo no margin: $&faults searches failed, $&closed closed, both senses right without offset $&right_both
+  echo no margin from ideal levels: $&faults searches failed, $&closed closed, both senses right without offset $&right_both
 end
-if (tie_status eq 1) or (tie_status eq 4)
+if tied
   print margin_tie_mv
 else
   echo no margin with the tie cells: its search ended with status $&tie_status
+end
+if ideal and tied
+  let margin_mv = smallest
+  if margin_tie_mv lt margin_mv
+    let margin_mv = margin_tie_mv
+  end
+  print margin_mv
 end
 .endc
 .end

@@ -1,7 +1,10 @@
-* carry2_setup: latest split of the carry pair that a later gisel_carry2_1 still decides right on
+* carry2_setup: latest split of the carry pair against EN that a later gisel_carry2_1 still decides right on
 
 .param vdd=3.0
-.option method=gear reltol=1e-4 trtol=1 chgtol=1e-16
+
+* With the default truncation tolerance, no figure of this bench moved by more than 1 ps against
+* trtol=1 on the stage's schematic at tt_027C_3v00, and the run took half the time.
+.option method=gear reltol=1e-4 trtol=7 chgtol=1e-16
 
 * supply
 vvdd vdd 0 {vdd}
@@ -22,18 +25,19 @@ vb0_n b0_n 0 {vdd}
 vci ci 0 0
 vci_n ci_n 0 {vdd}
 
-* CLK of the first stage from a NAND whose input falls in 0.2 ns
-vclk_in clk_in 0 pwl(0 {vdd} 0.5n {vdd} 0.7n 0)
-xclk clk_in vdd 0 0 vdd vdd clk gisel_nand2_1
+* block CLK, rising in 0.2 ns, through the clock buffer that drives CLK of all four stages
+vclk_in clk_in 0 pwl(0 0 0.5n 0 0.7n {vdd})
+xclk clk_in 0 0 vdd vdd clk gisel_buf_4
 
-* first stage, and the forwarding NAND that clocks the second
-xfirst a1 b1 a0 b0 ci a1_n b1_n a0_n b0_n ci_n clk 0 0 vdd vdd co co_n gisel_carry2_1
-xfwd co co_n 0 0 vdd vdd clk2 gisel_nand2_1
+* first stage with EN from its own tie cell, and the forwarding NAND that drives EN of the second
+xen en 0 0 vdd vdd gisel_tiehi_1
+xfirst a1 b1 a0 b0 ci a1_n b1_n a0_n b0_n ci_n clk en 0 0 vdd vdd co co_n gisel_carry2_1
+xfwd co co_n 0 0 vdd vdd en2 gisel_nand2_1
 
 * the rest of the first stage's block loads: the second stage's CI pair, as a copy of that stage
-* clocked with it, a full adder's carry input on each line, whose COUT drives the next full adder's
+* enabled with it, a full adder's carry input on each line, whose COUT drives the next full adder's
 * 11 fF, and 5 fF of wire
-xload a1 b1 a0 b0 co a1_n b1_n a0_n b0_n co_n clk2 0 0 vdd vdd load_co load_co_n gisel_carry2_1
+xload a1 b1 a0 b0 co a1_n b1_n a0_n b0_n co_n clk en2 0 0 vdd vdd load_co load_co_n gisel_carry2_1
 xfa vdd 0 co 0 0 vdd vdd fa_cout fa_sum gisel_fa_1
 xfa_n vdd 0 co_n 0 0 vdd vdd fa_n_cout fa_n_sum gisel_fa_1
 cfa_cout fa_cout 0 11f
@@ -46,14 +50,18 @@ cwire_n co_n 0 5f
 vci2 ci2 0 pwl(0 {vdd} 1 {vdd})
 vci2_n ci2_n 0 pwl(0 {vdd} 1 {vdd})
 
-* second stage, clocked by an ideal copy of the NAND's output, since the copy of it above already loads the
-* NAND, and with the block loads of its carry pair as capacitance
-eclk2 clk2_copy 0 clk2 0 1
-xsecond a1 b1 a0 b0 ci2 a1_n b1_n a0_n b0_n ci2_n clk2_copy 0 0 vdd vdd co2 co2_n gisel_carry2_1
+* second stage, on the block CLK and enabled by an ideal copy of the NAND's output, since the copy of it
+* above already loads the NAND, and with the block loads of its carry pair as capacitance
+een2 en2_copy 0 en2 0 1
+xsecond a1 b1 a0 b0 ci2 a1_n b1_n a0_n b0_n ci2_n clk en2_copy 0 0 vdd vdd co2 co2_n gisel_carry2_1
 cout co2 0 24f
 cout_n co2_n 0 24f
 
+* the block's fourth stage on the clock buffer, precharged, with its EN low and its carry pair high
+xidle 0 vdd vdd 0 vdd vdd 0 0 vdd vdd clk 0 0 0 vdd vdd idle_co idle_co_n gisel_carry2_1
+
 .control
+set num_threads=1
 * every value that the runs set is made here, in the constant plot, so that it outlives each run's plot
 let supply = @vvdd[dc]
 let low = 0.1 * supply
@@ -96,11 +104,18 @@ let passed = 0
 let t_co = 0
 let t_hi = 0
 let t_lo = 0
-let t_clk2 = 0
+let t_en2 = 0
 let first_right = 0
 let first_other = 0
 let v_right = 0
 let m_other = 0
+let seeded = 0
+let have_lo = 0
+let have_hi = 0
+let seed_lo = vector(2)
+let seed_lo[0] = -1
+let seed_lo[1] = -1
+let seed_hi = vector(2)
 
 * the one-LSB patterns of bits 1 and 0, each with the carry low and high
 while pattern lt patterns
@@ -133,7 +148,7 @@ while pattern lt patterns
     let t_co = -1
     let t_hi = -1
     let t_lo = -1
-    let t_clk2 = -1
+    let t_en2 = -1
     let first_right = -1
     let first_other = -1
     if sense
@@ -149,18 +164,26 @@ while pattern lt patterns
       meas tran t_hi when v(co)=$&high fall=1
       meas tran t_lo when v(co)=$&low fall=1
     end
-    meas tran t_clk2 when v(clk2)=$&half rise=1
+    meas tran t_en2 when v(en2)=$&half rise=1
     destroy all
     let total = total + 1
-    let measured = (t_co gt 0) and (t_hi gt 0) and (t_lo gt 0) and (t_clk2 gt 0)
+    let measured = (t_co gt 0) and (t_hi gt 0) and (t_lo gt 0) and (t_en2 gt 0)
     let first_ok = (first_right lt low) and (first_other gt high)
-    let lead = (t_clk2 - t_co) * 1e12
+    let lead = (t_en2 - t_co) * 1e12
     let ramp = (t_lo - t_hi) / 0.8
 
-    * trials: widen to the bracket's far end first, then halve
+    * Trials: the bracket's near end first, which must pass, then its far end, which must not, then halve.
+    * A sense that a pattern before closed starts from that search's last bracket instead, and falls back
+    * to the near or the far end where that bracket does not hold.
+    let seeded = seed_lo[$&sense] ge 0
     let lo = first_ps
     let hi = last_ps
+    let have_lo = 0
+    let have_hi = 0
     let trial = first_ps
+    if seeded
+      let trial = seed_lo[$&sense]
+    end
     let trials = 0
     let status = 0
     if (measured eq 0) or (first_ok eq 0)
@@ -198,32 +221,46 @@ while pattern lt patterns
       end
       let passed = (v_right lt low) and (m_other gt high)
 
-      if trial eq first_ps
-        if passed eq 0
-          let status = 2
-          break
-        end
-        let trial = last_ps
-      else
-        if passed
-          let lo = trial
-        else
-          let hi = trial
-        end
-        if (trial eq last_ps) and passed
+      if passed
+        let lo = trial
+        let have_lo = 1
+        if trial eq last_ps
           let status = 4
           break
         end
-        if hi - lo le resolution_ps
-          let status = 1
+      else
+        let hi = trial
+        let have_hi = 1
+        if trial eq first_ps
+          let status = 2
           break
         end
-        if trials ge most_trials
-          let status = 5
-          break
-        end
-        let trial = floor((lo + hi) / 2)
       end
+      if have_lo eq 0
+        let trial = first_ps
+      else
+        if have_hi eq 0
+          if seeded and (trial eq seed_lo[$&sense])
+            let trial = seed_hi[$&sense]
+          else
+            let trial = last_ps
+          end
+        else
+          if hi - lo le resolution_ps
+            let status = 1
+            break
+          end
+          if trials ge most_trials
+            let status = 5
+            break
+          end
+          let trial = floor((lo + hi) / 2)
+        end
+      end
+    end
+    if status eq 1
+      let seed_lo[$&sense] = lo
+      let seed_hi[$&sense] = hi
     end
 
     echo search pattern $&pattern sense $&sense status $&status passing $&lo failing $&hi trials $&trials forward $&lead

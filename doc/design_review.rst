@@ -188,10 +188,11 @@ last column states the rule that each part must meet, and what of it is built.
        benches run the bare cell and one routing of the block, so they can all pass.
      - the plan, sections Carry stage, Row template (free met1 tracks) and Data flow (LEF)
      - built
-     - The LEF of gisel_carry2_1 blocks met1 tracks 3 to 6 and met2 over the whole length of the
-       latch wires (test_lef_blocks_routing_over_and_beside_the_latch in
-       tests/test_carry2_layout.py). ``python -m gisel.coupling`` extracts with Magic every met1
-       and met3 wire next to the latch that the LEF leaves free, and the bench carry2_lsb runs
+     - The LEF of gisel_carry2_1 blocks met1 tracks 2 to 8 of each row over the latch wires and
+       the first inverters, and met2 between the two rows' latch tracks
+       (test_lef_blocks_routing_over_and_beside_the_latch in tests/test_carry2_layout.py).
+       ``python -m gisel.coupling`` extracts with Magic every met1, met2 and met3 wire next to the
+       latch that the LEF leaves free, and the bench carry2_lsb runs
        every legal vector with the one that couples most unequally onto the two latch nodes,
        switching with CLK in both directions (row carry2_errors), at every corner.
        tests/test_coupling.py repeats the extraction and requires the bench to hold that wire's
@@ -264,3 +265,73 @@ characteriser. R14, R15, R17 and R18 come with the parts that they concern.
        cells sit at the 5-minute line and went past it on the slower run.
        tests/test_step_control.py holds each deck kind within its agreement with the 1 ps
        reference, and tests/test_include.py the include's refusals.
+
+Fourth review of the plan
+-------------------------
+
+A fourth review took the second form of the carry stage (double height, a footed tail with an EN
+pin, every stage precharged by the block CLK), the resized NAND2 and the restated budgets. This
+release builds the second form of gisel_carry2_1 and its benches. The block that R19 to R21
+also concern comes with the part *Routed 8-bit block gisel_adder8*.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R19
+     - One tie cell on both CI_N and EN of the first stage lets the channel charge of the upper
+       tail pull the tie's output from 2.70 V to 2.05 V at ss as CLK rises, just as CI_N
+       decides, and the offset margin falls under 0.4 V.
+     - high
+     - The first stage's EN has a gisel_tiehi_1 of its own, and carry2_offset runs once more
+       with EN, CI and CI_N driven by the block's tie cells.
+     - carry2_offset at every corner prints ``margin_tie_mv`` beside the ideal-source margins,
+       and ``margin_mv``, which the row carry2_offset_margin judges, is the smaller of the two.
+       The bench carry2_chain ties stage 0's EN with its own gisel_tiehi_1. adder8_worst on the
+       extracted block comes with the block.
+   * - R20
+     - DONE below the logic threshold does not mean that every EN has fallen. At ss with
+       2.25 ns of CLK low, EN of stages 1 to 3 stood at 1.36 V at the CLK rise, and every
+       stage began to evaluate on a half-precharged pair.
+     - medium
+     - The port rule and adder8_precharge take DONE below 10 % of the supply, and the benches
+       print every EN at the CLK rise.
+     - carry2_chain at every corner requires DONE below 10 % of the supply at each CLK rise and
+       prints ``en_v``, the highest EN of stages 1 to 3 at that rise, and ``early``, the stages
+       that fired before their EN (tests/test_bench_figures.py requires none). adder8_precharge
+       comes with the block.
+   * - R21
+     - The CLK net was left out of the energy. The block CLK charges about 102 fF of foot and
+       precharge gates, 1.12 pJ an addition at ff, and with the full adders, output buffers and
+       routing the block reaches 10.5 pJ against adder8_energy's 10.0 pJ.
+     - medium
+     - adder8_energy includes the CLK net and its buffer, the CLK buffer is a gisel_buf_4, and
+       the foot is sized with its clock energy counted.
+     - An estimate on a four-stage schematic chain at ff_000C_3v30 before the layout was fixed,
+       and once more on the extracted stage: see the user guide's carry-stage section. The
+       estimate does not close the block under 10.0 pJ, so adder8_energy stays in
+       signoff/pending with the estimate. adder8_energy on the extracted block comes with the
+       block.
+   * - R22
+     - A second clock pin would double the costliest characterisation if every data pin were
+       searched against both CLK and EN.
+     - low
+     - The operand pins are constrained against CLK and CI and CI_N against EN, which is how
+       the block uses them.
+     - tests/test_enable.py and tests/test_liberty.py refuse a Liberty cell with a pin
+       constrained against both clocks or CI constrained against CLK. The characterisation time
+       per corner is printed by ``make lib`` and quoted in the user guide.
+   * - R23
+     - Sign-off's model cannot express the block's sequence on CI: a later stage sees CLK rise
+       with CI and CI_N both high, then one falls, then EN rises.
+     - low
+     - The project claims for that sequence only what carry2_setup runs on a two-stage chain.
+       The characteriser's setup of CI and CI_N against EN starts from the pair high at the CLK
+       rise, as the block does, but sign-off does not simulate it.
+     - carry2_setup at every corner (row carry2_setup_margin), and tests/test_clocked.py, which
+       compares one CI setup against EN with a plain ngspice run of the same sequence.

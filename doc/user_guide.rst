@@ -79,6 +79,24 @@ is the cell width.
        nearest li1 track. The closer pitch of two series gates with no contact between them saves
        no site in gisel_nand2_1 or gisel_nand2_2, because their pfets take a contact between the
        same two gates, so it is not used.
+   * - Double-height site
+     - gisel_site_dbl, 0.48 um wide and 8.14 um high, symmetry Y. It covers a row and the flipped
+       row above it, and the upper row of a double-height cell is its lower row mirrored about
+       y = 4.07 um.
+   * - Double-height rails
+     - VGND centred on the bottom and top edges (y = 0 um and 8.14 um) and VPWR centred on
+       y = 4.07 um, each 0.48 um wide on met1 and 0.17 um wide on li1, with an mcon at every site
+       centre on all three
+   * - Double-height n-well
+     - one piece from y = 1.92 um to 6.22 um across the VPWR rail, x from -0.33 um to W + 0.33 um
+   * - Double-height thick oxide (hvi)
+     - y from 0 um to 8.14 um, x from -0.33 um to W + 0.33 um
+   * - Double-height hvntm
+     - y from 0.555 um to 1.675 um and from 6.465 um to 7.585 um, across the whole cell width
+   * - Double-height implants
+     - psdm from 0 um to 0.38 um along VGND, nsdm from 0.38 um to 1.92 um, psdm from 1.92 um to
+       6.22 um across VPWR, nsdm from 6.22 um to 7.76 um, psdm from 7.76 um to 8.14 um along the
+       top VGND
 
 The edge keepouts hold poly, diffusion and tap back from the cell boundary, so that the shapes of
 two abutting cells keep their spacing in any order of the cells. The implants, wells and rails run
@@ -577,12 +595,14 @@ inputs sum to 7 minus the true sum, so the stage compares two weighted sums that
 the closest decision is one unit apart.
 
 The circuit is a StrongARM sense amplifier. Each side holds seven nfet input units of one size
-between the tail node and its inner node, two for each bit of weight 2 and one for each input of
-weight 1. The true side discharges the latch node QN, and the complement side the latch node Q.
-A clocked nfet tail sits below both sides, a cross-coupled inverter pair above them, and four
-pfets precharge the latch nodes and the inner nodes while CLK is low. Each latch node drives its
-own buffer of two inverters, and only the buffer outputs leave the cell, so the two latch nodes
-carry the same load whatever is routed outside.
+between the tail node T and its inner node, two for each bit of weight 2 and one for each input
+of weight 1. The true side discharges the latch node QN, and the complement side the latch node
+Q. Below both sides sits a footed tail: upper tail nfets gated by EN, each in series with a foot
+nfet gated by CLK. A cross-coupled inverter pair sits above the input units, and four pfets
+precharge the latch nodes and the inner nodes while CLK is low. CLK alone therefore precharges
+the stage and cuts its tail, whatever EN does, and EN decides when a stage whose CLK is high
+evaluates. Each latch node drives its own buffer of two inverters, and only the buffer outputs
+leave the cell, so the two latch nodes carry the same load whatever is routed outside.
 
 .. list-table:: Carry stage pins
    :header-rows: 1
@@ -602,17 +622,32 @@ carry the same load whatever is routed outside.
      - carry pair c(2k) from the stage below
    * - CLK
      - input
-     - evaluates while high, precharges while low
+     - precharges the stage while low, and lets it evaluate while high
+   * - EN
+     - input
+     - starts the evaluation at its rise while CLK is high. In a chain it is the NAND of the
+       stage below's outputs, and the first stage ties it high with a gisel_tiehi_1 of its own.
    * - CO, CO_N
      - output
      - carry pair c(2k+2), both high while CLK is low, and one falls in evaluation
 
-The stage samples its data pins at the rising edge of CLK and holds its decision until CLK falls.
-The Liberty and Verilog models are therefore those of a clocked cell. Both outputs are high while
-CLK is low, and at the rising CLK, CO takes A1&B1 | (A1|B1)&(A0&B0 | A0&CI | B0&CI) and CO_N
-its complement. Each complement pair must be in opposite states, and the data pins may change
-only while CLK is low, outside the setup and hold window of the Liberty file. A change while CLK
-is high is not seen, because a latch node that has fallen has no pull-up left.
+The stage samples its inputs when CLK and EN are both high, at the later of their rises, and
+holds its decision until CLK falls. The Liberty and Verilog models are therefore those of a
+clocked cell, clocked on CLK & EN. Both outputs are high while CLK is low, and when CLK & EN
+rises, CO takes A1&B1 | (A1|B1)&(A0&B0 | A0&CI | B0&CI) and CO_N its complement. Each
+complement pair must be in opposite states when the stage samples. The operand pins (A1, B1,
+A0, B0 and their complements) may change only while CLK is low, and their setup and hold in
+the Liberty file are taken against CLK with EN high. CI and CI_N carry setup and hold against
+EN with CLK high, because in a chain they split after CLK has risen and before EN rises. A
+change of a data pin after the stage has sampled is not seen, because a latch node that has
+fallen has no pull-up left.
+
+In a chain, a later stage sees CLK rise with CI and CI_N both high, then one of them falls, and
+then EN rises. Sign-off's logic check allows the pair only in opposite states, and its arcs
+check switches the pair together, so neither runs this sequence. The Liberty setup of CI and
+CI_N against EN is found from it (both pins high at the CLK rise, then the pin that ends low
+falls), but the only claim made for the sequence is what the bench carry2_setup runs on a
+two-stage chain at every corner.
 
 .. list-table:: Carry stage devices
    :header-rows: 1
@@ -626,14 +661,18 @@ is high is not seen, because a latch node that has fallen has no pull-up left.
      - nfet
      - 0.75
      - 1 each
-   * - tail (MTAIL)
+   * - upper tail (MUT0 to MUT7, MUC0 to MUC7)
      - nfet
      - 0.75
-     - 4
+     - 1 each
+   * - foot (MFT0 to MFT7, MFC0 to MFC7)
+     - nfet
+     - 0.75
+     - 1 each
    * - cross-coupled nfets (MNQ, MNQN)
      - nfet
      - 0.75
-     - 2 each
+     - 4 each
    * - cross-coupled pfets (MPQ, MPQN)
      - pfet
      - 0.75
@@ -652,33 +691,55 @@ is high is not seen, because a latch node that has fallen has no pull-up left.
      - 1 each
    * - first buffer inverters (MPQB, MPQNB)
      - pfet
-     - 1.5
-     - 1 each
+     - 1.0
+     - 3 each
    * - output inverters (MNCO, MNCO_N)
      - nfet
      - 0.75
-     - 2 each
+     - 4 each
    * - output inverters (MPCO, MPCO_N)
      - pfet
      - 0.84
      - 1 each
 
-Every gate length is 0.5 um. The first inverter of each buffer has a strong pfet and a weak
-nfet, so that it switches early on a falling latch node. The tail has four fingers and the
-cross-coupled pfets 0.75 um, less than the first sizing of the stage scaled to the 0.75 um unit
-(4.5 um of tail and 1.125 um of cross-coupled pfet). The smaller devices keep the cell at 53
-sites (25.44 um), so that it fits between two taps of a row, which are at most 54 free sites
-apart.
+Every gate length is 0.5 um. Each upper tail finger and its foot finger form a series pair with
+its own foot node (FT0 to FT7 and FC0 to FC7) and no contact between the two gates, so a pair
+takes 0.71 um of gate pitch instead of 0.78 um. The first inverter of each buffer has a strong
+pfet and a weak nfet, so that it switches early on a falling latch node. Its pfet is 3.0 um in
+all, not more, because a wider one passes the dip of the losing latch node on to the losing output. In probes
+at ff_000C_3v30 on the extracted stage with 8 fF on each output, one pin of the carry pair fell
+while CLK was high and EN low, as in a chain, and when EN rose the losing output dipped to 82 %
+of the supply with 4.5 um of first pfet (CI_N falling), to 88 % with 3.6 um (CI falling), and to
+no less than 95 % with the drawn 3.0 um (either pin falling).
+The characteriser's setup and hold trials require the losing output to stay within 10 % of the
+supply.
 
-The layout consists of two halves that are mirror images about the centre of the cell. From
-each edge inward, a half holds the tail fingers and the input units in one diffusion, the buffer,
-and one cross-coupled nfet with its pfets above it, so the two cross-coupled nfets meet at the
-centre. The input pins are li1 strips on the pin grid in the upper half of the cell, where a
-router reaches them from met1 tracks 5 to 8. Each latch node runs on the lower gap track (met1
-track 4) in its own half and on the upper one (track 5) in the other half, and the two wires
-cross at the centre, so both see the same neighbours. The cell's LEF blocks met1 tracks 3 to 6
-and met2 over the whole length of the latch wires, so that no routed net runs beside one latch
-node only.
+The stage is drawn double height on gisel_site_dbl, 54 sites wide (25.92 um by 8.14 um, 211 um2),
+which is the most that fits between two taps of a row. The true side lies in the lower row and
+the complement side in the upper row, mirrored about the shared VPWR rail, so the two sides
+match by construction. In each row, one diffusion holds the eight tail pairs, the seven input
+units and the four cross-coupled fingers, and a second one the buffer's nfets. The pfets of the
+latch stand over the cross-coupled fingers and those of the buffer over its nfets. The input
+pins are li1 strips on the pin grid over the input units, where a router reaches them from
+met1 tracks 5 to 8 of their row, and CLK and EN have their pins in the lower row over the tail.
+T, CLK and EN cross the middle rail on straight met2 risers. Each latch node joins its
+cross-coupled nfet columns on met1 track 3 and its pfet and its first inverter on track 7, and
+the two latch wires cross the middle rail on met2 paths that are images of each other turned
+half a turn, each landing on the other row's cross-coupled gates. The precharge clock on track
+9 runs on past both crossings, so that each latch wire crosses it the same way. The cell's LEF
+blocks met1 tracks 2 to 8 of each row over the latch and the first inverter, and met2 between
+them, so that no routed net runs beside one latch node only.
+
+The block CLK drives the foot and precharge gates of every stage through a gisel_buf_4, so the
+foot's width costs clock energy in every addition. Before the layout was fixed, a four-stage
+chain of the stage's schematic (with estimated wiring) was run at ff_000C_3v30 on 0x55 + 0xAA,
+with the forwarding gisel_nand2_1 cells, a gisel_fa_1 carry input and 5 fF of wire on each carry
+line, and CLK driven through a gisel_buf_4 from an ideal ramp. One evaluation and one precharge
+drew 1.73 pJ through the clock buffer and 6.09 pJ through the stages and NANDs. The same chain
+on the extracted stage as drawn drew 1.89 pJ and 6.19 pJ. With the review's figures for the rest
+of gisel_adder8 (2.7 pJ in the full adders, 0.9 pJ in the output buffers and 0.5 pJ in the
+routing), the block would take about 12.2 pJ an addition against the 10.0 pJ of adder8_energy,
+so that row stays open until the block is built and measured.
 
 Sign-off judges the stage against the rows carry2_errors, carry2_delay, carry2_setup_margin,
 carry2_offset_margin and carry2_offset_yield of the specification with three ngspice benches of
@@ -822,29 +883,29 @@ block that runs off it, and no file is written.
 Clocked cells
 ~~~~~~~~~~~~~
 
-gisel_carry2_1 samples its inputs at the rising CLK, so its Liberty cell holds two ``ff`` groups
-instead of a function of the inputs, one for each output:
+gisel_carry2_1 samples its inputs when CLK and EN are both high, so its Liberty cell holds two
+``ff`` groups instead of a function of the inputs, one for each output:
 
 .. code-block:: text
 
    ff ("IQ", "IQ_B") {
-       clocked_on : "CLK";
+       clocked_on : "CLK & EN";
        next_state : "A1&B1 | (A1|B1)&(A0&B0 | A0&CI | B0&CI)";
        preset : "!CLK";
    }
    ff ("IQN", "IQN_B") {
-       clocked_on : "CLK";
+       clocked_on : "CLK & EN";
        next_state : "!(A1&B1 | (A1|B1)&(A0&B0 | A0&CI | B0&CI))";
        preset : "!CLK";
    }
 
-CO has the function IQ and CO_N the function IQN, and CLK is marked ``clock : true``. While CLK
-is low, both groups are preset and both outputs are high. At the rising CLK, CO takes the carry
-and CO_N its complement, and only the output that falls moves. One ``ff`` group with clear and
-preset both on !CLK and both clear_preset_var values H describes the same behaviour, but with
-it sign-off's liberty check could not follow the cell's state, and its arcs check simulated
-neither the arcs of the rising CLK nor the setup and hold. With the two groups it checks them
-all.
+CO has the function IQ and CO_N the function IQN, and CLK and EN are both marked
+``clock : true``. While CLK is low, both groups are preset and both outputs are high. When CLK &
+EN rises, CO takes the carry and CO_N its complement, and only the output that falls moves. One
+``ff`` group with clear and preset both on !CLK and both clear_preset_var values H describes the
+same behaviour, but with it sign-off's liberty check could not follow the cell's state, and its
+arcs check simulated neither the arcs of the rising CLK nor the setup and hold. With the two
+groups it checks them all.
 
 .. list-table:: Clocked tables
    :header-rows: 1
@@ -853,26 +914,32 @@ all.
    * - Group
      - Contents
    * - rising_edge from CLK (cell_fall, fall_transition)
-     - the output that falls at the rising CLK, in the slowest legal state
+     - the output that falls at the rising CLK with EN high, in the slowest legal state
    * - preset from CLK (cell_rise, rise_transition)
      - the precharge of the same output at the falling CLK, in the slowest legal state
-   * - internal_power from CLK (fall_power, rise_power)
-     - the energy of the rising and of the falling CLK edge in a state in which this output
-       switches
+   * - rising_edge from EN (cell_fall, fall_transition)
+     - the output that falls at the rising EN with CLK already high, in the slowest legal state
+   * - internal_power from CLK (fall_power, rise_power) and from EN (fall_power)
+     - the energy of the rising and of the falling CLK edge, and of the rising EN edge, in a
+       state in which this output switches
    * - setup_rising and hold_rising on each data pin (rise_constraint, fall_constraint)
-     - the constraint of a rising and of a falling data pin against the rising CLK, over the CLK
-       slew (index_1) and the data slew (index_2)
+     - the constraint of a rising and of a falling data pin, the operand pins against CLK and CI
+       and CI_N against EN, over the clock pin's slew (index_1) and the data slew (index_2)
 
 Each CLK arc is run in the 16 legal states in which its output falls, with the side-state search
-described above, so the precharge arc also holds the slowest state. Both outputs carry the
-table's load, and the data pins are held at the state's levels.
+described above, so the precharge arc also holds the slowest state. Each EN arc is run the same
+way after CLK has risen with EN low. Both outputs carry the table's load, and the data pins are
+held at the state's levels.
 
-The setup time is the time from the data pin crossing 50 % of the supply to CLK crossing 50 %,
-the least for which the stage still decides on the new data. The hold time is the time from CLK
-crossing 50 % to the data pin crossing 50 % towards its other level, the least for which the
-stage still decides on the old data. Either can be negative. The two pins of a complement pair
-always switch together in opposite directions, so the rise_constraint of A1_N belongs to the
-pair edge in which A1 falls.
+The setup time is the time from the data pin crossing 50 % of the supply to its clock pin
+crossing 50 %, the least for which the stage still decides on the new data. The hold time is the
+time from the clock pin crossing 50 % to the data pin crossing 50 % towards its other level, the
+least for which the stage still decides on the old data. Either can be negative. The two pins of
+a complement pair switch together in opposite directions, so the rise_constraint of A1_N
+belongs to the pair edge in which A1 falls. The setup of CI and CI_N against EN starts instead
+from both pins high at the CLK rise, as a precharged carry pair is, and only the pin that ends
+low falls, so the rise_constraint of CI belongs to the fall of CI_N. A negative setup there is a
+split that may come after EN, because with both pins high the two sides tie until one falls.
 
 .. list-table:: Setup and hold
    :header-rows: 1
@@ -923,14 +990,13 @@ after it, where they must agree within 2 % with those at 15 ns. In every state t
 be at the levels that the ff group gives.
 
 The Verilog model of a clocked cell sets both outputs to 1 on the falling CLK and takes the
-carry and its complement on the rising CLK (``always @(posedge CLK or negedge CLK)``). Its
-``specify`` block gives each output the preset cell_rise as rise delay and the rising_edge
-cell_fall as fall delay, at the centre point of the delay grid, and a ``$setup`` and a ``$hold``
-for both edges of every data pin at the centre of the constraint grid (0.5 ns CLK slew, 0.5 ns
-data slew), all from the typical corner. Comments name the table entries. Note that a negative
-limit is written as it is, although the Verilog standard allows negative limits only in
-``$setuphold``.
+carry and its complement when CLK rises with EN high or EN rises with CLK high
+(``always @(posedge CLK or negedge CLK or posedge EN)``). Its ``specify`` block gives each output
+the preset cell_rise as rise delay and the rising_edge cell_fall as fall delay from CLK, and the
+rising_edge cell_fall from EN, at the centre point of the delay grid, and a ``$setuphold`` for
+both edges of every data pin against its clock pin at the centre of the constraint grid (0.5 ns
+clock slew, 0.5 ns data slew), all from the typical corner. Comments name the table entries.
 
 The datasheet of a clocked cell shows the ff group, the CLK-to-output figures (the rise at the
-falling CLK and the fall at the rising CLK) and the setup and hold of every true data pin at the
-centre of the constraint grid.
+falling CLK and the fall at the rising CLK), the EN-to-output fall, and the setup and hold of
+every true data pin against its clock pin at the centre of the constraint grid.

@@ -15,9 +15,10 @@ BENCHES = ROOT / "benches"
 
 # the figures that each bench prints once, as sign-off reads them
 FIGURES = {
-    "carry2_lsb": ("errors", "delay_ns"),
+    "carry2_lsb": ("errors", "delay_ns", "delay_clk_ns", "delay_en_ns"),
     "carry2_setup": ("margin_ps",),
-    "carry2_offset": ("margin_mv", "correct"),
+    "carry2_offset": ("margin_mv", "correct", "margin_ideal_mv", "margin_tie_mv"),
+    "carry2_chain": ("ripple_ns", "done_ns", "low_ns", "en_v", "early"),
 }
 
 INCLUDE = re.compile(r"^(\.include\s+)(\S+)\s*$", re.IGNORECASE)
@@ -72,6 +73,9 @@ def run(deck: Path, cells: list[Path], corner: Corner, models: Path | None, fold
     folder.mkdir(parents=True, exist_ok=True)
     written = folder / f"{deck.stem}.sp"
     written.write_text(deck_text(deck, cells, corner, models, parameters))
+
+    # ngspice starts two threads of its own unless its init file says otherwise
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     done = subprocess.run(["ngspice", "-b", written.name], cwd=folder, capture_output=True, text=True,
                           env=environment)

@@ -11,73 +11,137 @@ from pathlib import Path
 
 from gisel import cells, template
 from gisel.cells.plan import Canvas
-from gisel.tech import KIT, LAYER, GiselError
+from gisel.device import snap, um
+from gisel.tech import KIT, LAYER, GiselError, rule
 
 CELL = "gisel_carry2_1"
 LATCH = ("Q", "QN")
 AGGRESSOR = "AGG"
-DRAWN = {"met1": LAYER.MET1, "met3": LAYER.MET3}
-LABELS = {"met1": LAYER.MET1_LABEL, "met3": LAYER.MET3_LABEL}
+DRAWN = {"met1": LAYER.MET1, "met2": LAYER.MET2, "met3": LAYER.MET3}
+LABELS = {"met1": LAYER.MET1_LABEL, "met2": LAYER.MET2_LABEL, "met3": LAYER.MET3_LABEL}
+SPACING = {"met1": "m1.2", "met2": "m2.2", "met3": "m3.2"}
 CAPACITOR = re.compile(r"^C\S*\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.IGNORECASE)
 FARADS = re.compile(r"^([0-9.eE+-]+)(f?)$")
+
+# tracks and stretches within this many um of the latch wires count as beside them; this reaches past the
+# LEF's keepouts, which end a site or a track beyond the latch wires, to the first free track on every side
+NEAR = 1.0
 
 
 @dataclass(frozen=True)
 class Wire:
-    """A routed wire that the LEF allows over the latch, on `layer` centred at `y`, from `x0` to `x1`, in um."""
+    """A routed wire that the LEF allows next to the latch, on `layer` along its track at `track` um (y of a
+    horizontal layer, x of a vertical one), from `low` to `high` um."""
 
-    name: str
     layer: str
-    y: float
-    x0: float
-    x1: float
+    track: float
+    low: float
+    high: float
 
+    @property
+    def horizontal(self) -> bool:
+        return template.TRACKS[self.layer].direction == "HORIZONTAL"
 
-def um(nm: int) -> float:
-    return nm / 1000
+    @property
+    def name(self) -> str:
+        across, along = ("y", "x") if self.horizontal else ("x", "y")
+        return f"{self.layer} at {across} = {self.track:g} um from {along} = {self.low:g} to {self.high:g} um"
+
+    def box(self) -> tuple[float, float, float, float]:
+        half = template.TRACKS[self.layer].width / 2
+        if self.horizontal:
+            return (self.low, self.track - half, self.high, self.track + half)
+        return (self.track - half, self.low, self.track + half, self.high)
 
 
 def latch_shapes(canvas: Canvas) -> list:
-    """The met1 shapes of the latch nodes, which must both have some."""
-    shapes = [shape for shape in canvas.shapes if shape.layer == "met1" and shape.net in LATCH]
-    if {shape.net for shape in shapes} != set(LATCH):
+    """The met1 and met2 shapes of the latch nodes, which must both have met1."""
+    shapes = [shape for shape in canvas.shapes if shape.layer in ("met1", "met2") and shape.net in LATCH]
+    if {shape.net for shape in shapes if shape.layer == "met1"} != set(LATCH):
         raise GiselError(f"{canvas.name} draws no met1 for both latch nodes {' and '.join(LATCH)}")
     return shapes
 
 
-def blocked(canvas: Canvas, layer: str, y: float, width: float, span: tuple[float, float]) -> bool:
-    """Whether any drawn shape or LEF keepout on `layer` meets a wire at `y` over `span`."""
-    low, high = y - width / 2, y + width / 2
-    for shape in canvas.shapes + canvas.keepouts:
-        x0, y0, x1, y1 = (um(value) for value in shape.rect)
-        if shape.layer == layer and x0 < span[1] and x1 > span[0] and y0 < high and y1 > low:
-            return True
-    return False
+def free_runs(obstacles: list[tuple[int, int, int, int]], horizontal: bool, track: int, half: int, space: int,
+              low: int, high: int) -> list[tuple[int, int]]:
+    """Stretches from `low` to `high` nm along a track at `track` where a wire `2 half` wide keeps `space` from
+    every obstacle."""
+    cuts = []
+    for x0, y0, x1, y1 in obstacles:
+        start, stop, bottom, top = (x0, x1, y0, y1) if horizontal else (y0, y1, x0, x1)
+        if bottom < track + half + space and top > track - half - space:
+            cuts.append((start - space, stop + space))
+    runs, start = [], low
+    for cut_low, cut_high in sorted(cuts):
+        if cut_low >= high:
+            break
+        if cut_low > start:
+            runs.append((start, cut_low))
+        start = max(start, cut_high)
+    if start < high:
+        runs.append((start, high))
+    return runs
 
 
-def wires(canvas: Canvas) -> list[Wire]:
-    """Every wire on a met1 or met3 track next to the latch that the LEF leaves free over its whole length, each
-    over that length and over each half of the cell."""
+def half_turn_centre(shapes: list) -> tuple[int, int]:
+    """Where the two latch wires are images of each other under a half turn: the middle of their met2 crossing,
+    or of all their shapes where they do not cross."""
+    crossing = [shape.rect for shape in shapes if shape.layer == "met2"] or [shape.rect for shape in shapes]
+    x0, y0 = min(rect[0] for rect in crossing), min(rect[1] for rect in crossing)
+    x1, y1 = max(rect[2] for rect in crossing), max(rect[3] for rect in crossing)
+    return (x0 + x1) // 2, (y0 + y1) // 2
+
+
+def pieces(run: tuple[int, int], span: tuple[int, int], split: int) -> list[tuple[int, int]]:
+    """A free stretch of a track whole, on each side of `split`, and over `span` only."""
+    low, high = run
+    found = [run]
+    if low < split < high:
+        found += [(low, split), (split, high)]
+    clipped = (max(low, span[0]), min(high, span[1]))
+    if clipped[0] < clipped[1]:
+        found.append(clipped)
+    return list(dict.fromkeys(found))
+
+
+def wires(canvas: Canvas, height: float) -> list[Wire]:
+    """Every wire that the LEF leaves free next to the latch of a cell `height` um high, in every row.
+
+    A track counts when it lies within NEAR of the latch wires, and so does the nearest free track beyond them on
+    either side. Each free stretch of it that reaches within NEAR of the latch wires is drawn whole, on each side
+    of the crossing's centre, and over the latch wires only.
+    """
     shapes = latch_shapes(canvas)
-    span = um(min(shape.rect[0] for shape in shapes)), um(max(shape.rect[2] for shape in shapes))
-    centre = um(canvas.width_nm) / 2
-    latch_y = [um((shape.rect[1] + shape.rect[3]) // 2) for shape in shapes]
+    span = {"x": (min(s.rect[0] for s in shapes), max(s.rect[2] for s in shapes)),
+            "y": (min(s.rect[1] for s in shapes), max(s.rect[3] for s in shapes))}
+    centre = dict(zip("xy", half_turn_centre(shapes)))
+    extent = {"x": canvas.width_nm, "y": snap(height)}
+    near = snap(NEAR)
     found = []
     for layer in DRAWN:
         tracks = template.TRACKS[layer]
-        count = round(template.ROW_HEIGHT / tracks.pitch)
-        ys = [round(tracks.offset + index * tracks.pitch, 3) for index in range(count)]
-        free = [y for y in ys if not blocked(canvas, layer, y, tracks.width, span)]
+        horizontal = tracks.direction == "HORIZONTAL"
+        across, along = ("y", "x") if horizontal else ("x", "y")
+        obstacles = [shape.rect for shape in canvas.shapes + canvas.keepouts if shape.layer == layer]
+        half, space = snap(tracks.width) // 2, rule(SPACING[layer])
 
-        # the nearest free track below and above the latch, and any between
-        below = [y for y in free if y < min(latch_y)][-1:]
-        above = [y for y in free if y > max(latch_y)][:1]
-        inside = [y for y in free if min(latch_y) <= y <= max(latch_y)]
-        for y in below + inside + above:
-            for part, x0, x1 in (("whole", span[0], span[1]), ("left", span[0], centre), ("right", centre, span[1])):
-                found.append(Wire(f"{layer} y {y:g} {part}", layer, y, x0, x1))
+        # free stretches of each track in the cell that reach near the latch wires
+        open_runs = {}
+        for track in range(snap(tracks.offset), extent[across], snap(tracks.pitch)):
+            runs = free_runs(obstacles, horizontal, track, half, space, 0, extent[along])
+            runs = [(a, b) for a, b in runs if a < span[along][1] + near and b > span[along][0] - near]
+            if runs:
+                open_runs[track] = runs
+
+        # tracks near the latch wires, and the nearest free one beyond them on either side
+        low, high = span[across][0] - near, span[across][1] + near
+        chosen = [t for t in open_runs if t < low][-1:] + [t for t in open_runs if low <= t <= high]
+        chosen += [t for t in open_runs if t > high][:1]
+        for track in chosen:
+            for run in open_runs[track]:
+                found += [Wire(layer, um(track), um(a), um(b)) for a, b in pieces(run, span[along], centre[along])]
     if not found:
-        raise GiselError(f"{canvas.name}: no met1 or met3 track near the latch is free")
+        raise GiselError(f"{canvas.name}: no met1, met2 or met3 track near the latch is free")
     return found
 
 
@@ -93,7 +157,7 @@ def write_gds(canvas: Canvas, found: list[Wire], path: Path) -> list[str]:
 
     # each latch node is labelled at the centre of its first met1 shape
     labels = {}
-    for shape in latch_shapes(canvas):
+    for shape in (shape for shape in latch_shapes(canvas) if shape.layer == "met1"):
         x0, y0, x1, y1 = shape.rect
         labels.setdefault(shape.net, db.DVector(um(x0 + x1) / 2, um(y0 + y1) / 2))
     names = []
@@ -107,10 +171,10 @@ def write_gds(canvas: Canvas, found: list[Wire], path: Path) -> list[str]:
             top.shapes(layout.layer(*LAYER.MET1_LABEL)).insert(db.DText(net, db.DTrans(place)))
 
         # the wire, at its track's width
-        half = template.TRACKS[wire.layer].width / 2
-        top.shapes(layout.layer(*DRAWN[wire.layer])).insert(db.DBox(wire.x0, wire.y - half, wire.x1, wire.y + half))
+        x0, y0, x1, y1 = wire.box()
+        top.shapes(layout.layer(*DRAWN[wire.layer])).insert(db.DBox(x0, y0, x1, y1))
         top.shapes(layout.layer(*LABELS[wire.layer])).insert(
-            db.DText(AGGRESSOR, db.DTrans(db.DVector((wire.x0 + wire.x1) / 2, wire.y))))
+            db.DText(AGGRESSOR, db.DTrans(db.DVector((x0 + x1) / 2, (y0 + y1) / 2))))
         names.append(name)
     layout.write(str(path))
     return names
@@ -176,8 +240,11 @@ def worst(results: dict[Wire, dict[str, float]]) -> Wire:
 
 
 def study(folder: Path) -> dict[Wire, dict[str, float]]:
-    canvas = cells.get(CELL).layout()
-    found = wires(canvas)
+    plan = cells.get(CELL)
+    print(f"drawing {CELL}, {plan.rows} rows high")
+    canvas = plan.layout()
+    found = wires(canvas, plan.height)
+    print(f"extracting {len(found)} wires with Magic in {folder}")
     names = write_gds(canvas, found, folder / "coupling.gds")
     extracted = extract(folder / "coupling.gds", names, folder)
     return {wire: extracted[name] for wire, name in zip(found, names)}
@@ -194,7 +261,7 @@ def main(argv: list[str] | None = None) -> int:
         folder.mkdir(parents=True, exist_ok=True)
         results = study(folder)
     for wire, found in results.items():
-        print(f"{wire.name:24} Q {found['Q'] * 1000:6.1f} aF  QN {found['QN'] * 1000:6.1f} aF")
+        print(f"{wire.name:48} Q {found['Q'] * 1000:6.1f} aF  QN {found['QN'] * 1000:6.1f} aF")
     chosen = worst(results)
     print(f"worst: {chosen.name}, Q {results[chosen]['Q']:.4f} fF, QN {results[chosen]['QN']:.4f} fF")
     return 0

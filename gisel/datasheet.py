@@ -18,7 +18,7 @@ from matplotlib.patches import Rectangle
 from matplotlib.text import Text
 from matplotlib.transforms import Affine2D, Bbox
 
-from gisel import cells, template
+from gisel import cells
 from gisel import grid as grids
 from gisel.characterise import clocked
 from gisel.corners import SPEC_CORNERS
@@ -49,15 +49,15 @@ DIGITS = 3
 
 @dataclass(frozen=True)
 class Row:
-    """The figures of one arc at one corner, at the stated grid point."""
+    """The figures of one arc at one corner, at the stated grid point; an arc whose output only falls has no rise."""
 
     corner: str
     arc: str
     slew: float
     load: float
-    rise: float
+    rise: float | None
     fall: float
-    rise_transition: float
+    rise_transition: float | None
     fall_transition: float
     energy: float
 
@@ -79,15 +79,19 @@ def cell_view(name: str, library: liberty.LibraryView) -> liberty.CellView:
         raise GiselError(f"{library.path}: {name} has no figures for {', '.join(sorted(missing))}")
     if view.functions != plan.functions:
         raise GiselError(f"{library.path}: {name} has functions {view.functions}, the plan {plan.functions}")
+    if plan.clocked:
+        liberty.check_plan(view, plan, f"{library.path} cell {name}")
     return view
 
 
 @dataclass(frozen=True)
 class ConstraintRow:
-    """Setup and hold of one data pin at one corner, at the stated point of the constraint tables."""
+    """Setup and hold of one data pin against its clock pin at one corner, at the stated point of the constraint
+    tables."""
 
     corner: str
     pin: str
+    clock: str
     clock_slew: float
     data_slew: float
     setup_rise: float
@@ -104,24 +108,32 @@ def arc_tables(view: liberty.CellView) -> dict[tuple[str, str], dict[str, libert
     return found
 
 
+# the tables of an enable arc, whose output only falls
+FALLING_TABLES = ("cell_fall", "fall_transition", "fall_power")
+
+
 def figures(name: str, libraries: list[liberty.LibraryView]) -> list[Row]:
     """Every arc at every corner, read from the tables at the stated grid point.
 
-    A clocked output's rise is its precharge at the falling clock and its fall the decision at the rising clock.
+    A clocked output's rise is its precharge at the falling clock and its fall the decision at the rising clock; from
+    the enable it only falls.
     """
+    plan = cells.get(name)
+    enable = plan.clocked.enable if plan.clocked else None
     i, j = grids.STATED
     rows = []
     for library in libraries:
         for (related, pin), tables in arc_tables(cell_view(name, library)).items():
-            missing = [table for table in liberty.DELAY_TABLES + liberty.ENERGY_TABLES if table not in tables]
+            needed = FALLING_TABLES if related == enable else liberty.DELAY_TABLES + liberty.ENERGY_TABLES
+            missing = [table for table in needed if table not in tables]
             if missing:
                 raise GiselError(f"{library.path}: the arc {related} to {pin} of {name} lacks {', '.join(missing)}")
-            entry = {table: liberty.stated(tables[table], i, j, str(library.path))
+            entry = {table: liberty.stated(tables[table], i, j, str(library.path)) if table in needed else None
                      for table in liberty.DELAY_TABLES + liberty.ENERGY_TABLES}
+            energy = sum(entry[table] for table in liberty.ENERGY_TABLES if entry[table] is not None)
             rows.append(Row(library.name.removeprefix("gisel__"), f"{related} to {pin}",
-                            tables["cell_rise"].slews[i], tables["cell_rise"].loads[j], entry["cell_rise"],
-                            entry["cell_fall"], entry["rise_transition"], entry["fall_transition"],
-                            entry["rise_power"] + entry["fall_power"]))
+                            tables["cell_fall"].slews[i], tables["cell_fall"].loads[j], entry["cell_rise"],
+                            entry["cell_fall"], entry["rise_transition"], entry["fall_transition"], energy))
     return rows
 
 
@@ -137,10 +149,11 @@ def constraints(name: str, libraries: list[liberty.LibraryView]) -> list[Constra
                      if constraint.pin == pin}
             if set(found) != set(liberty.CONSTRAINT_TYPES):
                 raise GiselError(f"{library.path}: {pin} of {name} lacks a setup or a hold")
+            clock = next(constraint.related for constraint in view.constraints if constraint.pin == pin)
             setup, hold = found["setup_rising"], found["hold_rising"]
             table = setup["rise_constraint"]
             where = str(library.path)
-            rows.append(ConstraintRow(library.name.removeprefix("gisel__"), pin, table.related_slews[i],
+            rows.append(ConstraintRow(library.name.removeprefix("gisel__"), pin, clock, table.related_slews[i],
                                       table.data_slews[j], liberty.stated(setup["rise_constraint"], i, j, where),
                                       liberty.stated(setup["fall_constraint"], i, j, where),
                                       liberty.stated(hold["rise_constraint"], i, j, where),
@@ -153,7 +166,12 @@ def function_text(plan) -> str:
     lines = [f"{pin} = {function}" for pin, function in plan.functions.items()]
     if plan.clocked:
         clocked = plan.clocked
-        lines += [f"IQ and IQN sampled at the rising {clocked.clock}:",
+        if clocked.enable:
+            sampled = (f"IQ and IQN sampled as {clocked.clock} & {clocked.enable} rises ({clocked.clock} rising with "
+                       f"{clocked.enable} high,\nor {clocked.enable} rising with {clocked.clock} high):")
+        else:
+            sampled = f"IQ and IQN sampled at the rising {clocked.clock}:"
+        lines += [sampled,
                   f"    IQ = {clocked.next_state}",
                   f"    IQN = !IQ, and IQ = IQN = 1 while {clocked.clear}",
                   f"legal inputs: {plan.legal}" if plan.legal else "every input state is legal"]
@@ -410,7 +428,7 @@ def draw_layout(axes, polygons, labels, boundary) -> None:
 
 
 def place_title(sheet: Sheet, plan) -> None:
-    height = template.ROW_HEIGHT
+    height = plan.height
     dimensions = (f"{significant(plan.width)} × {significant(height)} µm, "
                   f"area {significant(plan.width * height)} µm²")
     sheet.place("title", [[sheet.text(plan.name, 18, weight="bold")], [sheet.text(plan.about, 11)],
@@ -438,7 +456,7 @@ def place_function(sheet: Sheet, text: str, left: float, top: float) -> Bbox:
 def delay_table(rows: list[Row]) -> tuple[list[str], list[list[str]]]:
     header = ["corner", "arc", "slew (ns)", "load (fF)", "rise (ns)", "fall (ns)", "rise tran. (ns)",
               "fall tran. (ns)", "energy (pJ)"]
-    body = [[row.corner, row.arc] + [significant(value) for value in (
+    body = [[row.corner, row.arc] + ["none" if value is None else significant(value) for value in (
         row.slew, row.load, row.rise, row.fall, row.rise_transition, row.fall_transition, row.energy)]
             for row in rows]
     return header, body
@@ -459,20 +477,26 @@ def clocked_page(sheet: Sheet, name: str, libraries: list[liberty.LibraryView], 
     function = place_function(sheet, function_text(plan), LEFT, picture.y0 - GAP)
     place_pins(sheet, plan, max(0.70, picture.x1 + COLUMN_GAP, function.x1 + COLUMN_GAP), top)
 
-    # clock to output
+    # clock pins to output
+    enable = plan.clocked.enable
     header, body = delay_table(rows)
     note = f"rise at the falling {clock} (precharge), fall at the rising {clock}"
-    sheet.place("delay", [[sheet.heading(f"{clock} to output at grid point {grids.STATED} of the tables")],
-                          [sheet.text(note, sheet.size + 1)], [sheet.table(header, body)]])
+    heading = f"{clock} to output at grid point {grids.STATED} of the tables"
+    if enable:
+        note = (f"rise at the falling {clock} (precharge), fall at the rising {clock} with {enable} high or at the "
+                f"rising {enable} with {clock} high")
+        heading = f"{clock} and {enable} to output at grid point {grids.STATED} of the tables"
+    sheet.place("delay", [[sheet.heading(heading)], [sheet.text(note, sheet.size + 1)],
+                          [sheet.table(header, body)]])
 
     # setup and hold of the true pins, whose complements take the opposite edge
     true_pins = [pin for pin, _ in clocked.pairs(plan)]
-    header = ["corner", "pin", f"{clock} slew (ns)", "data slew (ns)", "setup rise (ns)", "setup fall (ns)",
+    header = ["corner", "pin", "clock pin", "clock slew (ns)", "data slew (ns)", "setup rise (ns)", "setup fall (ns)",
               "hold rise (ns)", "hold fall (ns)"]
-    body = [[row.corner, row.pin] + [significant(value) for value in (
+    body = [[row.corner, row.pin, row.clock] + [significant(value) for value in (
         row.clock_slew, row.data_slew, row.setup_rise, row.setup_fall, row.hold_rise, row.hold_fall)]
             for row in limits if row.pin in true_pins]
-    title = f"Setup and hold against the rising {clock} at grid point {grids.CONSTRAINT_STATED}"
+    title = f"Setup and hold against the rising clock pin at grid point {grids.CONSTRAINT_STATED}"
     sheet.place("constraints", [[sheet.heading(title)], [sheet.text("a complement pin takes the opposite edge",
                                                                     sheet.size + 1)], [sheet.table(header, body)]])
 

@@ -44,19 +44,27 @@ class ConstraintTable:
 @dataclass(frozen=True)
 class ArcFigures:
     """Tables of one arc. A clocked arc's falling tables belong to the rising clock and its rising tables to the
-    precharge at the falling clock."""
+    precharge at the falling clock; an enable arc has only the falling tables of the rising enable."""
 
     related: str
     pin: str
     sense: str
     states: tuple[str, ...]
-    cell_rise: Table
+    cell_rise: Table | None
     cell_fall: Table
-    rise_transition: Table
+    rise_transition: Table | None
     fall_transition: Table
-    rise_energy: Table
+    rise_energy: Table | None
     fall_energy: Table
     kind: str = "combinational"
+
+    def __post_init__(self):
+        rising = (self.cell_rise, self.rise_transition, self.rise_energy)
+        if self.kind == "enable" and any(table is not None for table in rising):
+            raise GiselError(f"the enable arc {self.related} to {self.pin} has rising tables, but its output only "
+                             "falls")
+        if self.kind != "enable" and any(table is None for table in rising):
+            raise GiselError(f"the {self.kind} arc {self.related} to {self.pin} lacks a rising table")
 
 
 @dataclass(frozen=True)
@@ -73,7 +81,7 @@ class ConstraintFigures:
 
 @dataclass(frozen=True)
 class FlipFlop:
-    """A Liberty ff group whose state is preset to 1 while `preset` holds."""
+    """A Liberty ff group that samples when `clocked_on` rises and whose state is preset to 1 while `preset` holds."""
 
     variables: tuple[str, str]
     clocked_on: str

@@ -9,6 +9,27 @@ SITE_WIDTH = 0.48
 ROW_HEIGHT = 4.07
 SITE_SYMMETRY = "Y"
 
+# double-height site, on a pair of rows whose lower row is unflipped
+DOUBLE_SITE_NAME = "gisel_site_dbl"
+DOUBLE_SITE_WIDTH = SITE_WIDTH
+DOUBLE_ROW_HEIGHT = round(2 * ROW_HEIGHT, 3)
+DOUBLE_SITE_SYMMETRY = "Y"
+
+
+@dataclass(frozen=True)
+class Site:
+    name: str
+    width: float
+    height: float
+    symmetry: str
+    rows: int
+
+
+SITES = (
+    Site(SITE_NAME, SITE_WIDTH, ROW_HEIGHT, SITE_SYMMETRY, 1),
+    Site(DOUBLE_SITE_NAME, DOUBLE_SITE_WIDTH, DOUBLE_ROW_HEIGHT, DOUBLE_SITE_SYMMETRY, 2),
+)
+
 
 @dataclass(frozen=True)
 class Tracks:
@@ -45,6 +66,66 @@ PSDM_BOTTOM_Y = (0.0, 0.38)
 NSDM_Y = (0.38, 1.92)
 PSDM_TOP_Y = (1.92, ROW_HEIGHT)
 
+
+def mirror_y(y: float) -> float:
+    """Height in a double-height cell of the upper row's image of lower-row height `y`."""
+    return round(DOUBLE_ROW_HEIGHT - y, 3)
+
+
+def mirror_span(span: tuple[float, float]) -> tuple[float, float]:
+    low, high = span
+    return (mirror_y(high), mirror_y(low))
+
+
+def joined(lower: tuple[float, float], upper: tuple[float, float]) -> tuple[float, float]:
+    """One range from a lower-row range and an upper-row range that meet or overlap."""
+    if upper[0] > lower[1]:
+        raise GiselError(f"the ranges {lower} and {upper} leave a gap, so they are not one piece")
+    return (lower[0], upper[1])
+
+
+# a double-height cell's layers: the lower row as a single row, the upper row its mirror about the VPWR rail
+DOUBLE_NWELL_Y = joined(NWELL_Y, mirror_span(NWELL_Y))
+DOUBLE_HVI_Y = joined(HVI_Y, mirror_span(HVI_Y))
+DOUBLE_HVNTM_Y = (HVNTM_Y, mirror_span(HVNTM_Y))
+DOUBLE_PSDM_Y = (PSDM_BOTTOM_Y, joined(PSDM_TOP_Y, mirror_span(PSDM_TOP_Y)), mirror_span(PSDM_BOTTOM_Y))
+DOUBLE_NSDM_Y = (NSDM_Y, mirror_span(NSDM_Y))
+
+
+@dataclass(frozen=True)
+class Frame:
+    """Site, rails and the y ranges of the row layers of a cell of one or two rows, in the cell's own frame."""
+
+    site: Site
+    nwell: tuple[float, float]
+    hvi: tuple[float, float]
+    hvntm: tuple[tuple[float, float], ...]
+    implants: tuple[tuple[str, tuple[float, float]], ...]
+    rails: tuple[tuple[str, float], ...]
+
+    @property
+    def height(self) -> float:
+        return self.site.height
+
+
+FRAMES = {
+    1: Frame(SITES[0], NWELL_Y, HVI_Y, (HVNTM_Y,),
+             (("psdm", PSDM_BOTTOM_Y), ("nsdm", NSDM_Y), ("psdm", PSDM_TOP_Y)),
+             (("VGND", 0.0), ("VPWR", ROW_HEIGHT))),
+    2: Frame(SITES[1], DOUBLE_NWELL_Y, DOUBLE_HVI_Y, DOUBLE_HVNTM_Y,
+             (("psdm", DOUBLE_PSDM_Y[0]), ("nsdm", DOUBLE_NSDM_Y[0]), ("psdm", DOUBLE_PSDM_Y[1]),
+              ("nsdm", DOUBLE_NSDM_Y[1]), ("psdm", DOUBLE_PSDM_Y[2])),
+             (("VGND", 0.0), ("VPWR", ROW_HEIGHT), ("VGND", DOUBLE_ROW_HEIGHT))),
+}
+
+
+def frame(rows: int) -> Frame:
+    """The frame of a cell `rows` rows high; the template has single- and double-height cells only."""
+    if rows not in FRAMES:
+        raise GiselError(f"a cell of {rows} rows has no site: the template has cells of 1 or 2 rows only")
+    return FRAMES[rows]
+
+
 # keepouts from the rail lines and the side edges
 POLY_KEEPOUT = 0.105
 DIFF_KEEPOUT = 0.15
@@ -74,6 +155,11 @@ def met1_track_y(index: int) -> float:
     """Centre of met1 track `index`, counted from the bottom rail."""
     met1 = TRACKS["met1"]
     return round(met1.offset + index * met1.pitch, 3)
+
+
+def upper_met1_track_y(index: int) -> float:
+    """Centre of met1 track `index` of a double-height cell's upper row, counted down from the top rail."""
+    return mirror_y(met1_track_y(index))
 
 
 def site_x(index: int) -> float:

@@ -9,6 +9,18 @@ END UNITS
 
 MANUFACTURINGGRID 0.005 ;
 
+SITE gisel_site
+  CLASS CORE ;
+  SYMMETRY Y ;
+  SIZE 0.48 BY 4.07 ;
+END gisel_site
+
+SITE gisel_site_dbl
+  CLASS CORE ;
+  SYMMETRY Y ;
+  SIZE 0.48 BY 8.14 ;
+END gisel_site_dbl
+
 LAYER nwell
   TYPE MASTERSLICE ;
 END nwell

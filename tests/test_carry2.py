@@ -2,10 +2,12 @@
 
 import itertools
 import json
+import re
 import shutil
 import subprocess
 import sys
 import tomllib
+from collections import Counter
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -37,6 +39,7 @@ print(json.dumps({
     "package": gisel.__file__,
     "true_units": list(carry2.TRUE_UNITS),
     "complement_units": list(carry2.COMPLEMENT_UNITS),
+    "gates": {d.name: d.gate for d in carry2.devices()},
     "true": found.true,
     "complement": found.complement,
     "decisions": [[[d.state[pin] for pin in ("A1", "B1", "A0", "B0", "CI")], d.margin, d.verdict]
@@ -104,6 +107,94 @@ def test_signoff_configuration_matches_plan():
     assert "gisel_carry2_1" in config["library"]["cells"]
     faults = [fault for fault in config["fault"] if fault["patch"] == FAULT.relative_to(ROOT).as_posix()]
     assert sorted(fault["fails"] for fault in faults) == ["logic", "spec:carry2_errors"]
+
+
+# the two sides of the plan
+
+def signature(device: Device) -> tuple:
+    return device.model, device.w, device.l, device.fingers
+
+
+def test_sides_hold_the_same_devices():
+    true, complement = carry2.side("true"), carry2.side("complement")
+    print(f"comparing the {len(true)} devices of the true side with the {len(complement)} of the complement side")
+    counts = {name: Counter(signature(d) for d in devices) for name, devices in (("true", true), ("complement",
+                                                                                                 complement))}
+    for kind, count in sorted(counts["true"].items()):
+        print(f"  {kind}: {count} on each side")
+    assert counts["true"] == counts["complement"]
+    assert len(true) == len(complement)
+
+
+def test_complement_side_is_the_true_side_with_each_net_swapped():
+    true, complement = carry2.SIDES["true"], carry2.SIDES["complement"]
+    image = {true[key]: complement[key] for key in ("inner", "latch", "other", "middle", "out")}
+    image.update({unit: f"{unit}_N" for unit in carry2.TRUE_UNITS})
+    image.update({f"F{true['key']}{k}": f"F{complement['key']}{k}" for k in range(carry2.TAIL_PAIRS)})
+
+    def terminals(device: Device) -> tuple:
+        return (signature(device), *(image.get(net, net) for net in (device.drain, device.gate, device.source,
+                                                                     device.body)))
+
+    print(f"mapping the true side's nets onto the complement side's: {image}")
+    assert Counter(terminals(d) for d in carry2.side("true")) == Counter(
+        (signature(d), d.drain, d.gate, d.source, d.body) for d in carry2.side("complement"))
+
+
+@pytest.mark.parametrize("side", ["true", "complement"])
+def test_devices_named_for_their_side(side):
+    nets = carry2.SIDES[side]
+    key = nets["key"]
+    own = {nets[name] for name in ("inner", "latch", "middle", "out")}
+    names = [device.name for device in carry2.side(side)]
+    print(f"{side} side, key {key}, nets {sorted(own)}: {' '.join(names)}")
+    for name in names:
+        on_net = re.fullmatch(r"M[NPR](\w+)", name)
+        assert re.fullmatch(rf"M[UF]?{key}\d+", name) or (on_net and on_net.group(1) in own), name
+
+
+@pytest.mark.parametrize("side", ["true", "complement"])
+def test_tail_pairs_in_series(side):
+    key = carry2.SIDES[side]["key"]
+    devices = carry2.side(side)
+    upper = [d for d in devices if d.gate == "EN"]
+    foot = [d for d in devices if d.gate == "CLK" and d.model == NFET]
+    print(f"{side}: {len(upper)} upper tail nfets on EN, {len(foot)} foot nfets on CLK")
+    assert len(upper) == len(foot) == carry2.TAIL_PAIRS
+    nodes = set()
+    for finger in upper:
+        assert finger.model == NFET and finger.drain == "T" and (finger.w, finger.fingers) == (carry2.TAIL_W, 1)
+        (below,) = [d for d in foot if d.drain == finger.source]
+        assert below.source == "VGND" and (below.w, below.fingers) == (carry2.TAIL_W, 1)
+        assert re.fullmatch(rf"F{key}\d+", finger.source), finger.source
+        nodes.add(finger.source)
+    assert len(nodes) == carry2.TAIL_PAIRS
+
+    # each foot node joins its pair and nothing else in the whole plan
+    for node in nodes:
+        touching = [d.name for d in carry2.devices() if node in (d.drain, d.gate, d.source)]
+        assert len(touching) == 2, (node, touching)
+
+
+def test_every_device_on_exactly_one_side():
+    true, complement = carry2.side("true"), carry2.side("complement")
+    plan = carry2.plan(1)
+    names = [d.name for d in plan.devices]
+    print(f"{len(names)} devices: {len(true)} on the true side, {len(complement)} on the complement side")
+    assert len(names) == len(set(names))
+    assert not {d.name for d in true} & {d.name for d in complement}
+    assert sorted(names) == sorted(d.name for d in true + complement)
+    assert set(plan.devices) == set(true) | set(complement)
+
+
+@pytest.mark.parametrize("setting, value", [("TAIL_PAIRS", 7), ("TAIL_PAIRS", 9), ("CROSS_NFET_FINGERS", 3),
+                                            ("CROSS_NFET_FINGERS", 5)])
+def test_layout_refuses_odd_tail_pairs_and_other_latch_fingers(monkeypatch, setting, value):
+    monkeypatch.setattr(carry2, setting, value)
+    plan = carry2.plan(1)
+    print(f"drawing the stage with {setting} = {value}")
+    with pytest.raises(GiselError, match="even number of tail pairs, four cross-coupled"):
+        plan.layout()
 
 
 def test_latch_nodes_carry_equal_loads():
@@ -216,6 +307,17 @@ def judged(tmp_path_factory) -> dict[Path, dict]:
     with ThreadPoolExecutor(len(patches)) as executor:
         runs = [executor.submit(patched, tmp_path_factory.mktemp(patch.stem), patch) for patch in patches]
         return {patch: run.result() for patch, run in zip(patches, runs)}
+
+
+def test_fault_moves_the_carry_onto_the_a0_units(judged):
+    index = carry2.TRUE_UNITS.index("A0")
+    gates = judged[FAULT]["gates"]
+    plan = {d.name: d.gate for d in carry2.devices()}
+    changed = {name: (plan[name], gate) for name, gate in gates.items() if plan.get(name) != gate}
+    print(f"the fault changes {changed}")
+    assert set(gates) == set(plan)
+    assert changed == {f"MT{index}": ("A0", "CI"), f"MC{index}": ("A0_N", "CI_N")}
+    assert not {"A0", "A0_N"} & set(gates.values())
 
 
 def test_fault_decides_wrongly(judged):

@@ -26,6 +26,9 @@ CORNER = SPEC_CORNERS[TYPICAL]
 MODELS = Path("sky130A_tt.spice")
 SUPPLIES = (("VGND", "primary_ground"), ("VNB", "pwell"), ("VPB", "nwell"), ("VPWR", "primary_power"))
 
+# ngspice runs at once: the cores that this process may use
+WORKERS = len(os.sched_getaffinity(0))
+
 
 def carry(state: dict[str, int]) -> int:
     """The carry as the architecture states it: 1 exactly when 2a1 + 2b1 + a0 + b0 + ci >= 4."""
@@ -54,15 +57,18 @@ def test_weights_of_the_carry():
 
 def test_arcs_fall_where_the_carry_says():
     arcs = clocked.arcs(PLAN)
-    assert [(arc.related, arc.pin) for arc in arcs] == [("CLK", "CO"), ("CLK", "CO_N")]
+    assert [(arc.related, arc.pin) for arc in arcs] == [("CLK", "CO"), ("CLK", "CO_N"), ("EN", "CO"), ("EN", "CO_N")]
     for arc in arcs:
         states = [dict(state) for state in arc.states]
-        print(f"CLK to {arc.pin}: falls in {len(states)} states")
+        other = "EN" if arc.related == "CLK" else "CLK"
+        print(f"{arc.related} to {arc.pin}: falls in {len(states)} states, each with {other} high")
         assert len(states) == 16
         for state in states:
             assert carry(state) == (arc.pin == "CO_N"), state
-    falling = {tuple(sorted(state)) for arc in arcs for state in arc.states}
-    assert len(falling) == 32
+            assert state[other] == 1 and arc.related not in state
+    for related in ("CLK", "EN"):
+        falling = {tuple(sorted(state)) for arc in arcs if arc.related == related for state in arc.states}
+        assert len(falling) == 32
 
 
 def test_one_lsb_states_and_deciding_pins():
@@ -94,6 +100,8 @@ def test_falling_output_in_both_senses():
     ({"next_state": "A1&B1 | A2"}, "no data pins"),
     ({"clear": "!A1"}, "must name the clock alone"),
     ({"clock": "CK"}, "is no input"),
+    ({"enable": "EN2"}, "the enable EN2 is no input"),
+    ({"enable": "CLK"}, "the enable CLK is no input apart from the clock"),
     ({"outputs": {"CO": "IQ", "CO_N": "IQ"}}, "must map every output"),
 ])
 def test_bad_clocked_plan_refused(change, words):
@@ -130,11 +138,13 @@ def test_constraint_grid_holds_both_slew_ends(schematic):
     for pin, companion in clocked.pairs(PLAN):
         found = [search for deck, _ in items if deck.pin == pin for search in deck.searches]
         searched = {(search.clock_slew_ns, search.data_slew_ns) for search in found}
-        print(f"  {pin} with {companion}: {len(found)} searches at {len(searched)} slew pairs")
+        clocks = {deck.clock for deck, _ in items if deck.pin == pin}
+        print(f"  {pin} with {companion}: {len(found)} searches at {len(searched)} slew pairs against {clocks}")
         assert searched == {(job.constraint_slews[i], job.constraint_slews[j]) for i, j in points}
         assert len(found) == 9 * 16
         assert {search.kind for search in found} == {"setup", "hold"}
         assert {search.edge for search in found} == {"rise", "fall"}
+        assert clocks == {"EN" if pin == "CI" else "CLK"}
     assert all(deck.limit <= 150 and deck.companion == deck.pin + "_N" for deck, _ in items)
 
 
@@ -169,10 +179,11 @@ def search(key: str = "setup_rise_0_0_1", kind: str = "setup", edge: str = "rise
 
 def constraint_deck(searches, netlist: Path = CASES / "clocked_fake.spice", cell: str = "clocked_fake",
                     label: str = "CI-CLK test", **extra) -> bisection.ConstraintDeck:
-    return bisection.ConstraintDeck(cell, CORNER, label, netlist, CASES / "no_models.spice",
-                                    tuple(port.name for port in PLAN.ports),
-                                    tuple(port.name for port in PLAN.inputs), ("CO", "CO_N"), "CLK", "CI", "CI_N",
-                                    8.0, tuple(searches), **extra)
+    """A deck of searches against CLK on the stand-in cell, which has the carry stage's ports but EN."""
+    ports = tuple(port.name for port in PLAN.ports if port.name != "EN")
+    inputs = tuple(port.name for port in PLAN.inputs if port.name != "EN")
+    return bisection.ConstraintDeck(cell, CORNER, label, netlist, CASES / "no_models.spice", ports, inputs,
+                                    ("CO", "CO_N"), "CLK", "CI", "CI_N", 8.0, tuple(searches), **extra)
 
 
 @pytest.mark.parametrize("bound_ps, tolerance_ps", [
@@ -370,7 +381,7 @@ def fake_runs(tmp_path_factory):
         deck = constraint_deck(searches, netlist, label=f"CI-CLK {name}")
         jobs.append((deck, deck.expected()))
     print(f"running {len(jobs)} decks of the stand-in cell")
-    runs = pool.run(jobs, folder / "work", os.cpu_count() or 1)
+    runs = pool.run(jobs, folder / "work", WORKERS)
     return {name: (deck, found) for name, (deck, _), found in zip(FAKE_CASES, jobs, runs)}
 
 
@@ -412,23 +423,28 @@ def constraint_table(first: float) -> ConstraintTable:
 
 
 def clocked_cell(scale: float = 1.0) -> CellFigures:
-    """The carry stage with tables whose entries tell their table, pin and position apart."""
+    """The carry stage with tables whose entries tell their table, pin and position apart: the arcs from EN are
+    0.4 ns slower than those from CLK, and the data pins have setup and hold against the plan's clock pins."""
     pins = [PinFigures(port.name, "input", rise_capacitance=1.0 + index / 10, fall_capacitance=1.05 + index / 10,
-                       max_transition=2.0, clock=port.name == "CLK") for index, port in enumerate(PLAN.inputs)]
+                       max_transition=2.0, clock=port.name in ("CLK", "EN")) for index, port in enumerate(PLAN.inputs)]
     pins += [PinFigures(port.name, "output", function=PLAN.functions[port.name], max_capacitance=80.0)
              for port in PLAN.outputs]
     arcs = tuple(ArcFigures("CLK", pin, "negative_unate", ("",), table(0.6 * scale + offset),
                             table(0.3 * scale + offset), table(0.2 + offset), table(0.05 + offset),
                             table(0.19 + offset), table(0.1 + offset), kind="clocked")
                  for pin, offset in (("CO", 0.0), ("CO_N", 0.001)))
+    arcs += tuple(ArcFigures("EN", pin, "negative_unate", ("",), None, table(0.7 * scale + offset), None,
+                             table(0.06 + offset), None, table(0.12 + offset), kind="enable")
+                  for pin, offset in (("CO", 0.0), ("CO_N", 0.001)))
     constraints = []
     for index, port in enumerate(PLAN.inputs):
-        if port.name != "CLK":
-            constraints += [ConstraintFigures(port.name, "CLK", "setup_rising", ("",),
+        if port.name not in ("CLK", "EN"):
+            related = "EN" if port.name in ("CI", "CI_N") else "CLK"
+            constraints += [ConstraintFigures(port.name, related, "setup_rising", ("",),
                                               constraint_table(0.25 + index / 100), constraint_table(0.26 + index / 100)),
-                            ConstraintFigures(port.name, "CLK", "hold_rising", ("",),
+                            ConstraintFigures(port.name, related, "hold_rising", ("",),
                                               constraint_table(-0.2 + index / 100), constraint_table(-0.21 + index / 100))]
-    return CellFigures(CELL, 90.1, SUPPLIES, tuple(pins), arcs, (("A1&CLK", 0.02), ("!A1&!CLK", 0.01)),
+    return CellFigures(CELL, 90.1, SUPPLIES, tuple(pins), arcs, (("A1&CLK&EN", 0.02), ("!A1&!CLK&!EN", 0.01)),
                        flip_flops=clocked.flip_flops(PLAN), constraints=tuple(constraints))
 
 
@@ -446,24 +462,34 @@ def test_ff_group_written(clocked_text):
     for flop, variables, next_state in zip(flops, (["IQ", "IQ_B"], ["IQN", "IQN_B"]), (carry, f"!({carry})")):
         print(f"ff {[liberty.text_of(argument) for argument in flop.args]}: clocked_on {flop['clocked_on']}")
         assert [liberty.text_of(argument) for argument in flop.args] == variables
-        assert liberty.text_of(flop["clocked_on"]) == "CLK"
+        assert liberty.text_of(flop["clocked_on"]) == "CLK & EN"
         assert liberty.text_of(flop["next_state"]) == next_state
         assert liberty.text_of(flop["preset"]) == "!CLK" and flop.get("clear") is None
     assert len(flops) == 2
     assert liberty.text_of(cell.get_groups("pin", "CLK")[0]["clock"]) == "true"
+    assert liberty.text_of(cell.get_groups("pin", "EN")[0]["clock"]) == "true"
     output = cell.get_groups("pin", "CO")[0]
     assert liberty.text_of(output["function"]) == "IQ"
     assert liberty.text_of(cell.get_groups("pin", "CO_N")[0]["function"]) == "IQN"
-    types = [(liberty.text_of(group["timing_type"]), sorted(name for name in liberty.DELAY_TABLES
-                                                             if group.get_groups(name)))
+    types = [(liberty.text_of(group["related_pin"]), liberty.text_of(group["timing_type"]),
+              sorted(name for name in liberty.DELAY_TABLES if group.get_groups(name)))
              for group in output.get_groups("timing")]
     print(f"  CO timings {types}")
-    assert types == [("rising_edge", ["cell_fall", "fall_transition"]), ("preset", ["cell_rise", "rise_transition"])]
+    assert types == [("CLK", "rising_edge", ["cell_fall", "fall_transition"]),
+                     ("CLK", "preset", ["cell_rise", "rise_transition"]),
+                     ("EN", "rising_edge", ["cell_fall", "fall_transition"])]
+    powers = {liberty.text_of(group["related_pin"]): sorted(name for name in liberty.ENERGY_TABLES
+                                                            if group.get_groups(name))
+              for group in output.get_groups("internal_power")}
+    assert powers == {"CLK": ["fall_power", "rise_power"], "EN": ["fall_power"]}
     template = library.get_groups("lu_table_template", "gisel_constraint_2x2_0p05_2")[0]
     assert liberty.text_of(template["variable_1"]) == "related_pin_transition"
     assert liberty.text_of(template["variable_2"]) == "constrained_pin_transition"
-    setups = [liberty.text_of(group["timing_type"]) for group in cell.get_groups("pin", "A0")[0].get_groups("timing")]
-    assert setups == ["setup_rising", "hold_rising"]
+    for pin, clock in (("A0", "CLK"), ("CI", "EN"), ("CI_N", "EN")):
+        setups = [(liberty.text_of(group["related_pin"]), liberty.text_of(group["timing_type"]))
+                  for group in cell.get_groups("pin", pin)[0].get_groups("timing")]
+        print(f"  {pin} constraints {setups}")
+        assert setups == [(clock, "setup_rising"), (clock, "hold_rising")]
 
 
 def test_clocked_library_reads_back(clocked_text, tmp_path):
@@ -472,14 +498,18 @@ def test_clocked_library_reads_back(clocked_text, tmp_path):
     view = liberty.load(path).cells[CELL]
     print(f"read back: ff {[flop['variables'] for flop in view.flip_flops]}, {len(view.timings)} timings, "
           f"{len(view.constraints)} constraints, clocks {view.clocks}")
-    assert view.flip_flops[0]["next_state"] == PLAN.clocked.next_state and view.clocks == ("CLK",)
+    assert view.flip_flops[0]["next_state"] == PLAN.clocked.next_state and view.clocks == ("CLK", "EN")
     assert view.flip_flops[1]["next_state"] == f"!({PLAN.clocked.next_state})"
     assert view.functions == {"CO": "IQ", "CO_N": "IQN"}
-    timings = {(timing.pin, timing.timing_type): timing for timing in view.timings}
+    timings = {(timing.pin, timing.timing_type): timing for timing in view.timings if timing.related == "CLK"}
     assert timings[("CO", "rising_edge")].tables["cell_fall"].at(0.05, 1.0) == pytest.approx(0.3)
     assert timings[("CO", "preset")].tables["cell_rise"].at(2.0, 80.0) == pytest.approx(0.82)
     assert timings[("CO_N", "preset")].tables["rise_transition"].at(0.05, 80.0) == pytest.approx(0.221)
     assert timings[("CO", "rising_edge")].tables["fall_power"].at(2.0, 1.0) == pytest.approx(0.3)
+    enable = {timing.pin: timing for timing in view.timings if timing.related == "EN"}
+    assert enable["CO_N"].tables["cell_fall"].at(0.05, 1.0) == pytest.approx(0.701)
+    assert set(enable["CO"].tables) == {"cell_fall", "fall_transition", "fall_power"}
+    assert {item.related for item in view.constraints if item.pin.startswith("CI")} == {"EN"}
     constraints = {(item.pin, item.timing_type): item.tables for item in view.constraints}
     assert len(constraints) == 20
     a0 = constraints[("A0", "setup_rising")]
@@ -511,7 +541,7 @@ def drop_line(text: str, pattern: str, after: str = "") -> str:
 CLOCKED_MISSING = {
     "ff group": (lambda text: drop_group(drop_group(text, r"ff \("), r"ff \("), "without an ff group"),
     "one ff group": (lambda text: drop_group(text, r"ff \("), "IQ, which is the state of no ff group"),
-    "clocked on two pins": (lambda text: text.replace('clocked_on : "CLK";', 'clocked_on : "A1";', 1),
+    "clocked on two pins": (lambda text: text.replace('clocked_on : "CLK & EN";', 'clocked_on : "A1";', 1),
                             "clocked on different pins"),
     "clocked_on": (lambda text: drop_line(text, "clocked_on :"), "lacks clocked_on"),
     "next_state": (lambda text: drop_line(text, "next_state :"), "lacks next_state"),
@@ -605,18 +635,21 @@ def clocked_view(tmp_path: Path, text: str) -> liberty.LibraryView:
 def test_verilog_specify_entries(clocked_text, tmp_path):
     text = verilog.model(PLAN, clocked_view(tmp_path, clocked_text))
     print("\n".join(line for line in text.splitlines() if "=>" in line or "$" in line or "//" in line))
-    assert "always @(posedge CLK or negedge CLK)" in text and "output reg CO" in text
+    assert "always @(posedge CLK or negedge CLK or posedge EN)" in text and "output reg CO" in text
     assert "(CLK => CO) = (0.820, 0.520);" in text
     assert "(CLK => CO_N) = (0.821, 0.521);" in text
+    assert "(EN => CO) = 0.920;" in text and "(EN => CO_N) = 0.921;" in text
     assert "// preset cell_rise and rising_edge cell_fall of gisel__tt_025C_3v30 at input slew 2 ns and load 80 fF" \
         in text
-    assert "// setup_rising and hold_rising rise_constraint and fall_constraint of gisel__tt_025C_3v30 at CLK slew " \
-           "2 ns and data slew 2 ns" in text
-    assert "$setup(posedge A0, posedge CLK, 0.300);" in text
-    assert "$setup(negedge A0, posedge CLK, 0.310);" in text
-    assert "$hold(posedge CLK, posedge A0, -0.150);" in text
-    assert "$hold(posedge CLK, negedge CI_N, -0.090);" in text
-    assert len(re.findall(r"\$setup\(", text)) == 20 and len(re.findall(r"\$hold\(", text)) == 20
+    assert "// setup_rising and hold_rising rise_constraint and fall_constraint of gisel__tt_025C_3v30 at clock pin " \
+           "slew 2 ns and data slew 2 ns" in text
+    assert "$setuphold(posedge CLK, posedge A0, 0.300, -0.150);" in text
+    assert "$setuphold(posedge CLK, negedge A0, 0.310, -0.160);" in text
+    assert "$setuphold(posedge EN, posedge CI, 0.320, -0.130);" in text
+    assert "$setuphold(posedge EN, negedge CI_N, 0.380, -0.090);" in text
+    assert len(re.findall(r"\$setuphold\(posedge CLK, ", text)) == 16
+    assert len(re.findall(r"\$setuphold\(posedge EN, ", text)) == 4
+    assert "$setup(" not in text and "$hold(" not in text
 
 
 def test_verilog_of_a_clocked_cell_needs_its_constraints(clocked_text, tmp_path):
@@ -626,7 +659,7 @@ def test_verilog_of_a_clocked_cell_needs_its_constraints(clocked_text, tmp_path)
         verilog.model(PLAN, None)
     cell = view.cells[CELL]
     stripped = replace(cell, constraints=tuple(item for item in cell.constraints if item.pin != "B1"))
-    with pytest.raises(GiselError, match="0 setup_rising groups on B1"):
+    with pytest.raises(GiselError, match="0 setup_rising groups on B1 against CLK"):
         verilog.model(PLAN, replace(view, cells={CELL: stripped}))
     with pytest.raises(GiselError, match="not in"):
         verilog.model(PLAN, replace(view, cells={}))
@@ -635,10 +668,11 @@ def test_verilog_of_a_clocked_cell_needs_its_constraints(clocked_text, tmp_path)
 def test_verilog_truth_table(clocked_text, tmp_path):
     model = verilog.model(PLAN, clocked_view(tmp_path, clocked_text))
     states = clocked.legal_states(PLAN)
-    inputs = [port.name for port in PLAN.inputs if port.name != "CLK"]
-    lines = ["`timescale 1ns / 1ps", "module bench;", f"    reg {', '.join(inputs)}, CLK;", "    wire CO, CO_N;",
-             f"    {CELL} dut ({', '.join(f'.{name}({name})' for name in inputs + ['CLK', 'CO', 'CO_N'])});",
-             "    initial begin", "        CLK = 0;"]
+    inputs = [port.name for port in PLAN.inputs if port.name not in ("CLK", "EN")]
+    print("CLK rising with EN high in every legal state")
+    lines = ["`timescale 1ns / 1ps", "module bench;", f"    reg {', '.join(inputs)}, CLK, EN;", "    wire CO, CO_N;",
+             f"    {CELL} dut ({', '.join(f'.{name}({name})' for name in inputs + ['CLK', 'EN', 'CO', 'CO_N'])});",
+             "    initial begin", "        CLK = 0;", "        EN = 1;"]
     for state in states:
         lines += [f"        {name} = 1'b{state[name]};" for name in inputs]
         lines += ["        #5 $display(\"low %b %b\", CO, CO_N);", "        CLK = 1;",
@@ -669,35 +703,53 @@ def test_datasheet_figures_of_a_clocked_cell(clocked_libraries):
     libraries = datasheet.load_libraries(clocked_libraries)
     rows = datasheet.figures(CELL, libraries)
     print("\n".join(f"  {row.corner} {row.arc}: rise {row.rise} fall {row.fall}" for row in rows))
-    assert [(row.corner, row.arc) for row in rows] == [(corner, f"CLK to {pin}") for corner in SPEC_CORNERS
-                                                       for pin in ("CO", "CO_N")]
+    assert [(row.corner, row.arc) for row in rows] == [(corner, f"{clock} to {pin}") for corner in SPEC_CORNERS
+                                                       for pin in ("CO", "CO_N") for clock in ("CLK", "EN")]
     i, j = grid.STATED
     typical = rows[[row.corner for row in rows].index(TYPICAL)]
     assert (typical.slew, typical.load) == (2.0, 80.0) and (i, j) == (2, 2)
     assert typical.rise == pytest.approx(1.2 + 0.22) and typical.fall == pytest.approx(0.6 + 0.22)
     assert typical.energy == pytest.approx(0.19 + 0.22 + 0.1 + 0.22)
+    enable = next(row for row in rows if row.corner == TYPICAL and row.arc == "EN to CO")
+    print(f"  EN to CO at {TYPICAL}: {enable}")
+    assert enable.rise is None and enable.rise_transition is None
+    assert enable.fall == pytest.approx(1.4 + 0.22) and enable.fall_transition == pytest.approx(0.06 + 0.22)
+    assert enable.energy == pytest.approx(0.12 + 0.22)
     limits = datasheet.constraints(CELL, libraries)
     assert len(limits) == 3 * 10
     first = limits[0]
     print(f"  {first}")
-    assert (first.pin, first.setup_rise, first.setup_fall) == ("A1", pytest.approx(0.28), pytest.approx(0.29))
+    assert (first.pin, first.clock, first.setup_rise, first.setup_fall) == ("A1", "CLK", pytest.approx(0.28),
+                                                                            pytest.approx(0.29))
     assert (first.hold_rise, first.hold_fall) == (pytest.approx(-0.17), pytest.approx(-0.18))
+    assert {row.pin: row.clock for row in limits if row.pin.startswith("CI")} == {"CI": "EN", "CI_N": "EN"}
     assert "IQ = A1&B1 | (A1|B1)&(A0&B0 | A0&CI | B0&CI)" in datasheet.function_text(PLAN)
+    assert "CLK & EN rises" in datasheet.function_text(PLAN)
 
 
 def test_datasheet_page_of_a_clocked_cell(clocked_libraries, tmp_path):
     import klayout.db
-    print("laying out the datasheet page of the carry stage on a stand-in layout")
+    print("laying out the datasheet page of the carry stage on a stand-in layout of double height")
     layout = klayout.db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell(CELL)
-    top.shapes(layout.layer(235, 4)).insert(klayout.db.Box(0, 0, 24000, 4070))
+    top.shapes(layout.layer(235, 4)).insert(klayout.db.Box(0, 0, 24000, 8140))
     top.shapes(layout.layer(68, 5)).insert(klayout.db.Text("CLK", 240, 2000))
+    top.shapes(layout.layer(68, 5)).insert(klayout.db.Text("EN", 720, 6000))
     layout.write(str(tmp_path / f"{CELL}.gds"))
-    figure = datasheet.page(CELL, datasheet.load_libraries(clocked_libraries), tmp_path)
+    sheet = datasheet.lay_out(CELL, datasheet.load_libraries(clocked_libraries), tmp_path)
     path = tmp_path / "page.pdf"
-    figure.savefig(path, metadata={"CreationDate": None})
+    sheet.figure.savefig(path, metadata={"CreationDate": None})
     assert len(re.findall(rb"/Type\s*/Page\b", path.read_bytes())) == 1
+
+    # the EN arcs and the constraints against EN are on the page, and the area is that of two rows
+    texts = {name: [artist.get_text() for artist in artists if hasattr(artist, "get_text")]
+             + [cell.get_text() for artist in artists for row in getattr(artist, "cells", []) for cell in row]
+             for name, artists in sheet.blocks.items()}
+    print(f"  {sheet.size} pt tables; title {texts['title']}")
+    assert f"{PLAN.width:.1f} × 8.14 µm" in texts["title"][-1]
+    assert "EN to CO" in texts["delay"] and "EN to CO_N" in texts["delay"] and "none" in texts["delay"]
+    assert texts["constraints"].count("EN") == 3 and texts["constraints"].count("CLK") == 12
 
 
 # whole characterisation of the schematic at one corner
@@ -714,7 +766,7 @@ def characterised(schematic, tmp_path_factory):
     work = tmp_path_factory.mktemp("characterise")
     print(f"characterising {CELL} from its schematic at {TYPICAL} on slews {SLEWS} ns, loads {LOADS} fF and "
           f"constraint slews {CONSTRAINT_SLEWS} ns")
-    (library,) = flow.characterise([PLAN], [CORNER], schematic, work, os.cpu_count() or 1, work / "models", SLEWS,
+    (library,) = flow.characterise([PLAN], [CORNER], schematic, work, WORKERS, work / "models", SLEWS,
                                    LOADS, CONSTRAINT_SLEWS)
     path = work / "typical.lib"
     path.write_text(liberty.write(library))
@@ -727,35 +779,52 @@ def test_characterised_library(characterised):
     print(f"read {path} back and run OpenSTA and Yosys on it")
     view = liberty.load(path).cells[CELL]
     check_tools(path)
-    assert view.flip_flops[0]["clocked_on"] == "CLK" and len(view.constraints) == 20
+    assert view.flip_flops[0]["clocked_on"] == "CLK & EN" and len(view.constraints) == 20
+    assert {(item.pin, item.related) for item in view.constraints if item.related == "EN"} == {("CI", "EN"),
+                                                                                             ("CI_N", "EN")}
+    assert [(arc.related, arc.pin, arc.kind) for arc in cell.arcs] == [
+        ("CLK", "CO", "clocked"), ("CLK", "CO_N", "clocked"), ("EN", "CO", "enable"), ("EN", "CO_N", "enable")]
     for arc in cell.arcs:
-        fall, rise = arc.cell_fall.values, arc.cell_rise.values
-        print(f"  CLK to {arc.pin}: fall {fall[0][0]:.4f} to {fall[-1][-1]:.4f} ns, precharge rise {rise[0][0]:.4f} "
-              f"to {rise[-1][-1]:.4f} ns, states {arc.states}")
+        fall = arc.cell_fall.values
+        rise = arc.cell_rise.values if arc.cell_rise else ()
+        print(f"  {arc.related} to {arc.pin}: fall {fall[0][0]:.4f} to {fall[-1][-1]:.4f} ns, "
+              + (f"precharge rise {rise[0][0]:.4f} to {rise[-1][-1]:.4f} ns, " if rise else "")
+              + f"states {arc.states}")
         assert all(0.1 < value < 1.5 for row in fall + rise for value in row)
         assert all(row[0] < row[-1] for row in fall + rise)
+        assert all(f"&{'EN' if arc.related == 'CLK' else 'CLK'}" in state for state in arc.states)
+
+    # The rising EN and the rising CLK start the same evaluation, and sign-off simulates only the energy from CLK,
+    # so the energy from EN is held to it: within 1.5 times either way, which a factor of 2 or a swapped edge misses.
+    arcs = {(arc.related, arc.pin): arc for arc in cell.arcs}
+    for pin in ("CO", "CO_N"):
+        ratios = [enable / clock for enable_row, clock_row in zip(arcs[("EN", pin)].fall_energy.values,
+                                                                   arcs[("CLK", pin)].fall_energy.values)
+                  for enable, clock in zip(enable_row, clock_row)]
+        print(f"  energy of the evaluation to {pin}, from EN over from CLK: {min(ratios):.2f} to {max(ratios):.2f}")
+        assert all(1 / 1.5 < ratio < 1.5 for ratio in ratios)
     for item in cell.constraints[:4]:
         print(f"  {item.pin} {item.timing_type}: rise {item.rise_constraint.values} fall {item.fall_constraint.values}")
     capacitance = {pin.name: pin.capacitance for pin in cell.pins if pin.direction == "input"}
     print(f"  capacitances {capacitance}")
     assert capacitance["A1"] == pytest.approx(2 * capacitance["A0"], rel=0.1)
-    assert capacitance["CLK"] > 4 * capacitance["A1"]
-    assert len(cell.leakage) == 64 and all(value > 0 for _, value in cell.leakage)
+    assert capacitance["CLK"] > 4 * capacitance["A1"] and capacitance["EN"] > 4 * capacitance["A1"]
+    assert len(cell.leakage) == 128 and all(value > 0 for _, value in cell.leakage)
     verilog.model(PLAN, liberty.load(path))
 
 
 def plain_setup_run(folder: Path, schematic: Path, models: Path, state: dict[str, int], clock_slew: float,
                     data_slew: float, setups_ps: list[float]) -> list[tuple[float, float]]:
-    """CO_N and the lowest CO after the rising CLK, with CI and CI_N crossing each given time before it, each setup
-    in an ngspice run of its own, all at once."""
+    """CO_N and the lowest CO after the rising EN, CLK having risen as in the characteriser with CI and CI_N both high,
+    and CI_N falling each given time before EN, each setup in an ngspice run of its own, all at once."""
     vdd = CORNER.vdd
     clock_ramp, data_ramp = clock_slew / 0.6, data_slew / 0.6
-    clock = 2.5
+    clock = 5.0
     end = clock + clock_ramp / 2 + 1.0
 
     def run(index: int, setup: float) -> tuple[float, float]:
         cross = clock - setup / 1000
-        assert cross - data_ramp / 2 > 0.1, f"a setup of {setup} ps starts the CI edge before 0.1 ns"
+        assert cross - data_ramp / 2 > 1.5, f"a setup of {setup} ps starts the CI edge before CLK has risen"
         lines = [f"* second simulation of a setup of {CELL}",
                  f".include {models}",
                  f".temp {CORNER.temp:g}", f".include {schematic / f'{CELL}.spice'}",
@@ -765,8 +834,12 @@ def plain_setup_run(folder: Path, schematic: Path, models: Path, state: dict[str
         for name, level in state.items():
             if name not in ("CI", "CI_N"):
                 lines.append(f"v{name.lower()} {name.lower()} 0 {level * vdd}")
-        lines.append(f"vclk clk 0 pwl(0 0 {clock - clock_ramp / 2}n 0 {clock + clock_ramp / 2}n {vdd})")
-        lines.append(f"vci ci 0 pwl(0 0 {cross - data_ramp / 2}n 0 {cross + data_ramp / 2}n {vdd})")
+        # CLK rises as in the characteriser's decks, because the bound depends on how CLK rose
+        clock_start = flow.decks.START_NS
+        clock_end = clock_start + flow.decks.ramp_ns(flow.decks.CLOCK_SLEW_NS)
+        lines.append(f"vclk clk 0 pwl(0 0 {clock_start}n 0 {clock_end}n {vdd})")
+        lines.append(f"ven en 0 pwl(0 0 {clock - clock_ramp / 2}n 0 {clock + clock_ramp / 2}n {vdd})")
+        lines.append(f"vci ci 0 {vdd}")
         lines.append(f"vci_n ci_n 0 pwl(0 {vdd} {cross - data_ramp / 2}n {vdd} {cross + data_ramp / 2}n 0)")
 
         # The other output's dip near the bound decides the trial. On a 2 ns data edge, ngspice's own tolerances
@@ -798,7 +871,7 @@ def test_setup_against_a_second_simulation(characterised, schematic, tmp_path):
     width = bisection.tolerance(high)
     state = next(state for state in clocked.deciding_states(PLAN, "CI") if state["CI"])
     short = value_ps - 2 * width - 2.0
-    print(f"CI rise setup at CLK slew {CONSTRAINT_SLEWS[i]} ns and data slew {CONSTRAINT_SLEWS[j]} ns: table "
+    print(f"CI rise setup at EN slew {CONSTRAINT_SLEWS[i]} ns and data slew {CONSTRAINT_SLEWS[j]} ns: table "
           f"{value_ps:.2f} ps; a plain run at it and at {short:.2f} ps in state {logic.when(tuple(state.items()))}")
     (works, _), (disturbed, other) = plain_setup_run(tmp_path, schematic, models, state, CONSTRAINT_SLEWS[i],
                                                      CONSTRAINT_SLEWS[j], [value_ps, short])
@@ -806,8 +879,9 @@ def test_setup_against_a_second_simulation(characterised, schematic, tmp_path):
           f"down to {other:.3f} V")
 
     # a bound twice too large or too small, or one of the hold or of the other edge, misses this window of
-    # two tolerances and 2 ps below the table value
-    assert value_ps > 100.0
+    # two tolerances and 2 ps below the table value; the pair rests high at the CLK rise, so the bound may be
+    # negative, a split that comes after EN
+    assert abs(value_ps) > 100.0
     assert works < 0.1 * CORNER.vdd
     assert not (disturbed < 0.1 * CORNER.vdd and other > 0.9 * CORNER.vdd)
 
@@ -842,7 +916,7 @@ def leakage_runs(schematic: Path):
     runs = {}
     for key, names in expected.items():
         state = dict(deck.states[int(key)])
-        falling = clocked.falling_output(PLAN, state) if state["CLK"] else None
+        falling = clocked.falling_output(PLAN, state) if state["CLK"] and state["EN"] else None
         run = {name: 0.0 for name in names}
         run.update({"v_co": 0.0 if falling == "CO" else CORNER.vdd, "v_co_n": 0.0 if falling == "CO_N" else CORNER.vdd,
                     "i_vpwr": -1e-11})
@@ -854,19 +928,21 @@ def leakage_runs(schematic: Path):
 
 def test_clocked_leakage_states(schematic):
     job, deck, runs = leakage_runs(schematic)
-    print(f"{len(deck.states)} leakage states, the clock high in {sum(dict(state)['CLK'] for state in deck.states)}")
-    assert len(deck.states) == 64 and deck.clock == "CLK" and deck.watch == ("CO", "CO_N")
+    levels = sorted((dict(state)["CLK"], dict(state)["EN"]) for state in deck.states)
+    print(f"{len(deck.states)} leakage states, the clock high in {sum(clock for clock, _ in levels)}")
+    assert len(deck.states) == 128 and deck.clock == "CLK" and deck.watch == ("CO", "CO_N")
+    assert all(levels.count(pair) == 32 for pair in ((0, 0), (0, 1), (1, 0), (1, 1)))
     text = deck.render()
-    assert "vclk clk 0 pwl(" in text and text.count("\nop\n") == 32 and text.count("\ntran ") == 32
+    assert "vclk clk 0 pwl(" in text and text.count("\nop\n") == 64 and text.count("\ntran ") == 64
     flow.check_levels(job, deck, runs)
     found = flow.leakage(job, deck, runs)
-    assert len(found) == 64 and all(value == pytest.approx(0.03) for _, value in found)
+    assert len(found) == 128 and all(value == pytest.approx(0.03) for _, value in found)
 
 
 @pytest.mark.parametrize("share, accepted", [(0.0999, True), (0.1001, False)])
 def test_clocked_leakage_level_limit(schematic, share, accepted):
     job, deck, runs = leakage_runs(schematic)
-    index = next(index for index, state in enumerate(deck.states) if dict(state)["CLK"])
+    index = next(index for index, state in enumerate(deck.states) if dict(state)["CLK"] and dict(state)["EN"])
     falling = clocked.falling_output(PLAN, dict(deck.states[index]))
     runs[str(index)][f"v_{falling.lower()}"] = share * CORNER.vdd
     other = "CO_N" if falling == "CO" else "CO"
@@ -901,11 +977,13 @@ def test_clocked_leakage_settling_limit(schematic, moved, accepted):
 
 def test_clocked_arc_decks_load_both_outputs(schematic):
     job = flow.task(PLAN, CORNER, schematic, MODELS)
-    arc = job.arcs[0]
-    items = flow.arc_decks(job, arc, list(range(len(arc.states))), job.grid.probes(), "probe")
-    print(f"{len(items)} probe decks of CLK to {arc.pin}, {[len(deck.transients) for deck, _ in items]} transients")
-    assert sum(len(deck.transients) for deck, _ in items) == 16 * 5
-    assert all(len(deck.transients) <= flow.CLOCKED_ARC_TRANSIENTS for deck, _ in items)
-    text = items[0][0].render()
-    assert "alter @cload_co[capacitance] = " in text and "alter @cload_co_n[capacitance] = " in text
-    assert all(deck.edges == (("rise", "fall"), ("fall", "rise")) for deck, _ in items)
+    for arc in job.arcs:
+        items = flow.arc_decks(job, arc, list(range(len(arc.states))), job.grid.probes(), "probe")
+        print(f"{len(items)} probe decks of {arc.related} to {arc.pin}, "
+              f"{[len(deck.transients) for deck, _ in items]} transients")
+        assert sum(len(deck.transients) for deck, _ in items) == 16 * 5
+        assert all(len(deck.transients) <= flow.CLOCKED_ARC_TRANSIENTS for deck, _ in items)
+        text = items[0][0].render()
+        assert "alter @cload_co[capacitance] = " in text and "alter @cload_co_n[capacitance] = " in text
+        edges = clocked.EDGES if arc.related == "CLK" else clocked.ENABLE_EDGES
+        assert all(deck.edges == edges for deck, _ in items)

@@ -272,16 +272,20 @@ def test_typical_library_holds_every_cell_on_the_grid():
     for name in cells.CELLS:
         plan = cells.get(name)
         cell = view.cells[name]
-        print(f"  {name}: area {cell.area} um2, width {plan.width} um x {ROW_HEIGHT} um")
-        assert cell.area == pytest.approx(plan.width * ROW_HEIGHT, rel=1e-5)
+        print(f"  {name}: area {cell.area} um2, width {plan.width} um x {plan.rows} rows of {ROW_HEIGHT} um")
+        assert cell.area == pytest.approx(plan.width * plan.rows * ROW_HEIGHT, rel=1e-5)
         assert set(cell.capacitance) == {port.name for port in plan.inputs}
         assert cell.functions == plan.functions
         if plan.clocked:
-            clock = plan.clocked.clock
+            clock, enable = plan.clocked.clock, plan.clocked.enable
+            clocks = [clock] + ([enable] if enable else [])
+            expected = [(clock, port.name, kind) for port in plan.outputs for kind in ("rising_edge", "preset")]
+            expected += [(enable, port.name, "rising_edge") for port in plan.outputs if enable]
             assert sorted((timing.related, timing.pin, timing.timing_type) for timing in cell.timings) == sorted(
-                (clock, port.name, kind) for port in plan.outputs for kind in ("rising_edge", "preset"))
-            assert sorted((item.pin, item.timing_type) for item in cell.constraints) == sorted(
-                (port.name, kind) for port in plan.inputs if port.name != clock for kind in liberty.CONSTRAINT_TYPES)
+                expected)
+            assert sorted((item.pin, item.related, item.timing_type) for item in cell.constraints) == sorted(
+                (port.name, liberty.constraint_clock(plan, port.name), kind) for port in plan.inputs
+                if port.name not in clocks for kind in liberty.CONSTRAINT_TYPES)
             for item in cell.constraints:
                 for table_name, read in item.tables.items():
                     assert read.related_slews == pytest.approx(SPEC_CONSTRAINT_SLEWS), table_name
@@ -291,7 +295,8 @@ def test_typical_library_holds_every_cell_on_the_grid():
         else:
             assert len(cell.timings) == len(plan.inputs) * len(plan.timed_outputs)
         for timing in cell.timings:
-            assert set(timing.tables) == set(liberty.TIMING_TABLES[timing.timing_type] + liberty.ENERGY_TABLES)
+            assert set(timing.tables) == set(liberty.TIMING_TABLES[timing.timing_type]
+                                             + liberty.TIMING_ENERGY[timing.timing_type])
             for table_name, read in timing.tables.items():
                 assert len(read.values) == 6 and all(len(row) == 6 for row in read.values), table_name
                 assert read.slews == pytest.approx(SPEC_SLEWS)

@@ -110,14 +110,16 @@ def test_tracks_tcl_equal_template():
                            "-y_offset": tracks.offset, "-y_pitch": tracks.pitch}
 
 
-def test_site_lef_holds_the_template_site():
-    print("checking the site LEF")
-    sites = blocks(site_lef(), "SITE")
-    assert list(sites) == [template.SITE_NAME]
-    body = sorted(values(tokens) for tokens in sites[template.SITE_NAME])
-    assert body == sorted([["CLASS", "CORE"], ["SYMMETRY", "Y"],
-                           ["SIZE", template.SITE_WIDTH, "BY", template.ROW_HEIGHT]])
-    assert "SITE" not in tech_lef()
+@pytest.mark.parametrize("view", [site_lef, tech_lef], ids=["site LEF", "tech LEF"])
+def test_lefs_hold_both_sites(view):
+    print(f"checking the sites of the {view.__name__.replace('_', ' ')}")
+    sites = blocks(view(), "SITE")
+    assert list(sites) == ["gisel_site", "gisel_site_dbl"]
+    single = sorted(values(tokens) for tokens in sites["gisel_site"])
+    assert single == sorted([["CLASS", "CORE"], ["SYMMETRY", "Y"], ["SIZE", 0.48, "BY", 4.07]])
+    double = sorted(values(tokens) for tokens in sites["gisel_site_dbl"])
+    assert double == sorted([["CLASS", "CORE"], ["SYMMETRY", "Y"], ["SIZE", 0.48, "BY", 8.14]])
+    assert [template.SITE_WIDTH, template.ROW_HEIGHT, template.DOUBLE_ROW_HEIGHT] == [0.48, 4.07, 8.14]
 
 
 def test_layer_names_are_the_kits():
@@ -279,13 +281,65 @@ foreach grid [[ord::get_db_block] getTrackGrids] {{
     rules = sorted(line.split()[2] for line in lines if line.startswith("antenna rule "))
     assert rules == sorted(tech.ANTENNA_RULES), output
     nm = tech.LEF_DATABASE_UNITS
-    site = f"site {template.SITE_NAME} {round(template.SITE_WIDTH * nm)} {round(template.ROW_HEIGHT * nm)} CORE 1"
-    assert site in output.splitlines(), output
+    for site in template.SITES:
+        line = f"site {site.name} {round(site.width * nm)} {round(site.height * nm)} CORE 1"
+        assert line in output.splitlines(), output
     found = {line.split()[1]: line.split()[2:] for line in output.splitlines() if line.startswith("tracks ")}
     assert set(found) == set(template.TRACKS), output
     for name, tracks in template.TRACKS.items():
         offset, pitch = round(tracks.offset * nm), round(tracks.pitch * nm)
         assert [int(found[name][index]) for index in (0, 2, 3, 5)] == [offset, pitch, offset, pitch]
+
+
+def test_openroad_places_double_height_cells(tmp_path):
+    from test_template import bare_plan
+    plan = bare_plan(rows=2, sites=6)
+    inverter = cells.get("gisel_inv_1")
+    print(f"placing two {plan.name} and two gisel_inv_1 on four gisel_site rows in OpenROAD")
+    (tmp_path / "tech.lef").write_text(tech_lef())
+    (tmp_path / "site.lef").write_text(site_lef())
+    for cell in (plan, inverter):
+        (tmp_path / f"{cell.name}.lef").write_text(lef.macro(cell, cell.layout()))
+    (tmp_path / "top.v").write_text(f"module top ();\n  {plan.name} d0 ();\n  {plan.name} d1 ();\n"
+                                    "  gisel_inv_1 i0 ();\n  gisel_inv_1 i1 ();\nendmodule\n")
+    height = round(4 * template.ROW_HEIGHT, 3)
+    (tmp_path / "place.tcl").write_text(f"""\
+read_lef tech.lef
+read_lef site.lef
+read_lef {plan.name}.lef
+read_lef gisel_inv_1.lef
+set master [[ord::get_db] findMaster {plan.name}]
+puts "master [$master getName] [$master getWidth] [$master getHeight] [[$master getSite] getName]"
+read_verilog top.v
+link_design top
+initialize_floorplan -die_area {{0 0 9.6 {height}}} -core_area {{0 0 9.6 {height}}} -site {template.SITE_NAME}
+set x 100
+foreach inst [[ord::get_db_block] getInsts] {{
+  $inst setLocation $x 4500
+  $inst setPlacementStatus PLACED
+  incr x 1000
+}}
+detailed_placement
+check_placement
+foreach inst [[ord::get_db_block] getInsts] {{
+  puts "inst [$inst getName] [$inst getOrient] [$inst getLocation]"
+}}
+""")
+    output, problems = run_openroad(tmp_path / "place.tcl")
+
+    # the cells have no Liberty here, which OpenROAD warns of once for each master
+    unlinked = [f"[WARNING ORD-2011] LEF master {name} has no liberty cell." for name in (plan.name, "gisel_inv_1")]
+    assert sorted(problems) == sorted(unlinked), output
+    assert f"master {plan.name} 2880 8140 gisel_site_dbl" in output.splitlines(), output
+
+    print("checking that each double-height cell sits on a row pair with VGND at its bottom and top")
+    placed = {line.split()[1]: (line.split()[2], int(line.split()[3]), int(line.split()[4]))
+              for line in output.splitlines() if line.startswith("inst ")}
+    assert sorted(placed) == ["d0", "d1", "i0", "i1"], output
+    for name, (orient, x, y) in placed.items():
+        print(f"  {name}: {orient} at ({x}, {y})")
+        assert x % 480 == 0 and orient in ("R0", "MX", "MY", "R180"), name
+        assert y % (8140 if name.startswith("d") else 4070) == 0, name
 
 
 def test_openroad_problems_are_caught(tmp_path):

@@ -112,6 +112,21 @@ def expected() -> dict[str, tuple[list[float], list[str]]]:
         "Cell width": ([], ["whole number of sites"]),
     })
 
+    # the double-height cell, its upper row mirrored about the VPWR rail
+    double = template.frame(2)
+    rails = {net: [y for name, y in double.rails if name == net] for net in ("VGND", "VPWR")}
+    rows.update({
+        "Double-height site": ([double.site.width, double.site.height, *rails["VPWR"]],
+                               [double.site.name, f"symmetry {double.site.symmetry}"]),
+        "Double-height rails": ([*rails["VGND"], *rails["VPWR"], template.MET1_RAIL_WIDTH, template.LI1_RAIL_WIDTH],
+                                ["VGND", "bottom and top", "VPWR", "mcon"]),
+        "Double-height n-well": ([*double.nwell, -overhang, overhang], ["one piece"]),
+        "Double-height thick oxide (hvi)": ([*double.hvi, -overhang, overhang], []),
+        "Double-height hvntm": ([edge for span in double.hvntm for edge in span], ["whole cell width"]),
+        "Double-height implants": ([edge for _, span in double.implants for edge in span],
+                                   [layer for layer, _ in double.implants]),
+    })
+
     # gate pitches of the static cells, the contacted one from its rules
     from gisel.cells import layout
     from gisel.tech import rule

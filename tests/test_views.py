@@ -1,11 +1,13 @@
 """Schematic, LEF and Verilog writers"""
 
+import dataclasses
 import re
 from pathlib import Path
 
 import pytest
 
 from gisel import cells, template
+from gisel.tech import GiselError
 from gisel.views import header, lef, spice, verilog
 
 
@@ -47,15 +49,40 @@ def lef_pins(text: str) -> dict[str, list[tuple[float, ...]]]:
 def test_lef_size_site_and_pins(name):
     print(f"writing the LEF of {name}")
     plan = cells.get(name)
+    site = template.frame(plan.rows).site
     text = lef.macro(plan, plan.layout())
     assert text.splitlines()[0] == header("#")
-    assert f"SIZE {plan.width:.3f} BY {template.ROW_HEIGHT:.3f} ;" in text
-    assert f"SITE {template.SITE_NAME} ;" in text
+    assert f"SIZE {plan.width:.3f} BY {site.height:.3f} ;" in text
+    assert f"SITE {site.name} ;" in text
     pins = lef_pins(text)
     assert set(pins) == {port.name for port in plan.ports}
     for port in plan.inputs + plan.outputs:
         for x0, y0, x1, y1 in pins[port.name]:
-            assert 0 <= x0 < x1 <= plan.width and 0 <= y0 < y1 <= template.ROW_HEIGHT
+            assert 0 <= x0 < x1 <= plan.width and 0 <= y0 < y1 <= site.height
+
+
+def test_double_height_lef():
+    from test_template import bare_plan
+    plan = bare_plan(rows=2, sites=6)
+    print(f"writing the LEF of {plan.name}, {plan.sites} sites on two rows")
+    text = lef.macro(plan, plan.layout())
+    assert "  SIZE 2.880 BY 8.140 ;" in text.splitlines()
+    assert "  SITE gisel_site_dbl ;" in text.splitlines()
+    assert "  SYMMETRY X Y R90 ;" in text.splitlines()
+    pins = lef_pins(text)
+    assert sorted(pins["VGND"]) == [(0.0, -0.24, 2.88, 0.24), (0.0, 7.9, 2.88, 8.38)]
+    assert pins["VPWR"] == [(0.0, 3.83, 2.88, 4.31)]
+    assert pins["VPB"] == [(0.155, 3.985, 0.325, 4.155)]
+    assert pins["VNB"] == [(0.155, -0.085, 0.325, 0.085)]
+    assert text.count("    PORT") == 4
+
+
+def test_lef_of_three_rows_refused():
+    from test_template import bare_plan
+    plan = bare_plan(rows=2, sites=2)
+    print("writing the LEF of a plan that claims three rows")
+    with pytest.raises(GiselError, match="a cell of 3 rows has no site"):
+        lef.macro(dataclasses.replace(plan, rows=3), plan.layout())
 
 
 @pytest.mark.parametrize("name", [name for name in cells.CELLS if cells.get(name).inputs or cells.get(name).outputs])

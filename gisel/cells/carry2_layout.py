@@ -2,44 +2,62 @@
 
 from dataclasses import dataclass, field
 
-from gisel import device, tech, template
-from gisel.cells.layout import li_column, mcons, track_y, wire
+from gisel import tech, template
+from gisel.cells import layout
+from gisel.cells.layout import gate_contact, li_column, mcons, track_y, wire
 from gisel.cells.plan import Canvas, CellPlan, Device, draw_row, draw_well_pins
 from gisel.device import snap
 from gisel.tech import LAYER, GiselError, rule
 
-SITES = 53
+SITES = 54
 
-# the two halves are mirror images about the cell centre, between the cross-coupled nfets
-BREAK = 300
+# the nets of each side: the true side's units discharge XP and so the latch node QN, which drives CO_N
+SIDE_NETS = {
+    "true": {"key": "T", "inner": "XP", "latch": "QN", "other": "Q", "middle": "QNB", "out": "CO_N"},
+    "complement": {"key": "C", "inner": "XN", "latch": "Q", "other": "QN", "middle": "QB", "out": "CO"},
+}
 
-# gate contacts between the device rows sit low, so that a pfet gate of another net can end above them
+# met1 tracks of each row, counted from its VGND rail
+TAIL_TRACK = 1
+INNER_TRACK = 2
+ENABLE_TRACK = 4
+CLOCK_TRACK = 6
+MIDDLE_TRACK = 5
+OUTPUT_TRACK = 2
+PIN_TOP_TRACK = 8
+STRAP_TRACK = 3
+PRECHARGE_TRACK = 9
+
+# the latch node joins its nfet columns on one track and its pfet and the first inverter on another; the
+# cross-coupled gates take the other latch node on two gap tracks
+LATCH_LOW_TRACK = 3
+LATCH_TRACK = 7
+OTHER_TRACKS = (4, 5)
+
+# gate contacts between the device rows, and the li1 pads that reach the two gap tracks
 GAP_CONTACT_Y = 1680
 GAP_PAD_Y = (1580, 2120)
 JOG_Y = (1780, 2120)
-PIN_TOP_TRACK = 8
-STUB_BOTTOM = 2300
 
-# met1 tracks of the internal nets
-TAIL_TRACK = 1
-INNER_TRACK = 2
-LATCH_TRACKS = {"Q": 4, "QN": 5}
-MIDDLE_TRACK = 6
-CLOCK_TRACK = 9
+# gates joined under the nfet row, clear of the rail's keepout and of the diffusion
+BOTTOM_BAR_Y = (300, 500)
 
-# nets of the left (complement) half and their mirror images on the right (true) half
-LEFT = {"inner": "XN", "latch": "Q", "other": "QN", "middle": "QB", "out": "CO"}
-RIGHT = {"inner": "XP", "latch": "QN", "other": "Q", "middle": "QNB", "out": "CO_N"}
+# where the latch wires change rows: each leaves its own row at one end of the crossing and lands on the other
+# row's cross-coupled gates at its middle, so that the two wires are images of each other turned half a turn
+CROSSING_TRACK = 8
+STRIP_SPACE = 300
 
 
 @dataclass
-class Half:
-    """Shapes of one half in the left half's frame, with nets, drawn at one gate length in um."""
+class Row:
+    """Shapes of one side in the lower row's frame, with nets, drawn at one gate length in nm."""
 
-    gate_l: float
+    name: str
+    l_nm: int
     pieces: list[tuple] = field(default_factory=list)
     pins: list[tuple] = field(default_factory=list)
-    diffusion: list[tuple[str, int]] = field(default_factory=list)
+    diffusion_nm2: dict[str, int] = field(default_factory=dict)
+    landings: dict[str, list[int]] = field(default_factory=dict)
 
     def box(self, layer, x0: int, y0: int, x1: int, y1: int, net: str | None = None) -> None:
         self.pieces.append((layer, x0, y0, x1, y1, net))
@@ -47,84 +65,6 @@ class Half:
     def pin(self, name: str, x0: int, y0: int, x1: int, y1: int) -> None:
         self.box(LAYER.LI1, x0, y0, x1, y1, name)
         self.pins.append((name, x0, y0, x1, y1))
-
-
-@dataclass
-class Strip:
-    """A drawn diffusion strip: column and gate centres in cell coordinates."""
-
-    mos: device.Mos
-    x0: int
-    y0: int
-    columns: list[int]
-    gates: list[int]
-    spans: list[tuple[int, int]] = field(default_factory=list)
-
-    @property
-    def top(self) -> int:
-        return self.y0 + self.mos.w_nm
-
-    def li_span(self, index: int) -> tuple[int, int]:
-        if index < len(self.spans):
-            return self.spans[index]
-        li0, li1 = self.mos.columns[index].li_y
-        return self.y0 + li0, self.y0 + li1
-
-
-def strip(half: Half, model: str, w: float, x0: int, columns: list[str]) -> Strip:
-    """Draw a strip whose columns carry `columns`, contacted and covered by li1."""
-    fingers = len(columns) - 1
-    mos = device.mos(model, w, half.gate_l, fingers)
-    y0 = snap(template.NFET_DIFF_Y[0]) if model == tech.NFET else snap(template.PFET_DIFF_Y[0])
-    for layer, a, b, c, d in mos.rects():
-        half.box(layer, a + x0, b + y0, c + x0, d + y0)
-    for column, net, area in zip(mos.columns, columns, mos.column_areas()):
-        half.diffusion.append((net, area))
-        li0, li1 = column.li_y
-        half.box(LAYER.LI1, x0 + column.x0, y0 + li0, x0 + column.x1, y0 + li1, net)
-    centres = [x0 + column.centre for column in mos.columns]
-    gates = [x0 + (a + b) // 2 for a, b in mos.gates]
-    return Strip(mos, x0, y0, centres, gates)
-
-
-def buffer_strip(half: Half, second_w: float, first_w: float, x0: int, columns: list[str]) -> Strip:
-    """The buffer's nfets in one diffusion: the output inverter's fingers, then the first inverter's narrower one.
-
-    The first inverter's gate sits further from the shared column than the finger pitch, so that its poly keeps
-    its spacing to the wider diffusion where that diffusion steps down.
-    """
-    half_contact = rule("licon.1") // 2
-    wide = strip(half, tech.NFET, second_w, x0, columns[:-1])
-    narrow = device.mos(tech.NFET, first_w, half.gate_l, 1)
-    shared = wide.columns[-1]
-    step = wide.x0 + wide.mos.width_nm
-    gate = step + rule("poly.4") + half_l(half)
-    column = gate + (wide.columns[-1] - wide.gates[-1])
-    end = column + half_contact + rule("licon.5a")
-    y0 = wide.y0
-
-    # narrow diffusion, its gate and its contacts
-    half.box(LAYER.DIFF, shared, y0, end, y0 + narrow.w_nm)
-    half.box(LAYER.POLY, gate - half_l(half), y0 - rule("poly.8"), gate + half_l(half), wide.top)
-    contacts = narrow.columns[-1].contacts
-    for c0, c1 in contacts:
-        half.box(LAYER.LICON1, column - half_contact, y0 + c0, column + half_contact, y0 + c1)
-    li0, li1 = narrow.columns[-1].li_y
-    half.box(LAYER.LI1, column - half_contact, y0 + li0, column + half_contact, y0 + li1, columns[-1])
-    half.diffusion.append((columns[-1], (end - gate - half_l(half)) * narrow.w_nm))
-    spans = [wide.li_span(k) for k in range(len(wide.columns))] + [(y0 + li0, y0 + li1)]
-    return Strip(wide.mos, x0, y0, wide.columns + [column], wide.gates + [gate], spans)
-
-
-def buffer_width(gate_l: float, second_w: float, first_w: float, columns: list[str]) -> int:
-    """Width of the buffer's diffusion, from a trial drawing at the origin."""
-    trial = Half(gate_l)
-    buffer_strip(trial, second_w, first_w, 0, columns)
-    return max(x1 for layer, x0, y0, x1, y1, net in trial.pieces if layer == LAYER.DIFF)
-
-
-def half_l(half: Half) -> int:
-    return snap(half.gate_l) // 2
 
 
 def gate_length(plan: CellPlan) -> float:
@@ -136,67 +76,6 @@ def gate_length(plan: CellPlan) -> float:
     return lengths[0]
 
 
-def gap_contact(half: Half, x: int, net: str) -> None:
-    """Contact a gate between the device rows, with a li1 pad that reaches the two latch tracks."""
-    contact = rule("licon.1")
-    half.box(LAYER.LICON1, x - contact // 2, GAP_CONTACT_Y, x + contact // 2, GAP_CONTACT_Y + contact)
-    npc = rule("licon.15")
-    half.box(LAYER.NPC, x - contact // 2 - npc, GAP_CONTACT_Y - npc, x + contact // 2 + npc,
-             GAP_CONTACT_Y + contact + npc)
-    half.box(LAYER.POLY, x - half_l(half), GAP_CONTACT_Y - rule("licon.8"), x + half_l(half),
-             GAP_CONTACT_Y + contact + rule("licon.8"))
-    half.box(LAYER.LI1, x - contact // 2, GAP_PAD_Y[0], x + contact // 2, GAP_PAD_Y[1], net)
-
-
-def nfet_gate_up(half: Half, strip_: Strip, x: int) -> None:
-    """Run an nfet gate up to its gap contact."""
-    half.box(LAYER.POLY, x - half_l(half), strip_.top, x + half_l(half),
-             GAP_CONTACT_Y + rule("licon.1") + rule("licon.8"))
-
-
-def shared_gate(half: Half, nfet: Strip, pfet: Strip, x: int) -> None:
-    """Join an nfet gate and the pfet gate above it through the gap."""
-    half.box(LAYER.POLY, x - half_l(half), nfet.top, x + half_l(half), pfet.y0)
-
-
-def top_contact(half: Half, pfet: Strip, x: int, net: str) -> None:
-    """Contact a pfet gate above its diffusion and drop li1 to the clock track."""
-    contact = rule("licon.1")
-    y = pfet.top + rule("licon.9")
-    half.box(LAYER.POLY, x - half_l(half), pfet.top, x + half_l(half), y + contact + rule("licon.8a"))
-    half.box(LAYER.LICON1, x - contact // 2, y, x + contact // 2, y + contact)
-    npc = rule("licon.15")
-    half.box(LAYER.NPC, x - contact // 2 - npc, y - npc, x + contact // 2 + npc, y + contact + npc)
-    half.box(LAYER.LI1, x - contact // 2, y - rule("li.5"), x + contact // 2,
-             track_y(CLOCK_TRACK) + rule("ct.1") // 2, net)
-
-
-def poly_bar(half: Half, x0: int, x1: int) -> None:
-    """Join two gates of one net in the gap."""
-    half.box(LAYER.POLY, x0 - half_l(half), GAP_CONTACT_Y - rule("licon.8"), x1 + half_l(half),
-             GAP_CONTACT_Y + rule("licon.1") + rule("licon.8"))
-
-
-def nearest_grid(x: int, low: int, high: int, taken: list[int]) -> int:
-    """The site centre nearest `x` within [low, high] that no other pin holds."""
-    pitch = snap(template.SITE_WIDTH)
-    first = snap(template.site_x(0))
-    candidates = [first + k * pitch for k in range(SITES) if low <= first + k * pitch <= high]
-    free = [c for c in candidates if all(abs(c - t) >= pitch for t in taken if t is not None)]
-    if not free:
-        raise GiselError(f"gisel_carry2_1: no free pin site between {low} and {high} nm")
-    return min(free, key=lambda c: (abs(c - x), c))
-
-
-def side_units(plan: CellPlan, prefix: str) -> list[Device]:
-    """Input unit devices of one side, from the latch outward."""
-    units = sorted((d for d in plan.devices if d.name.startswith(prefix) and d.name[len(prefix):].isdigit()),
-                   key=lambda d: int(d.name[len(prefix):]))
-    if not units:
-        raise GiselError(f"{plan.name}: no input units {prefix}0 and up")
-    return units
-
-
 def device_named(plan: CellPlan, name: str) -> Device:
     for candidate in plan.devices:
         if candidate.name == name:
@@ -204,271 +83,405 @@ def device_named(plan: CellPlan, name: str) -> Device:
     raise GiselError(f"{plan.name}: no device {name}")
 
 
-def draw_half(plan: CellPlan, gate_l: float, units: list[Device], nets: dict[str, str],
-              ports: list[str]) -> Half:
-    """One half in the left half's frame: tail and input units, buffer, cross-coupled pair beside the centre."""
-    half = Half(gate_l)
-    inner, latch, other, middle, out = (nets[key] for key in ("inner", "latch", "other", "middle", "out"))
-    tail = device_named(plan, "MTAIL")
-    cross = device_named(plan, "MNQ")
-    first_n, first_p = device_named(plan, "MNQB"), device_named(plan, "MPQB")
-    second_n, second_p = device_named(plan, "MNCO"), device_named(plan, "MPCO")
-    precharge, cross_p, inner_p = device_named(plan, "MRQ"), device_named(plan, "MPQ"), device_named(plan, "MRXN")
-    tail_fingers = tail.fingers // 2
-    if tail.fingers % 4 or cross.fingers != 2 or len(units) % 2 == 0:
-        raise GiselError(f"{plan.name}: the layout draws an even tail per half, two cross-coupled fingers "
-                         f"and an odd number of input units per side")
-    if first_n.w > second_n.w or first_n.fingers != 1 or second_p.fingers != 1 or first_p.fingers != 1:
-        raise GiselError(f"{plan.name}: the buffer nfets share one diffusion, the first inverter's no wider")
-    if precharge.w != cross_p.w:
-        raise GiselError(f"{plan.name}: the latch precharge and cross-coupled pfets share one diffusion")
-
-    # columns of the three nfet strips
-    chain_columns = ["T" if k % 2 == 0 else "VGND" for k in range(tail_fingers)] + ["T"]
-    chain_columns += [inner if k % 2 == 0 else "T" for k in range(len(units))]
-    buffer_columns = ["VGND" if k % 2 == 0 else out for k in range(second_n.fingers + 1)] + [middle]
-    cross_columns = [inner, latch, inner]
-
-    # place the strips from the centre outward
-    centre = snap(template.width_of(SITES)) // 2
-    widths = [device.mos(tech.NFET, cross.w, gate_l, len(cross_columns) - 1).width_nm,
-              buffer_width(gate_l, second_n.w, first_n.w, buffer_columns),
-              device.mos(tech.NFET, units[0].w, gate_l, len(chain_columns) - 1).width_nm]
-    cross_x = centre - BREAK // 2 - widths[0]
-    buffer_x = cross_x - BREAK - widths[1]
-    chain_x = buffer_x - BREAK - widths[2]
-    if chain_x < snap(template.DIFF_KEEPOUT):
-        raise GiselError(f"{plan.name}: the strips need {2 * (snap(template.DIFF_KEEPOUT) - chain_x)} nm more "
-                         f"than {SITES} sites give")
-    chain = strip(half, tech.NFET, units[0].w, chain_x, chain_columns)
-    buffer = buffer_strip(half, second_n.w, first_n.w, buffer_x, buffer_columns)
-    cross_n = strip(half, tech.NFET, cross.w, cross_x, cross_columns)
-    tail_gates = chain.gates[:tail_fingers]
-    unit_gates = list(reversed(chain.gates[tail_fingers:]))
-
-    # pfets over the nfets whose gates or columns they share
-    first = chain.mos.columns[0].centre
-    second_strip = strip(half, tech.PFET, second_p.w, buffer.columns[0] - first, ["VPWR", out])
-    pitch = chain.columns[1] - chain.columns[0]
-    first_strip = strip(half, tech.PFET, first_p.w, buffer.columns[-1] - pitch - first, ["VPWR", middle])
-    latch_p = strip(half, tech.PFET, cross_p.w, cross_n.columns[0] - first, ["VPWR", latch, "VPWR"])
-    inner_strip = strip(half, tech.PFET, inner_p.w, chain.columns[tail_fingers] - first, ["VPWR", inner])
-
-    # supplies and the tail node
-    li_half_rail = snap(template.LI1_RAIL_WIDTH) // 2
-    height = snap(template.ROW_HEIGHT)
-    tail_x = []
-    for nfet, columns in ((chain, chain_columns), (buffer, buffer_columns)):
-        for index, net in enumerate(columns):
-            if net == "VGND":
-                li_column(half, nfet.columns[index], -li_half_rail, nfet.li_span(index)[1], net)
-            elif net == "T":
-                li_column(half, nfet.columns[index], track_y(TAIL_TRACK) - rule("ct.1") // 2,
-                          nfet.li_span(index)[1], net)
-                tail_x.append(nfet.columns[index])
-    for pfet in (second_strip, first_strip, latch_p, inner_strip):
-        for index in range(0, len(pfet.columns), 2):
-            li_column(half, pfet.columns[index], pfet.li_span(index)[0], height + li_half_rail, "VPWR")
-    wire(half, "T", TAIL_TRACK, tail_x, reach=centre)
-
-    # inner node with its precharge pfet, and the latch node through the gap
-    inner_x = [chain.columns[k] for k, net in enumerate(chain_columns) if net == inner]
-    wire(half, inner, INNER_TRACK, inner_x + [cross_n.columns[0], cross_n.columns[2]])
-    li_column(half, inner_strip.columns[1], chain.li_span(tail_fingers + 1)[0], inner_strip.li_span(1)[1], inner)
-    li_column(half, cross_n.columns[1], cross_n.li_span(1)[0], latch_p.li_span(1)[1], latch)
-
-    # cross-coupled gates: the outer one shared with the cross-coupled pfet, the inner one under the precharge
-    shared_gate(half, cross_n, latch_p, cross_n.gates[0])
-    nfet_gate_up(half, cross_n, cross_n.gates[1])
-    for x in cross_n.gates:
-        gap_contact(half, x, other)
-    top_contact(half, latch_p, latch_p.gates[1], "CLK")
-    top_contact(half, inner_strip, inner_strip.gates[0], "CLK")
-
-    # tail gates joined in the gap, with the clock pin above
-    for x in tail_gates:
-        nfet_gate_up(half, chain, x)
-    poly_bar(half, tail_gates[0], tail_gates[-1])
-    gap_contact(half, tail_gates[-1], "CLK")
-    clock_x = nearest_grid(tail_gates[-1], 0, inner_strip.columns[0] - 2 * rule("li.1"), [])
-    half.pin("CLK", clock_x - rule("li.1") // 2, JOG_Y[0], clock_x + rule("li.1") // 2,
-             track_y(CLOCK_TRACK) + rule("ct.1") // 2)
-    half.box(LAYER.LI1, min(clock_x, tail_gates[-1]) - rule("li.1") // 2, JOG_Y[0],
-             max(clock_x, tail_gates[-1]) + rule("li.1") // 2, JOG_Y[1], "CLK")
-    wire(half, "CLK", CLOCK_TRACK, [clock_x, inner_strip.gates[0], latch_p.gates[1]], reach=centre)
-
-    # buffer: output inverter on the middle node, first inverter on the latch node
-    output_gates, first_gate = buffer.gates[:-1], buffer.gates[-1]
-    shared_gate(half, buffer, second_strip, output_gates[0])
-    for x in output_gates[1:]:
-        nfet_gate_up(half, buffer, x)
-    poly_bar(half, output_gates[0], output_gates[-1])
-    gap_contact(half, output_gates[0], middle)
-    li_column(half, output_gates[0], GAP_PAD_Y[0], track_y(MIDDLE_TRACK) + rule("ct.1") // 2 + rule("m1.4"), middle)
-    shared_gate(half, buffer, first_strip, first_gate)
-    gap_contact(half, first_gate, latch)
-    li_column(half, buffer.columns[-1], buffer.li_span(len(buffer_columns) - 1)[0], first_strip.li_span(1)[1], middle)
-    wire(half, middle, MIDDLE_TRACK, [output_gates[0], buffer.columns[-1]])
-
-    # output pin over the output column, widened onto the pin grid
-    x = buffer.columns[1]
-    track = nearest_grid(x, x - 2 * rule("li.1"), x + 2 * rule("li.1"), [])
-    half.pin(out, min(x, track) - rule("li.1") // 2, buffer.li_span(1)[0], max(x, track) + rule("li.1") // 2,
-             track_y(PIN_TOP_TRACK) + rule("ct.1") // 2 + rule("m1.4"))
-
-    inputs(half, chain, units, unit_gates, ports, inner_strip.columns[1] + rule("li.1"),
-           second_strip.columns[0] - rule("li.1"))
-    return half
+def numbered(plan: CellPlan, prefix: str) -> list[Device]:
+    """Devices named `prefix` and a number, in number order."""
+    found = sorted((d for d in plan.devices if d.name.startswith(prefix) and d.name[len(prefix):].isdigit()),
+                   key=lambda d: int(d.name[len(prefix):]))
+    if not found:
+        raise GiselError(f"{plan.name}: no devices {prefix}0 and up")
+    return found
 
 
-def inputs(half: Half, chain: Strip, units: list[Device], gates: list[int], ports: list[str], low: int,
-           high: int) -> None:
-    """Contact the input units and give every input port one pin in the pfet row."""
-    nets = [unit.gate for unit in units]
-    for x in gates:
-        nfet_gate_up(half, chain, x)
+def place(first: int, gaps: list[int]) -> list[int]:
+    """Gate centres from `first`, each the given gap after the one before."""
+    xs = [first]
+    for gap in gaps:
+        xs.append(xs[-1] + gap)
+    return xs
 
-    # pin sites, one per unit from the latch outward, clear of the pfets beside the input region
-    sites = []
-    margin = rule("li.1") + rule("li.3")
-    for x in gates:
-        try:
-            sites.append(nearest_grid(x, low + margin, high - margin, sites))
-        except GiselError:
-            sites.append(None)
 
-    # a port's first unit holds its pin; a neighbour of the same net joins it in poly
+def pad(row: Row, x: int, net: str) -> None:
+    """A gate contact between the device rows whose li1 pad covers both gap tracks."""
+    gate_contact(row, x, GAP_CONTACT_Y, row.l_nm, net, GAP_PAD_Y)
+
+
+def poly(row: Row, x0: int, y0: int, x1: int, y1: int) -> None:
+    row.box(LAYER.POLY, x0 - row.l_nm // 2, y0, x1 + row.l_nm // 2, y1)
+
+
+def gap_bar(row: Row, x0: int, x1: int) -> None:
+    """Join gates of one net in the gap, around their contact."""
+    poly(row, x0, GAP_CONTACT_Y - rule("licon.8a"), x1, GAP_CONTACT_Y + rule("licon.1") + rule("licon.8a"))
+
+
+def up_to_gap(row: Row, nfet: layout.Strip, x: int) -> None:
+    """Run an nfet gate up to its contact in the gap."""
+    poly(row, x, nfet.top, x, GAP_CONTACT_Y + rule("licon.1") + rule("licon.8a"))
+
+
+def top_contact(row: Row, pfet: layout.Strip, x: int, w_nm: int, net: str, track: int) -> None:
+    """Contact a pfet gate of width `w_nm` above the strip's widest finger and run li1 up to `track`."""
+    contact = rule("licon.1")
+    y = pfet.top + rule("licon.9")
+    row.box(LAYER.POLY, x - row.l_nm // 2, pfet.y0 + w_nm, x + row.l_nm // 2, y + contact + rule("licon.8a"))
+    row.box(LAYER.LICON1, x - contact // 2, y, x + contact // 2, y + contact)
+    npc = rule("licon.15")
+    row.box(LAYER.NPC, x - contact // 2 - npc, y - npc, x + contact // 2 + npc, y + contact + npc)
+    li_column(row, x, y - rule("li.5"), track_y(track) + rule("ct.1") // 2 + rule("m1.4"), net)
+
+
+def grid_sites(low: int, high: int) -> list[int]:
+    """Site centres from `low` to `high`, where pins may stand."""
+    return [x for x in (snap(template.site_x(k)) for k in range(SITES)) if low <= x <= high]
+
+
+def pin_site(x: int, taken: list[int]) -> int:
+    """The free site centre nearest `x`, at least a site from every pin already placed."""
+    pitch = snap(template.SITE_WIDTH)
+    free = [c for c in grid_sites(x - pitch, x + pitch) if all(abs(c - t) >= pitch for t in taken)]
+    if not free:
+        raise GiselError(f"gisel_carry2_1: no free pin site near {x} nm")
+    return min(free, key=lambda c: (abs(c - x), c))
+
+
+def strap(row: Row, net: str, xs: list[int]) -> None:
+    """Join units of one net that are no neighbours on met1 over the nfet row, each pad run down to it."""
+    for x in xs:
+        li_column(row, x, track_y(STRAP_TRACK) - rule("ct.1"), GAP_PAD_Y[0] + rule("li.1"), net)
+    wire(row, net, STRAP_TRACK, xs)
+
+
+def gate_pin(row: Row, x: int, net: str, taken: list[int], pin: bool = True) -> int:
+    """Bring a gate contacted in the gap to a li1 pin on the site grid, from the gap up to the top pin track."""
+    site = pin_site(x, taken)
+    taken.append(site)
+    half = rule("li.1") // 2
+    row.box(LAYER.LI1, min(x, site) - half, JOG_Y[0], max(x, site) + half, JOG_Y[1], net)
+    top = track_y(PIN_TOP_TRACK) + rule("ct.1") // 2 + rule("m1.4")
+    if pin:
+        row.pin(net, site - half, JOG_Y[0], site + half, top)
+    else:
+        row.box(LAYER.LI1, site - half, JOG_Y[0], site + half, top, net)
+    return site
+
+
+def draw_side(plan: CellPlan, key: str, nets: dict[str, str], pins: list[str]) -> Row:
+    """One side in the lower row's frame: tail, input units and latch in one strip, the buffer in another."""
+    l_nm = snap(gate_length(plan))
+    row = Row(plan.name, l_nm)
+    inner, latch, other, middle, out = (nets[name] for name in ("inner", "latch", "other", "middle", "out"))
+    units = numbered(plan, f"M{key}")
+    upper = numbered(plan, f"MU{key}")
+    cross = device_named(plan, f"MN{latch}")
+    first_n, first_p = device_named(plan, f"MN{middle}"), device_named(plan, f"MP{middle}")
+    second_n, second_p = device_named(plan, f"MN{out}"), device_named(plan, f"MP{out}")
+    precharge, cross_p, inner_p = (device_named(plan, f"MR{latch}"), device_named(plan, f"MP{latch}"),
+                                   device_named(plan, f"MR{inner}"))
+    pairs = len(upper)
+    if pairs % 2 or cross.fingers != 4 or second_n.fingers != 4 or first_p.fingers != 3 or first_n.fingers != 1:
+        raise GiselError(f"{plan.name}: the layout draws an even number of tail pairs, four cross-coupled and four "
+                         "output nfet fingers, one first-inverter nfet and three first-inverter pfets per side")
+    if precharge.w != cross_p.w or second_p.fingers != 1 or inner_p.fingers != 1:
+        raise GiselError(f"{plan.name}: the latch precharge and cross-coupled pfets share one width")
+
+    contacted = layout.contacted_pitch(l_nm)
+    series = l_nm + rule("poly.2")
+    end = layout.device.end_extension() + l_nm // 2
+
+    # tail pairs, then the input units from the outermost in, then the cross-coupled fingers
+    gate_nets, node_nets, gaps = [], ["T"], []
+    for index in range(pairs):
+        foot = f"F{key}{index}"
+        if index % 2 == 0:
+            gate_nets += ["EN", "CLK"]
+            node_nets += [foot, "VGND"]
+        else:
+            gate_nets += ["CLK", "EN"]
+            node_nets += [foot, "T"]
+        gaps += [series, contacted]
+    for index, unit in enumerate(reversed(units)):
+        gate_nets.append(unit.gate)
+        node_nets.append(inner if index % 2 == 0 else "T")
+        gaps.append(contacted)
+    for index in range(cross.fingers):
+        gate_nets.append(other)
+        node_nets.append(latch if index % 2 == 0 else inner)
+        gaps.append(contacted)
+    gaps.pop()
+    if node_nets[2 * pairs] != "T" or node_nets[-1] != inner:
+        raise GiselError(f"{plan.name}: the tail must end on T and the latch fingers on {inner}")
+    left = snap(template.DIFF_KEEPOUT)
+    main_gates = place(left + end, gaps)
+    main = layout.strip(row, tech.NFET, units[0].w, plan_l(plan), main_gates, node_nets,
+                        floating=tuple(f"F{key}{k}" for k in range(pairs)))
+
+    # buffer nfets: the first inverter's narrow finger next to the latch, then the output fingers
+    buffer_first = main_gates[-1] + 2 * end + STRIP_SPACE
+    step = l_nm + layout.device.end_extension() + rule("poly.4")
+    step_gap = max(contacted, ((step + 2 * tech.GRID_NM - 1) // (2 * tech.GRID_NM)) * 2 * tech.GRID_NM)
+    buffer_gates = place(buffer_first, [step_gap] + [contacted] * (second_n.fingers - 1))
+    buffer_nets = [middle, "VGND"] + [out if k % 2 == 0 else "VGND" for k in range(second_n.fingers)]
+    buffer = layout.strip(row, tech.NFET, [first_n.w] + [second_n.w] * second_n.fingers, plan_l(plan),
+                          buffer_gates, buffer_nets)
+    right = buffer_gates[-1] + end + snap(template.DIFF_KEEPOUT)
+    if right > snap(template.width_of(SITES)):
+        raise GiselError(f"{plan.name}: the nfet row needs {right} nm, more than {SITES} sites give")
+
+    columns = dict(enumerate(main.nodes))
+    tail_gates = main_gates[:2 * pairs]
+    unit_gates = main_gates[2 * pairs:2 * pairs + len(units)]
+    cross_gates = main_gates[2 * pairs + len(units):]
+    cross_columns = main.nodes[2 * pairs + len(units):]
+    near = cross_gates[2]
+    far = 2 * cross_gates[-1] - near
+
+    # pfets over the latch: inner precharge, latch precharge, cross-coupled, sharing the last gate's poly
+    precharge_gates = [cross_gates[0], cross_gates[2], cross_gates[3]]
+    latch_p = layout.strip(row, tech.PFET, [inner_p.w, precharge.w, cross_p.w], plan_l(plan), precharge_gates,
+                           [inner, "VPWR", latch, "VPWR"])
+
+    # pfets over the buffer: three first-inverter fingers, then the output pfet on an output nfet's gate
+    buffer_p_gates = [buffer_gates[0], buffer_gates[0] + contacted, buffer_gates[0] + 2 * contacted,
+                      buffer_gates[3]]
+    buffer_p = layout.strip(row, tech.PFET, [first_p.w] * 3 + [second_p.w], plan_l(plan), buffer_p_gates,
+                            [middle, "VPWR", middle, "VPWR", out])
+    layout.rails(row, [main, buffer, latch_p, buffer_p])
+
+    # tail node and inner node on met1 over the nfet row
+    tail_x = [x for k, x in columns.items() if node_nets[k] == "T"]
+    li_bottom = track_y(TAIL_TRACK) - rule("ct.1") // 2 - rule("m1.4")
+    for x in tail_x:
+        li_column(row, x, li_bottom, main.spans[main.nodes.index(x)][1], "T")
+    wire(row, "T", TAIL_TRACK, tail_x)
+    inner_x = [x for k, x in columns.items() if node_nets[k] == inner]
+    wire(row, inner, INNER_TRACK, inner_x)
+    row.landings["T"] = tail_x
+
+    # tail gates: each pair of EN fingers around a T column and of CLK fingers around a VGND column
+    enable_x, clock_x = [], []
+    for k in range(1, 2 * pairs - 1, 2):
+        a, b = tail_gates[k], tail_gates[k + 1]
+        net = gate_nets[k]
+        up_to_gap(row, main, a)
+        up_to_gap(row, main, b)
+        gap_bar(row, a, b)
+        pad(row, a, net)
+        (enable_x if net == "EN" else clock_x).append(a)
+        if net == "CLK":
+            li_column(row, a, GAP_PAD_Y[0], track_y(CLOCK_TRACK) + rule("ct.1") // 2 + rule("m1.4"), net)
+    for x in (tail_gates[0], tail_gates[-1]):
+        up_to_gap(row, main, x)
+        pad(row, x, gate_nets[tail_gates.index(x)])
+        (enable_x if gate_nets[tail_gates.index(x)] == "EN" else clock_x).append(x)
+    enable_x.sort()
+    clock_x.sort()
+    wire(row, "EN", ENABLE_TRACK, enable_x)
+    wire(row, "CLK", CLOCK_TRACK, clock_x)
+    row.landings["EN"] = enable_x
+    row.landings["CLK"] = clock_x
+
+    # clock and enable pins over the tail, and the clock carried on to the precharge pfets
+    taken = []
+    gate_pin(row, enable_x[1], "EN", taken, pin="EN" in pins)
+    clock_pin = gate_pin(row, clock_x[-1], "CLK", taken, pin="CLK" in pins)
+    li_column(row, clock_pin, JOG_Y[0], track_y(PRECHARGE_TRACK) + rule("ct.1") // 2 + rule("m1.4"), "CLK")
+    for x, w in zip(precharge_gates[:2], (inner_p.w, precharge.w)):
+        top_contact(row, latch_p, x, snap(w), "CLK", PRECHARGE_TRACK)
+    # the precharge clock runs on past both latch risers, so that each latch wire crosses it the same way
+    wire(row, "CLK", PRECHARGE_TRACK, [clock_pin] + precharge_gates[:2], reach=far)
+
+    # input units: neighbours of one net join in poly, and each net gets one pin over the units
+    unit_nets = [gate_nets[2 * pairs + k] for k in range(len(units))]
+    for x in unit_gates:
+        up_to_gap(row, main, x)
     home = {}
-    for index, net in enumerate(nets):
-        if net not in home:
-            home[net] = index
-    straps = []
-    for index, net in enumerate(nets):
-        x = gates[index]
-        first = home[net]
-        if first == index:
-            if sites[index] is None:
-                raise GiselError(f"gisel_carry2_1: no pin site for {net}")
-            gap_contact(half, x, net)
-            pin_x = sites[index]
-            half.box(LAYER.LI1, min(x, pin_x) - rule("li.1") // 2, JOG_Y[0], max(x, pin_x) + rule("li.1") // 2,
-                     JOG_Y[1], net)
-            half.pin(net, pin_x - rule("li.1") // 2, JOG_Y[0], pin_x + rule("li.1") // 2,
-                     track_y(PIN_TOP_TRACK) + rule("ct.1") // 2 + rule("m1.4"))
-        elif all(nets[k] == net for k in range(first, index + 1)):
-            poly_bar(half, min(x, gates[first]), max(x, gates[first]))
+    index = 0
+    while index < len(unit_nets):
+        net = unit_nets[index]
+        last = index
+        while last + 1 < len(unit_nets) and unit_nets[last + 1] == net:
+            last += 1
+        x = unit_gates[index]
+        if last > index:
+            gap_bar(row, x, unit_gates[last])
+        pad(row, x, net)
+        if net in home:
+            strap(row, net, [home[net], x])
         else:
-            gap_contact(half, x, net)
-            straps.append((net, x, gates[first]))
+            home[net] = x
+            gate_pin(row, x, net, taken, pin=net in pins)
+        index = last + 1
 
-    # ports with no unit keep a pin of their own on a free site
-    spare = [sites[k] for k, net in enumerate(nets) if home[net] != k and sites[k] is not None]
-    for port in ports:
-        if port in home:
+    # a port whose units all went to another port keeps a pin on a free site over the units
+    for net in pins:
+        if net in home or net in ("CLK", "EN", out):
             continue
+        spare = [site for site in grid_sites(unit_gates[0], unit_gates[-1])
+                 if all(abs(site - t) >= snap(template.SITE_WIDTH) for t in taken)]
         if not spare:
-            raise GiselError(f"gisel_carry2_1: no free pin site for {port}")
-        pin_x = spare.pop(0)
-        half.pin(port, pin_x - rule("li.1") // 2, STUB_BOTTOM, pin_x + rule("li.1") // 2,
-                 track_y(PIN_TOP_TRACK) + rule("ct.1") // 2 + rule("m1.4"))
+            raise GiselError(f"{plan.name}: no free pin site for {net}")
+        taken.append(spare[0])
+        row.pin(net, spare[0] - rule("li.1") // 2, JOG_Y[0], spare[0] + rule("li.1") // 2,
+                track_y(PIN_TOP_TRACK) + rule("ct.1") // 2 + rule("m1.4"))
 
-    # units that are no neighbour of their port's first unit are strapped to it in met1
-    used = {track: [] for track in LATCH_TRACKS.values()}
-    for net, x, target in straps:
-        span = (min(x, target), max(x, target))
-        for track, taken in used.items():
-            if all(span[1] + 3 * rule("ct.1") < a or b + 3 * rule("ct.1") < span[0] for a, b in taken):
-                taken.append(span)
-                wire(half, net, track, [x, target])
-                break
-        else:
-            raise GiselError(f"gisel_carry2_1: no track left to strap {net}")
+    # cross-coupled gates joined under the nfet row; the last one shares its poly with the cross-coupled pfet
+    poly(row, cross_gates[0], BOTTOM_BAR_Y[0], cross_gates[-1], BOTTOM_BAR_Y[1])
+    for x in cross_gates:
+        poly(row, x, BOTTOM_BAR_Y[0], x, main.y0)
+    poly(row, cross_gates[-1], main.top, cross_gates[-1], latch_p.y0)
+    pad(row, cross_gates[-1], other)
+    mcons(row, OTHER_TRACKS[0], [cross_gates[-1]])
+    along, across = rule("ct.1") // 2 + rule("m1.5"), rule("ct.1") // 2 + rule("m1.4")
+    row.box(LAYER.MET1, cross_gates[-1] - along, track_y(OTHER_TRACKS[0]) - across, cross_gates[-1] + along,
+            track_y(OTHER_TRACKS[1]) + across, other)
+
+    # latch node: its nfet columns up to the gap, its pfet column down to the nfet one
+    latch_columns = [x for x in cross_columns if node_nets[main.nodes.index(x)] == latch]
+    for x in latch_columns:
+        span = main.spans[main.nodes.index(x)]
+        li_column(row, x, span[0], GAP_PAD_Y[1], latch)
+    pfet_latch = latch_p.nodes[2]
+    li_column(row, pfet_latch, GAP_PAD_Y[0],
+              max(latch_p.spans[2][1], track_y(LATCH_TRACK) + rule("ct.1") // 2 + rule("m1.4")), latch)
+    inner_column = latch_p.nodes[0]
+    li_column(row, inner_column, main.spans[main.nodes.index(inner_column)][0], latch_p.spans[0][1], inner)
+
+    # buffer: first inverter gates on the latch node, output gates on the middle node
+    poly(row, buffer_gates[0], buffer.y0 + snap(first_n.w), buffer_gates[0],
+         GAP_CONTACT_Y + rule("licon.1") + rule("licon.8a"))
+    poly(row, buffer_p_gates[0], GAP_CONTACT_Y - rule("licon.8a"), buffer_p_gates[0], buffer_p.y0)
+    poly(row, buffer_p_gates[0], buffer_p.y0 - rule("poly.8") - 2 * l_nm // 5, buffer_p_gates[2],
+         buffer_p.y0 - rule("poly.8"))
+    pad(row, buffer_gates[0], latch)
+    poly(row, buffer_gates[1], BOTTOM_BAR_Y[0], buffer_gates[-1], BOTTOM_BAR_Y[1])
+    for x in buffer_gates[1:]:
+        poly(row, x, BOTTOM_BAR_Y[0], x, buffer.y0)
+    poly(row, buffer_gates[3], buffer.top, buffer_gates[3], buffer_p.y0)
+    pad(row, buffer_gates[3], middle)
+    li_column(row, buffer.nodes[0], buffer.spans[0][0], buffer_p.spans[0][1], middle)
+    li_column(row, buffer_p.nodes[2], track_y(MIDDLE_TRACK) - rule("ct.1"), buffer_p.spans[2][1], middle)
+    wire(row, middle, MIDDLE_TRACK, [buffer.nodes[0], buffer_p.nodes[2], buffer_gates[3]])
+
+    # latch wires: the nfet columns below the gap, the pfet and the first inverter above it
+    wire(row, latch, LATCH_LOW_TRACK, latch_columns)
+    li_column(row, buffer_gates[0], GAP_PAD_Y[0], track_y(LATCH_TRACK) + rule("ct.1") // 2 + rule("m1.4"), latch)
+    wire(row, latch, LATCH_TRACK, [pfet_latch, buffer_gates[0]], reach=far)
+    wire(row, latch, LATCH_TRACK, [pfet_latch], reach=near)
+
+    # output: both output columns joined on met1, and the pin on the one under the output pfet
+    out_x = [buffer.nodes[k] for k, net in enumerate(buffer_nets) if net == out]
+    output = buffer_p.nodes[-1]
+    if output not in out_x:
+        raise GiselError(f"{plan.name}: the output pfet does not stand over an output column")
+    for x in out_x:
+        if x != output:
+            li_column(row, x, buffer.spans[buffer.nodes.index(x)][0], buffer.spans[buffer.nodes.index(x)][1], out)
+    wire(row, out, OUTPUT_TRACK, out_x)
+    x0, x1 = layout.on_track(output - rule("li.1") // 2, output + rule("li.1") // 2)
+    bottom = buffer.spans[buffer.nodes.index(output)][0]
+    if out in pins:
+        row.pin(out, x0, bottom, x1, buffer_p.spans[len(buffer_p.nodes) - 1][1])
+    else:
+        row.box(LAYER.LI1, x0, bottom, x1, buffer_p.spans[len(buffer_p.nodes) - 1][1], out)
+
+    # where the latch wires change rows
+    row.landings["latch"] = [near, far]
+    row.landings["other"] = [cross_gates[-1]]
+    row.landings["keepout"] = [min(latch_columns[0], near), max(far, buffer_gates[0])]
+    missing = [name for name in pins if name not in {drawn[0] for drawn in row.pins}]
+    if missing:
+        raise GiselError(f"{plan.name}: no pin drawn for {', '.join(missing)}")
+    return row
 
 
-def emit(canvas: Canvas, plan: CellPlan, half: Half, mirror: bool) -> None:
-    width = canvas.width_nm
-    for layer, x0, y0, x1, y1, net in half.pieces:
-        if mirror:
-            x0, x1 = width - x1, width - x0
+def plan_l(plan: CellPlan) -> float:
+    return gate_length(plan)
+
+
+def emit(canvas: Canvas, plan: CellPlan, row: Row, upper: bool) -> None:
+    height = snap(template.DOUBLE_ROW_HEIGHT)
+    for layer, x0, y0, x1, y1, net in row.pieces:
+        if upper:
+            y0, y1 = height - y1, height - y0
         canvas.box(layer, x0, y0, x1, y1, net)
-    for net, area in half.diffusion:
+    for net, area in row.diffusion_nm2.items():
         canvas.diffusion_nm2[net] = canvas.diffusion_nm2.get(net, 0) + area
-    for name, x0, y0, x1, y1 in half.pins:
-        if mirror:
-            x0, x1 = width - x1, width - x0
+    for name, x0, y0, x1, y1 in row.pins:
+        if upper:
+            y0, y1 = height - y1, height - y0
         canvas.pin(plan.port(name), x0, y0, x1, y1)
 
 
+def via(canvas: Canvas, x: int, y: int) -> None:
+    """A via1 with its met1 and met2 pads."""
+    size = rule("via.1a")
+    canvas.box(LAYER.VIA, x - size // 2, y - size // 2, x + size // 2, y + size // 2)
+    m1x, m1y = size // 2 + rule("via.5a"), size // 2 + rule("via.4a")
+    canvas.box(LAYER.MET1, x - m1x, y - m1y, x + m1x, y + m1y)
+    m2 = size // 2 + rule("m2.5")
+    canvas.box(LAYER.MET2, x - m2, y - m2, x + m2, y + m2)
+
+
+def met2(canvas: Canvas, net: str, x0: int, y0: int, x1: int, y1: int) -> None:
+    """A met2 wire between two points, vertical or horizontal, as wide as a via pad."""
+    half = rule("via.1a") // 2 + rule("m2.5")
+    canvas.box(LAYER.MET2, min(x0, x1) - half, min(y0, y1) - half, max(x0, x1) + half, max(y0, y1) + half, net)
+
+
+def riser(canvas: Canvas, net: str, x: int, track: int) -> None:
+    """Join a net on `track` of the lower row to its image in the upper row with a straight met2 wire."""
+    low = track_y(track)
+    high = snap(template.DOUBLE_ROW_HEIGHT) - low
+    via(canvas, x, low)
+    via(canvas, x, high)
+    met2(canvas, net, x, low, x, high)
+
+
 def draw(plan: CellPlan) -> Canvas:
-    gate_l = gate_length(plan)
     canvas = Canvas(plan.name, plan.width_nm)
     draw_row(canvas, plan)
-    draw_well_pins(canvas)
-    width = canvas.width_nm
-    complement = [port.name for port in plan.inputs if port.name.endswith("_N")]
-    true = [port.name for port in plan.inputs if not port.name.endswith("_N") and port.name != "CLK"]
-    left = draw_half(plan, gate_l, side_units(plan, "MC"), LEFT, complement)
-    right = draw_half(plan, gate_l, side_units(plan, "MT"), RIGHT, true)
-    emit(canvas, plan, left, mirror=False)
-    emit(canvas, plan, right, mirror=True)
+    draw_well_pins(canvas, plan.rows)
+    sides = {}
+    for name, upper in (("true", False), ("complement", True)):
+        nets = SIDE_NETS[name]
+        data = [port.name for port in plan.inputs if port.name not in ("CLK", "EN")]
+        pins = [name for name in data if name.endswith("_N") == upper] + [nets["out"]]
+        if not upper:
+            pins += ["CLK", "EN"]
+        sides[name] = draw_side(plan, nets["key"], nets, pins)
+        emit(canvas, plan, sides[name], upper)
+    lower = sides["true"]
 
-    # cross-coupling: each latch node on the lower gap track in its own half and the upper one in the other
-    drops = {("Q", False): [], ("QN", False): [], ("Q", True): [], ("QN", True): []}
-    for half, mirror in ((left, False), (right, True)):
-        for layer, x0, y0, x1, y1, net in half.pieces:
-            if layer == LAYER.LI1 and net in ("Q", "QN") and y0 <= GAP_PAD_Y[0] and y1 >= GAP_PAD_Y[1]:
-                x = (x0 + x1) // 2
-                drops[(net, mirror)].append(width - x if mirror else x)
-    cross_latch(canvas, width // 2, drops)
+    # tail, clock and enable joined across the middle rail
+    tails = lower.landings["T"]
+    riser(canvas, "T", tails[1], TAIL_TRACK)
+    riser(canvas, "EN", lower.landings["EN"][2], ENABLE_TRACK)
+    riser(canvas, "CLK", lower.landings["CLK"][0], CLOCK_TRACK)
+
+    # latch wires: the lower row's latch (QN) rises from the far landing to the upper row's gates, and the upper
+    # row's latch (Q) falls from the near landing to the lower row's gates
+    height = snap(template.DOUBLE_ROW_HEIGHT)
+    near, far = lower.landings["latch"]
+    middle = lower.landings["other"][0]
+    low_turn = track_y(CROSSING_TRACK)
+    high_turn = height - low_turn
+    latch_y, other_y = track_y(LATCH_TRACK), track_y(OTHER_TRACKS[1])
+    for x, y in ((far, latch_y), (middle, height - other_y), (near, height - latch_y), (middle, other_y)):
+        via(canvas, x, y)
+    met2(canvas, "QN", far, latch_y, far, high_turn)
+    met2(canvas, "QN", far, high_turn, middle, high_turn)
+    met2(canvas, "QN", middle, high_turn, middle, height - other_y)
+    met2(canvas, "Q", near, height - latch_y, near, low_turn)
+    met2(canvas, "Q", near, low_turn, middle, low_turn)
+    met2(canvas, "Q", middle, low_turn, middle, other_y)
 
     # keep routing off and beside the latch wires
-    low = min(min(xs) for xs in drops.values()) - snap(template.SITE_WIDTH)
-    high = max(max(xs) for xs in drops.values()) + snap(template.SITE_WIDTH)
-    canvas.keepout("met1", low, track_y(min(LATCH_TRACKS.values()) - 1) - rule("m1.1"), high,
-                   track_y(max(LATCH_TRACKS.values()) + 1) + rule("m1.1"))
-    canvas.keepout("met2", low, 0, high, snap(template.ROW_HEIGHT))
+    low, high = lower.landings["keepout"]
+    low -= snap(template.SITE_WIDTH)
+    high += snap(template.SITE_WIDTH)
+    bottom = track_y(LATCH_LOW_TRACK - 1) - rule("m1.1")
+    top = track_y(LATCH_TRACK + 1) + rule("m1.1")
+    canvas.keepout("met1", low, bottom, high, top)
+    canvas.keepout("met1", low, height - top, high, height - bottom)
+    canvas.keepout("met2", low, bottom, high, height - bottom)
     return canvas
-
-
-def cross_latch(canvas: Canvas, centre: int, drops: dict) -> None:
-    """Wire both latch nodes across the centre so that each spends one half on each gap track.
-
-    Q steps up in met1 just left of the centre, and QN bridges over that step in met2, so the two
-    wires see the same neighbours except over the short crossing.
-    """
-    lower, upper = LATCH_TRACKS["Q"], LATCH_TRACKS["QN"]
-    half_contact = rule("ct.1") // 2
-    along = half_contact + rule("m1.5")
-    across = half_contact + rule("m1.4")
-    space = rule("m1.2")
-    step = (centre - 355, centre - 125)
-
-    # Q: lower track on the left, step, upper track on the right
-    left_q, right_q = drops[("Q", False)], drops[("Q", True)]
-    canvas.box(LAYER.MET1, min(left_q) - along, track_y(lower) - across, step[1], track_y(lower) + across, "Q")
-    canvas.box(LAYER.MET1, step[0], track_y(lower) - across, step[1], track_y(upper) + across, "Q")
-    canvas.box(LAYER.MET1, step[0], track_y(upper) - across, max(right_q) + along, track_y(upper) + across, "Q")
-
-    # QN: upper track on the left, bridge in met2 over the step, lower track on the right
-    left_qn, right_qn = drops[("QN", False)], drops[("QN", True)]
-    via = rule("via.1a")
-    pad_x = via // 2 + rule("via.5a")
-    pad_y = via // 2 + rule("via.4a")
-    up_x = step[0] - space - pad_x
-    down_x = step[1] + space + pad_x
-    up_y = track_y(lower) + across + space + pad_y
-    down_y = track_y(upper) - across - space - pad_y
-    canvas.box(LAYER.MET1, min(left_qn) - along, track_y(upper) - across, up_x + pad_x, track_y(upper) + across, "QN")
-    canvas.box(LAYER.MET1, up_x - pad_x, up_y - pad_y, up_x + pad_x, up_y + pad_y, "QN")
-    canvas.box(LAYER.MET1, down_x - pad_x, down_y - pad_y, down_x + pad_x, down_y + pad_y, "QN")
-    canvas.box(LAYER.MET1, down_x - pad_x, track_y(lower) - across, max(right_qn) + along, track_y(lower) + across,
-               "QN")
-    for x, y in ((up_x, up_y), (down_x, down_y)):
-        canvas.box(LAYER.VIA, x - via // 2, y - via // 2, x + via // 2, y + via // 2)
-    metal2 = via // 2 + rule("m2.5")
-    canvas.box(LAYER.MET2, up_x - metal2, up_y - metal2, down_x + metal2, up_y + metal2, "QN")
-    canvas.box(LAYER.MET2, down_x - metal2, down_y - metal2, down_x + metal2, up_y + metal2, "QN")
-
-    # drop to every li1 pad and column of the latch nodes
-    for (net, mirror), xs in drops.items():
-        mcons(canvas, lower if (net == "Q") != mirror else upper, xs)

@@ -10,6 +10,7 @@ from gisel.device import box, snap
 from gisel.tech import LAYER, GiselError
 
 ROUTING_LAYERS = {"li1": LAYER.LI1, "met1": LAYER.MET1, "met2": LAYER.MET2}
+IMPLANT_LAYERS = {"psdm": LAYER.PSDM, "nsdm": LAYER.NSDM}
 
 
 @dataclass(frozen=True)
@@ -42,12 +43,16 @@ class Shape:
 
 @dataclass(frozen=True)
 class Clocked:
-    """A cell that samples `next_state` at the rising `clock` and holds both outputs high while `clear` is true."""
+    """A cell that samples `next_state` at the rising `clock` and holds both outputs high while `clear` is true.
+
+    With an `enable`, the cell samples when `clock` and `enable` are both high, at the later of their rises.
+    """
 
     clock: str
     next_state: str
     clear: str
     outputs: dict[str, str]
+    enable: str | None = None
 
 
 @dataclass
@@ -117,6 +122,7 @@ class CellPlan:
     drive: int = 1
     clocked: Clocked | None = None
     legal: str | None = None
+    rows: int = 1
 
     @property
     def width(self) -> float:
@@ -125,6 +131,11 @@ class CellPlan:
     @property
     def width_nm(self) -> int:
         return snap(self.width)
+
+    @property
+    def height(self) -> float:
+        """Height in um: one row, or two for a cell on the double-height site."""
+        return template.frame(self.rows).height
 
     @property
     def inputs(self) -> list[Port]:
@@ -166,47 +177,57 @@ VPB = Port("VPB", "inout", "power", "nwell")
 
 
 def draw_row(canvas: Canvas, plan: CellPlan, tap: bool = False) -> None:
-    """Draw the template's wells, thick oxide, implants, rails and boundary across the cell."""
+    """Draw the template's wells, thick oxide, implants, rails and boundary across a cell of one or two rows."""
+    frame = template.frame(plan.rows)
+    if tap and plan.rows != 1:
+        raise GiselError(f"{plan.name}: the template has no tap strips for a cell of {plan.rows} rows")
     width = canvas.width_nm
     overhang = snap(template.WELL_OVERHANG_X)
-    height = snap(template.ROW_HEIGHT)
+    height = snap(frame.height)
 
     # wells and thick oxide
-    box(canvas.component, LAYER.NWELL, -overhang, snap(template.NWELL_Y[0]), width + overhang,
-        snap(template.NWELL_Y[1]))
-    box(canvas.component, LAYER.HVI, -overhang, snap(template.HVI_Y[0]), width + overhang, snap(template.HVI_Y[1]))
-    box(canvas.component, LAYER.HVNTM, 0, snap(template.HVNTM_Y[0]), width, snap(template.HVNTM_Y[1]))
+    box(canvas.component, LAYER.NWELL, -overhang, snap(frame.nwell[0]), width + overhang, snap(frame.nwell[1]))
+    box(canvas.component, LAYER.HVI, -overhang, snap(frame.hvi[0]), width + overhang, snap(frame.hvi[1]))
+    for low, high in frame.hvntm:
+        box(canvas.component, LAYER.HVNTM, 0, snap(low), width, snap(high))
 
-    # implants
-    box(canvas.component, LAYER.PSDM, 0, snap(template.PSDM_BOTTOM_Y[0]), width, snap(template.PSDM_BOTTOM_Y[1]))
-    box(canvas.component, LAYER.NSDM, 0, snap(template.NSDM_Y[0]), width, snap(template.NSDM_Y[1]))
+    # implants, with nsdm around the n-tap of a tap cell
+    implants = list(frame.implants)
     if tap:
-        box(canvas.component, LAYER.PSDM, 0, snap(template.PSDM_TOP_Y[0]), width, snap(template.TAP_NSDM_Y[0]))
-        box(canvas.component, LAYER.NSDM, 0, snap(template.TAP_NSDM_Y[0]), width, snap(template.TAP_NSDM_Y[1]))
-        box(canvas.component, LAYER.PSDM, 0, snap(template.TAP_NSDM_Y[1]), width, snap(template.PSDM_TOP_Y[1]))
-    else:
-        box(canvas.component, LAYER.PSDM, 0, snap(template.PSDM_TOP_Y[0]), width, snap(template.PSDM_TOP_Y[1]))
+        implants[-1:] = [("psdm", (template.PSDM_TOP_Y[0], template.TAP_NSDM_Y[0])), ("nsdm", template.TAP_NSDM_Y),
+                         ("psdm", (template.TAP_NSDM_Y[1], template.PSDM_TOP_Y[1]))]
+    for layer, (low, high) in implants:
+        box(canvas.component, IMPLANT_LAYERS[layer], 0, snap(low), width, snap(high))
 
     # rails on li1 and met1, stitched at every site centre
     li_half = snap(template.LI1_RAIL_WIDTH) // 2
     met_half = snap(template.MET1_RAIL_WIDTH) // 2
     contact_half = tech.rule("ct.1") // 2
-    for net, y in (("VGND", 0), ("VPWR", height)):
+    for net, rail_y in frame.rails:
+        y = snap(rail_y)
         canvas.box(LAYER.LI1, 0, y - li_half, width, y + li_half, net)
         canvas.box(LAYER.MET1, 0, y - met_half, width, y + met_half, net)
         for site in range(plan.sites):
             x = snap(template.site_x(site))
             box(canvas.component, LAYER.MCON, x - contact_half, y - contact_half, x + contact_half,
                 y + contact_half)
-        canvas.pin(VGND if net == "VGND" else VPWR, 0, y - met_half, width, y + met_half)
+        port = VGND if net == "VGND" else VPWR
+        canvas.pin(port, 0, y - met_half, width, y + met_half)
+
+        # label a second rail of one net too, because the row above joins the two and extraction must see both
+        if len(canvas.pins[port.name]) > 1:
+            canvas.component.add_label(port.name, position=(device.um(width // 2), device.um(y)),
+                                       layer=tech.PIN_LAYERS[port.layer][1])
 
     box(canvas.component, LAYER.PR_BOUNDARY, 0, 0, width, height)
 
 
-def draw_well_pins(canvas: Canvas) -> None:
-    """Label the n-well VPB and the substrate VNB at the first site, as tapless cells need."""
+def draw_well_pins(canvas: Canvas, rows: int = 1) -> None:
+    """Label the substrate VNB on the bottom rail and the n-well VPB on the first VPWR rail, as tapless cells need."""
+    rails = template.frame(rows).rails
     half = tech.rule("ct.1") // 2
     x = snap(template.site_x(0))
-    canvas.pin(VNB, x - half, -half, x + half, half)
-    top = snap(template.ROW_HEIGHT)
-    canvas.pin(VPB, x - half, top - half, x + half, top + half)
+    ground = snap(next(y for net, y in rails if net == "VGND"))
+    canvas.pin(VNB, x - half, ground - half, x + half, ground + half)
+    power = snap(next(y for net, y in rails if net == "VPWR"))
+    canvas.pin(VPB, x - half, power - half, x + half, power + half)

@@ -114,7 +114,12 @@ class ChargeRun:
 
 @dataclass(frozen=True)
 class ConstraintDeck:
-    """Searches of one pin pair against the clock, run by the control script until each bracket closes."""
+    """Searches of one pin pair against a clock pin, run by the control script until each bracket closes.
+
+    With `ramped`, that clock pin of the state rises from a precharged start before each search's window and is
+    held low in the charge runs. With `split`, a setup search starts from both pins of the pair high, as a stage's
+    carry pair rests after precharge, and only the pin that must end low falls at the data edge.
+    """
 
     cell: str
     corner: Corner
@@ -132,6 +137,8 @@ class ConstraintDeck:
     charges: tuple[ChargeRun, ...] = ()
     limit: int = decks.MAX_TRANSIENTS
     step: decks.Step = decks.STEP
+    ramped: str = ""
+    split: bool = False
 
     def __post_init__(self):
         if self.limit > decks.MAX_TRANSIENTS:
@@ -151,6 +158,13 @@ class ConstraintDeck:
                 raise GiselError(f"search {search.key} may stop at its guess, so it must start from an earlier "
                                  "search")
             search.levels(self.pin)
+            if self.ramped and dict(search.state).get(self.ramped) != 1:
+                raise GiselError(f"search {search.key} does not hold {self.ramped} high, which rises before it")
+
+    @property
+    def origin_ns(self) -> float:
+        """The earliest time of a search's edges."""
+        return decks.START_NS + (decks.held_lead_ns() if self.ramped else 0.0)
 
     @property
     def folder(self) -> str:
@@ -177,7 +191,7 @@ def number(value: float) -> str:
 def header(deck: ConstraintDeck) -> list[str]:
     """The cell with the clock, the pin pair and every other data pin low, which each run alters."""
     lines = decks.opening(deck, [f".param vdd={number(deck.corner.vdd)}"])
-    lines += decks.sources(deck.inputs, (deck.clock, deck.pin, deck.companion))
+    lines += decks.sources(deck.inputs, (deck.clock, deck.pin, deck.companion, deck.ramped))
 
     # equal loads on both outputs
     for port in deck.outputs:
@@ -186,18 +200,28 @@ def header(deck: ConstraintDeck) -> list[str]:
     return lines
 
 
-def set_levels(deck: ConstraintDeck, state: State) -> list[str]:
-    return [decks.hold(name, value * deck.corner.vdd) for name, value in state
-            if name not in (deck.pin, deck.companion)]
+def set_levels(deck: ConstraintDeck, state: State, ramp: bool = True) -> list[str]:
+    """Hold every pin of the state but the pair at its level; the ramped clock pin rises to its level from the start,
+    or stays low without `ramp`."""
+    lines = [decks.hold(name, value * deck.corner.vdd) for name, value in state
+             if name not in (deck.pin, deck.companion, deck.ramped)]
+    if deck.ramped:
+        level = number(dict(state)[deck.ramped] * deck.corner.vdd if ramp else 0)
+        end = decks.START_NS + ramp_ns(decks.CLOCK_SLEW_NS)
+        lines.append(decks.drive(deck.ramped, [("0", "0"), (decks.seconds(decks.START_NS), "0"),
+                                               (decks.seconds(end), level)]))
+    return lines
 
 
-def edge_lines(deck: ConstraintDeck, times: tuple[str, str, str, str], before: int, after: int) -> list[str]:
+def edge_lines(deck: ConstraintDeck, times: tuple[str, str, str, str], before: int, after: int,
+               split: bool = False) -> list[str]:
     """The clock ramp between the first two times and the pin pair's edge between the last two, in s, each a number
-    or a control variable."""
+    or a control variable. With `split`, both pins start high and only the one that ends low moves."""
     vdd = deck.corner.vdd
     clock_start, clock_end, data_start, data_end = times
     lines = [decks.drive(deck.clock, [("0", "0"), (clock_start, "0"), (clock_end, number(vdd))])]
-    for name, first, last in ((deck.pin, before, after), (deck.companion, 1 - before, 1 - after)):
+    starts = (1, 1) if split else (before, 1 - before)
+    for name, first, last in ((deck.pin, starts[0], after), (deck.companion, starts[1], 1 - after)):
         lines.append(decks.drive(name, [("0", number(first * vdd)), (data_start, number(first * vdd)),
                                         (data_end, number(last * vdd))]))
     return lines
@@ -213,7 +237,7 @@ def charge_lines(deck: ConstraintDeck, run: ChargeRun) -> list[str]:
     times = (decks.seconds(clock - ramp / 2), decks.seconds(clock + ramp / 2), decks.seconds(begin),
              decks.seconds(begin + ramp))
     lines = [f"* charge run {run.key}"]
-    lines += set_levels(deck, run.state)
+    lines += set_levels(deck, run.state, ramp=False)
     lines += edge_lines(deck, times, before, after)
     lines += [deck.step.tran(f"{number(end + TAIL_NS)}n"),
               f"meas tran q_pin integ i(v{deck.pin.lower()}) from={number(begin)}n to={number(end)}n",
@@ -265,12 +289,12 @@ def search_lines(deck: ConstraintDeck, index: int, search: Search, vdd: float) -
               "    break",
               "  end",
 
-              # start the clock ramp late enough that the data edge begins after START_NS
+              # start the clock ramp late enough that the data edge begins after the origin
               f"  let s_lead = {number(rampd / 2)} {'+' if search.side < 0 else '-'} s_trial / 1000",
               f"  if s_lead < {number(rampc / 2)}",
               f"    let s_lead = {number(rampc / 2)}",
               "  end",
-              f"  let s_clock = {number(decks.START_NS)} + s_lead",
+              f"  let s_clock = {number(deck.origin_ns)} + s_lead",
               f"  let s_measure = (s_clock + {number(rampc / 2 + SETTLE_NS)}) * 1e-9",
               f"  let s_stop = s_measure + {number(TAIL_NS)}e-9",
               f"  let s_cross = s_clock {'-' if search.side < 0 else '+'} s_trial / 1000",
@@ -279,7 +303,8 @@ def search_lines(deck: ConstraintDeck, index: int, search: Search, vdd: float) -
               f"  let s_data_start = (s_cross - {number(rampd / 2)}) * 1e-9",
               f"  let s_data_end = (s_cross + {number(rampd / 2)}) * 1e-9",
               *("  " + line for line in edge_lines(deck, ("$&s_clock_start", "$&s_clock_end", "$&s_data_start",
-                                                          "$&s_data_end"), before, after)),
+                                                          "$&s_data_end"), before, after,
+                                                   split=deck.split and search.kind == "setup")),
               "  " + deck.step.tran("$&s_stop"),
 
               # judge the trial

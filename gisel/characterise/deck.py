@@ -22,6 +22,12 @@ SETTLE_NS_PER_FF = 0.1
 # a clocked cell's clock rises to its level in leakage states at this slew
 CLOCK_SLEW_NS = 1.0
 
+# a clock pin held high while the enable switches rises at that slew and settles this long before the first edge
+HELD_SETTLE_NS = 0.5
+
+# an input edge after which the output holds its level
+HOLD = "hold"
+
 # a clocked cell's state with the clock high is reached by a transient through the rising clock, whose currents
 # are read at the end and compared with an earlier time
 CLOCKED_LEAKAGE_NS = 20.0
@@ -53,21 +59,22 @@ REFERENCE = Step(1, 1, 7, 1e-14)
 
 @dataclass(frozen=True)
 class Transient:
-    """One transient: the related pin rises, then falls, in a given side state."""
+    """One transient: the related pin rises, then falls, in a given side state, from `lead_ns` after the start."""
 
     key: str
     state: tuple[tuple[str, int], ...]
     slew_ns: float
     load_ff: float
     window_ns: float
+    lead_ns: float = 0.0
 
     @property
     def edges_ns(self) -> tuple[float, float]:
-        return START_NS, START_NS + self.window_ns
+        return START_NS + self.lead_ns, START_NS + self.lead_ns + self.window_ns
 
     @property
     def stop_ns(self) -> float:
-        return START_NS + 2 * self.window_ns + TAIL_NS
+        return START_NS + self.lead_ns + 2 * self.window_ns + TAIL_NS
 
 
 @dataclass(frozen=True)
@@ -121,6 +128,11 @@ def ramp_ns(slew_ns: float) -> float:
 
 def window_ns(slew_ns: float, load_ff: float, drive: int) -> float:
     return round(ramp_ns(slew_ns) + SETTLE_NS + SETTLE_NS_PER_FF * load_ff / drive, 4)
+
+
+def held_lead_ns() -> float:
+    """Time from the start to the first edge of a pin that switches while a clock pin, ramped up first, is high."""
+    return round(ramp_ns(CLOCK_SLEW_NS) + HELD_SETTLE_NS, 4)
 
 
 def split(transients: list[Transient], limit: int = MAX_TRANSIENTS) -> list[list[Transient]]:
@@ -236,7 +248,7 @@ def set_transient(deck: Deck, transient: Transient) -> list[str]:
 
 def measure_edge(deck: Deck, transient: Transient, edge: int, input_edge: str, output_edge: str,
                  vdd: float) -> list[str]:
-    """Measurements of one input edge: delay, output slew, charges and settled levels."""
+    """Measurements of one input edge: delay and output slew unless the output holds, charges and settled levels."""
     related, pin = deck.related.lower(), deck.pin.lower()
     begin = transient.edges_ns[edge]
     end = begin + transient.window_ns
@@ -244,13 +256,13 @@ def measure_edge(deck: Deck, transient: Transient, edge: int, input_edge: str, o
     low, high = number(grids.SLEW_LOW * vdd), number(grids.SLEW_HIGH * vdd)
     first, second = (low, high) if output_edge == "rise" else (high, low)
     td = f"td={number(begin)}n"
-    lines = [
-        f"meas tran delay{edge} trig v({related}) val={half} {input_edge}=1 {td} "
-        f"targ v({pin}) val={half} {output_edge}=1 {td}",
-        f"meas tran slew{edge} trig v({pin}) val={first} {output_edge}=1 {td} "
-        f"targ v({pin}) val={second} {output_edge}=1 {td}",
-        f"meas tran qin{edge} integ i(v{related}) from={number(begin)}n to={number(end)}n",
-    ]
+    lines = []
+    if output_edge != HOLD:
+        lines += [f"meas tran delay{edge} trig v({related}) val={half} {input_edge}=1 {td} "
+                  f"targ v({pin}) val={half} {output_edge}=1 {td}",
+                  f"meas tran slew{edge} trig v({pin}) val={first} {output_edge}=1 {td} "
+                  f"targ v({pin}) val={second} {output_edge}=1 {td}"]
+    lines.append(f"meas tran qin{edge} integ i(v{related}) from={number(begin)}n to={number(end)}n")
     for supply in POWER:
         lines.append(f"meas tran q{supply.lower()}{edge} integ i(v{supply.lower()}) "
                      f"from={number(begin)}n to={number(end)}n")
@@ -259,8 +271,8 @@ def measure_edge(deck: Deck, transient: Transient, edge: int, input_edge: str, o
     return lines
 
 
-def transient_names(edge: int) -> list[str]:
-    names = [f"delay{edge}", f"slew{edge}", f"qin{edge}", f"vout{edge}"]
+def transient_names(edge: int, output_edge: str = "rise") -> list[str]:
+    names = ([] if output_edge == HOLD else [f"delay{edge}", f"slew{edge}"]) + [f"qin{edge}", f"vout{edge}"]
     for supply in POWER:
         names += [f"q{supply.lower()}{edge}", f"i{supply.lower()}{edge}"]
     return names
@@ -273,7 +285,8 @@ def static_names() -> list[str]:
 def run_names(deck: Deck) -> list[str]:
     """The figures that every run of `deck` prints."""
     if deck.transients:
-        return static_names() + [name for edge in range(len(deck.edges)) for name in transient_names(edge)]
+        return static_names() + [name for edge, (_, output_edge) in enumerate(deck.edges)
+                                 for name in transient_names(edge, output_edge)]
     sources = [port for port in deck.ports if port in SUPPLIES or port in deck.inputs]
     if deck.clock:
         return [f"i_{port.lower()}" for port in sources] + [f"v_{port.lower()}" for port in deck.watch]
@@ -316,7 +329,8 @@ def control(deck: Deck) -> list[str]:
             lines += set_transient(deck, transient)
             lines.append(deck.step.tran(f"{number(transient.stop_ns)}n"))
             for supply in POWER:
-                lines.append(f"meas tran i{supply.lower()}start find i(v{supply.lower()}) at={number(START_NS)}n")
+                lines.append(f"meas tran i{supply.lower()}start find i(v{supply.lower()}) "
+                             f"at={number(transient.edges_ns[0])}n")
             for edge, (input_edge, output_edge) in enumerate(deck.edges):
                 lines += measure_edge(deck, transient, edge, input_edge, output_edge, vdd)
             lines += [f"echo run {transient.key} >> {RESULTS}", f"print {' '.join(run_names(deck))} >> {RESULTS}",

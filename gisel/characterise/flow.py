@@ -1,11 +1,11 @@
 """Characterisation of cells at corners"""
 
 import time
-from dataclasses import dataclass, replace
+from dataclasses import dataclass
 from pathlib import Path
 
 from gisel import grid as grids
-from gisel import logic, template
+from gisel import logic
 from gisel.cells.plan import CellPlan
 from gisel.characterise import deck as decks
 from gisel.characterise import bisection, clocked, include, pool
@@ -78,7 +78,7 @@ def task(plan: CellPlan, corner: Corner, extracted: Path, models: Path, slews: t
 
 def edge_pattern(job: Task, arc: logic.Arc, state: State) -> tuple[tuple[str, str], ...]:
     if job.plan.clocked:
-        return clocked.EDGES
+        return clocked.edges(job.plan, arc.related)
     function = logic.Expression(job.plan.functions[arc.pin])
     return tuple((edge, arc.output_edge(state, edge, function)) for edge in ("rise", "fall"))
 
@@ -90,13 +90,15 @@ def arc_label(arc: logic.Arc) -> str:
 def arc_decks(job: Task, arc: logic.Arc, states: list[int], points: list[tuple[int, int]],
               stage: str) -> list[tuple[decks.Deck, dict[str, list[str]]]]:
     """Decks for `arc` in the given side states at the given grid points, one deck per edge pattern and part."""
+    ramped = clocked.ramped_clock(job.plan, arc.related) if job.plan.clocked else ""
+    lead = decks.held_lead_ns() if ramped else 0.0
     groups: dict[tuple, list[decks.Transient]] = {}
     for index in states:
         state = arc.states[index]
         for i, j in points:
             slew, load = job.grid.slews[i], job.grid.loads[j]
             transient = decks.Transient(f"{i}_{j}_{index}", state, slew, load,
-                                        decks.window_ns(slew, load, job.plan.drive))
+                                        decks.window_ns(slew, load, job.plan.drive), lead)
             groups.setdefault(edge_pattern(job, arc, state), []).append(transient)
     found = []
     limit = CLOCKED_ARC_TRANSIENTS if job.plan.clocked else decks.MAX_TRANSIENTS
@@ -109,16 +111,17 @@ def arc_decks(job: Task, arc: logic.Arc, states: list[int], points: list[tuple[i
             label = name + (f" {number + 1} of {len(parts)}" if len(parts) > 1 else "")
             deck = decks.Deck(job.plan.name, job.corner, label, job.netlist, job.models, job.ports, job.inputs,
                               job.outputs, arc.related, arc.pin, pattern, tuple(part),
-                              equal_loads=bool(job.plan.clocked))
+                              equal_loads=bool(job.plan.clocked), clock=ramped)
             found.append((deck, {transient.key: decks.run_names(deck) for transient in part}))
     return found
 
 
 def leakage_states(job: Task) -> list[dict[str, int]]:
-    """Every input state, or for a clocked cell every legal data state with the clock low and high."""
+    """Every input state, or for a clocked cell every legal data state with each state of the clock pins."""
     if not job.plan.clocked:
         return logic.states(list(job.inputs))
-    return [{**state, job.plan.clocked.clock: level} for level in (0, 1) for state in clocked.legal_states(job.plan)]
+    return [{**state, **levels} for levels in logic.states(clocked.clock_pins(job.plan))
+            for state in clocked.legal_states(job.plan)]
 
 
 def leakage_deck(job: Task) -> tuple[decks.Deck, dict[str, list[str]]]:
@@ -135,13 +138,17 @@ def leakage_deck(job: Task) -> tuple[decks.Deck, dict[str, list[str]]]:
 
 
 def check_levels(job: Task, deck: decks.Deck, runs: dict) -> None:
-    """Refuse a clocked cell's operating point whose outputs are not both high, or not decided as the function says."""
+    """Refuse a clocked cell's operating point whose outputs are not both high, or not decided as the function says.
+
+    The cell decides only with every clock pin high, and holds both outputs high otherwise.
+    """
     clock = job.plan.clocked.clock
     vdd = job.corner.vdd
     for index, state in enumerate(deck.states):
         levels = dict(state)
         run = runs[str(index)]
-        falling = clocked.falling_output(job.plan, levels) if levels[clock] else None
+        sampled = all(levels[pin] for pin in clocked.clock_pins(job.plan))
+        falling = clocked.falling_output(job.plan, levels) if sampled else None
         for port in job.outputs:
             volts = run[decks.level_name(deck, port)]
             low = port == falling
@@ -162,15 +169,17 @@ def point_searches(job: Task, pin: str, groups: list[list[dict[str, int]]], i: i
 
     The point's first setup and hold start from `earlier`, those of the deck's previous point, or the setup from
     0 ps and the hold from its own state's setup with the sign turned, because the stage samples in a short
-    window; the other setups start from the setup before them and the holds from the hold before them.
+    window; the other setups start from the setup before them and the holds from the hold before them. Each
+    captured state holds the other clock pin high.
     """
     plan = job.plan
+    levels = clocked.side_levels(plan, clocked.constraint_clock(plan, pin))
     clock_slew, data_slew = job.constraint_slews[i], job.constraint_slews[j]
     first_setup = first_hold = None
     for group in groups:
         setup = hold = None
         for state in group:
-            captured = tuple(sorted(state.items()))
+            captured = tuple(sorted({**state, **levels}.items()))
             right = clocked.falling_output(plan, state)
             other = next(name for name in job.outputs if name != right)
             key = clocked.state_key(plan, state)
@@ -205,17 +214,18 @@ def point_searches(job: Task, pin: str, groups: list[list[dict[str, int]]], i: i
 
 
 def constraint_decks(job: Task) -> list[tuple[bisection.ConstraintDeck, dict[str, list[str]]]]:
-    """Setup and hold searches of every pin pair at every point of the constraint grid.
+    """Setup and hold searches of every pin pair against its own clock pin at every point of the constraint grid.
 
     A deck holds one pair at up to CONSTRAINT_POINTS points of one clock slew, so that it loads the models once
     for several points and each point's first search starts near the last point's result.
     """
     plan = job.plan
-    clock = plan.clocked.clock
     slews = job.constraint_slews
     load = job.grid.loads[grids.STATED[1]]
     found = []
     for pin, companion in clocked.pairs(plan):
+        clock = clocked.constraint_clock(plan, pin)
+        levels = clocked.side_levels(plan, clock)
         deciding = clocked.deciding_states(plan, pin)
         groups = [[state for state in deciding if state[pin] == level] for level in (1, 0)]
         for i in range(len(slews)):
@@ -231,13 +241,14 @@ def constraint_decks(job: Task) -> list[tuple[bisection.ConstraintDeck, dict[str
                 # input charge at the fastest slew
                 charges = ()
                 if i == 0 and part[0] == 0:
-                    state = tuple(sorted(groups[0][0].items()))
+                    state = tuple(sorted({**groups[0][0], **levels}.items()))
                     charges = tuple(bisection.ChargeRun(f"charge_{edge}", state, edge, slews[0])
                                     for edge in ("rise", "fall"))
                 label = f"{pin}-{clock} constraints {i} {'-'.join(str(j) for j in part)}"
                 deck = bisection.ConstraintDeck(plan.name, job.corner, label, job.netlist, job.models, job.ports,
                                                 job.inputs, job.outputs, clock, pin, companion, load,
-                                                tuple(searches), charges)
+                                                tuple(searches), charges, ramped=clocked.ramped_clock(plan, clock),
+                                                split=bool(clocked.ramped_clock(plan, clock)))
                 found.append((deck, deck.expected()))
     return found
 
@@ -281,8 +292,8 @@ def constraint_tables(job: Task, results: list[tuple[bisection.ConstraintDeck, d
                                                    for i in range(len(slews))))
 
     found = []
-    clock = job.plan.clocked.clock
     for pin, companion in clocked.pairs(job.plan):
+        clock = clocked.constraint_clock(job.plan, pin)
         searched = tuple(sorted(states.get(pin, ())))
         for kind, timing_type in (("setup", "setup_rising"), ("hold", "hold_rising")):
             rise, fall = table(pin, kind, "rise"), table(pin, kind, "fall")
@@ -293,12 +304,12 @@ def constraint_tables(job: Task, results: list[tuple[bisection.ConstraintDeck, d
 
 @dataclass(frozen=True)
 class Edge:
-    """Figures of one input edge of one transient."""
+    """Figures of one input edge of one transient; an edge after which the output holds has no delay or slew."""
 
     input_edge: str
     output_edge: str
-    delay_ns: float
-    slew_ns: float
+    delay_ns: float | None
+    slew_ns: float | None
     energy_pj: float
     charge_fc: float
 
@@ -308,9 +319,15 @@ def edges(deck: decks.Deck, transient: decks.Transient, run: dict[str, float]) -
     vdd = deck.corner.vdd
     found = []
     current_before = sum(run[f"i{supply.lower()}start"] for supply in decks.POWER)
+    target = None
     for index, (input_edge, output_edge) in enumerate(deck.edges):
         level = run[f"vout{index}"]
-        target = vdd if output_edge == "rise" else 0.0
+        if output_edge == decks.HOLD:
+            if target is None:
+                raise GiselError(f"{deck.cell} {deck.label}: the output holds after the first edge, so it has no "
+                                 "level to hold")
+        else:
+            target = vdd if output_edge == "rise" else 0.0
         if abs(level - target) > SETTLED * vdd:
             raise GiselError(f"{deck.cell} {deck.label} run {transient.key}: {deck.pin} is at {level:.3f} V at the "
                              f"end of the {input_edge} window, not settled at {target:g} V")
@@ -319,8 +336,10 @@ def edges(deck: decks.Deck, transient: decks.Transient, run: dict[str, float]) -
         supplied = -vdd * charge
         leakage = -vdd * (current_before + current_after) / 2 * transient.window_ns * 1e-9
         load = transient.load_ff * 1e-15 * vdd * vdd if output_edge == "rise" else 0.0
-        found.append(Edge(input_edge, output_edge, run[f"delay{index}"] * 1e9, run[f"slew{index}"] * 1e9,
-                          (supplied - leakage - load) * 1e12, run[f"qin{index}"] * 1e15))
+        timed = output_edge != decks.HOLD
+        found.append(Edge(input_edge, output_edge, run[f"delay{index}"] * 1e9 if timed else None,
+                          run[f"slew{index}"] * 1e9 if timed else None, (supplied - leakage - load) * 1e12,
+                          run[f"qin{index}"] * 1e15))
         current_before = current_after
     return found
 
@@ -339,12 +358,17 @@ def keep_states(arc: logic.Arc, probe: list[tuple[decks.Deck, dict]]) -> list[in
         for transient in deck.transients:
             i, j, index = (int(part) for part in transient.key.split("_"))
             for edge in edges(deck, transient, runs[transient.key]):
-                delays.setdefault((f"{i}_{j}", edge.output_edge), {})[index] = edge.delay_ns
+                if edge.output_edge != decks.HOLD:
+                    delays.setdefault((f"{i}_{j}", edge.output_edge), {})[index] = edge.delay_ns
     return sorted({slowest(by_state) for by_state in delays.values()})
 
 
 def tables(job: Task, arc: logic.Arc, sweep: list[tuple[decks.Deck, dict]]) -> tuple[ArcFigures, dict]:
-    """Tables of an arc, each point taking the slowest of the swept states, and the input charges at (0, 0)."""
+    """Tables of an arc, each point taking the slowest of the swept states, and the input charges at (0, 0).
+
+    An arc from the enable has falling tables only, and its falling edge, after which the output holds, gives
+    only the pin's charge.
+    """
     worst: dict[str, dict[tuple[int, int], float]] = {}
     charges: dict[str, float] = {}
     kept = set()
@@ -353,9 +377,11 @@ def tables(job: Task, arc: logic.Arc, sweep: list[tuple[decks.Deck, dict]]) -> t
             i, j, index = (int(part) for part in transient.key.split("_"))
             kept.add(index)
             for edge in edges(deck, transient, runs[transient.key]):
-                for figure, value in (("delay", edge.delay_ns), ("slew", edge.slew_ns), ("energy", edge.energy_pj)):
-                    entry = worst.setdefault(f"{figure}_{edge.output_edge}", {})
-                    entry[(i, j)] = max(value, entry.get((i, j), value))
+                if edge.output_edge != decks.HOLD:
+                    for figure, value in (("delay", edge.delay_ns), ("slew", edge.slew_ns),
+                                          ("energy", edge.energy_pj)):
+                        entry = worst.setdefault(f"{figure}_{edge.output_edge}", {})
+                        entry[(i, j)] = max(value, entry.get((i, j), value))
                 if (i, j) == (0, 0):
                     signed = -edge.charge_fc if edge.input_edge == "rise" else edge.charge_fc
                     charges[edge.input_edge] = max(signed, charges.get(edge.input_edge, signed))
@@ -368,9 +394,11 @@ def tables(job: Task, arc: logic.Arc, sweep: list[tuple[decks.Deck, dict]]) -> t
         return Table(job.grid.slews, job.grid.loads,
                      tuple(tuple(entry[(i, j)] for j in range(len(job.grid.loads))) for i in range(len(job.grid.slews))))
 
+    enable = job.plan.clocked is not None and clocked.kind(job.plan, arc.related) == "enable"
+    rising = (None, None, None) if enable else (table("delay_rise"), table("slew_rise"), table("energy_rise"))
     figures = ArcFigures(arc.related, arc.pin, arc.sense, tuple(logic.when(arc.states[index]) for index in sorted(kept)),
-                         table("delay_rise"), table("delay_fall"), table("slew_rise"), table("slew_fall"),
-                         table("energy_rise"), table("energy_fall"))
+                         rising[0], table("delay_fall"), rising[1], table("slew_fall"), rising[2], table("energy_fall"),
+                         kind=clocked.kind(job.plan, arc.related) if job.plan.clocked else "combinational")
     return figures, charges
 
 
@@ -401,7 +429,7 @@ def cell_figures(job: Task, arcs: list[tuple[ArcFigures, dict]], leak: tuple,
                  constraints: tuple[ConstraintFigures, ...] = ()) -> CellFigures:
     """Pins, arcs and leakage of a cell; data pins of a clocked cell take their charges from the charge runs."""
     pins = []
-    clock = job.plan.clocked.clock if job.plan.clocked else None
+    clocks = clocked.clock_pins(job.plan) if job.plan.clocked else []
     for port in job.plan.inputs:
         charges = [charge for figures, charge in arcs if figures.related == port.name]
         if data_charges and port.name in data_charges:
@@ -412,12 +440,12 @@ def cell_figures(job: Task, arcs: list[tuple[ArcFigures, dict]], leak: tuple,
         rise = max(charge["rise"] for charge in charges) / job.corner.vdd
         fall = max(charge["fall"] for charge in charges) / job.corner.vdd
         pins.append(PinFigures(port.name, "input", rise_capacitance=rise, fall_capacitance=fall,
-                               max_transition=job.grid.slews[-1], clock=port.name == clock))
+                               max_transition=job.grid.slews[-1], clock=port.name in clocks))
     for port in job.plan.outputs:
         pins.append(PinFigures(port.name, "output", function=job.plan.functions[port.name],
                                max_capacitance=job.grid.loads[-1]))
     supplies = tuple((port.name, PG_TYPES[port.name]) for port in job.plan.ports if port.name in PG_TYPES)
-    area = round(job.plan.width * template.ROW_HEIGHT, 4)
+    area = round(job.plan.width * job.plan.height, 4)
     flip_flops = clocked.flip_flops(job.plan) if job.plan.clocked else ()
     return CellFigures(job.plan.name, area, supplies, tuple(pins), tuple(figures for figures, _ in arcs), leak,
                        dont_use=not job.plan.functions, flip_flops=flip_flops, constraints=tuple(constraints))
@@ -517,7 +545,6 @@ def characterise(plans: list[CellPlan], corners: list[Corner], extracted: Path, 
         arcs = [tables(job, arc, sweeps[(number, arc)]) for arc in job.arcs]
         library = libraries[job.corner.name]
         if job.plan.clocked:
-            arcs = [(replace(figures, kind="clocked"), charge) for figures, charge in arcs]
             constraints, data_charges, total = constraint_tables(job, searched[number])
             counts[job.corner.name]["constraint transients"] += total
             library.cells.append(cell_figures(job, arcs, leaks[number], data_charges, tuple(constraints)))

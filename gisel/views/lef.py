@@ -58,7 +58,7 @@ def antenna_lines(plan: CellPlan, canvas: Canvas, port: Port) -> list[str]:
 
 
 def macro(plan: CellPlan, canvas: Canvas) -> str:
-    height = template.ROW_HEIGHT
+    site = template.frame(plan.rows).site
     lines = [
         header("#"),
         "VERSION 5.7 ;",
@@ -68,9 +68,9 @@ def macro(plan: CellPlan, canvas: Canvas) -> str:
         f"  CLASS {plan.lef_class} ;",
         f"  FOREIGN {plan.name} ;",
         "  ORIGIN 0.000 0.000 ;",
-        f"  SIZE {plan.width:.3f} BY {height:.3f} ;",
+        f"  SIZE {plan.width:.3f} BY {site.height:.3f} ;",
         "  SYMMETRY X Y R90 ;",
-        f"  SITE {template.SITE_NAME} ;",
+        f"  SITE {site.name} ;",
     ]
 
     # write pins in port order

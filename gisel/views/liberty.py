@@ -7,6 +7,8 @@ from pathlib import Path
 from liberty.parser import parse_liberty
 
 from gisel import grid as grids
+from gisel import logic
+from gisel.cells.plan import CellPlan
 from gisel.figures import CellFigures, ConstraintTable, LibraryFigures, Table
 from gisel.logic import Expression
 from gisel.tech import GiselError
@@ -36,17 +38,27 @@ DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 ENERGY_TABLES = ("rise_power", "fall_power")
 CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
 
-# the delay tables of each timing type that the writer uses; a clocked arc's output falls at the rising clock and
-# rises at the falling clock, which asserts the ff group's preset
+# the delay and energy tables of each timing type that the writer uses; a clocked arc's output falls at the rising
+# clock and rises at the falling clock, which asserts the ff group's preset, and an enable arc's output only falls
 TIMING_TABLES = {
     "combinational": DELAY_TABLES,
     "rising_edge": ("cell_fall", "fall_transition"),
     "preset": ("cell_rise", "rise_transition"),
 }
+TIMING_ENERGY = {
+    "combinational": ENERGY_TABLES,
+    "rising_edge": ("fall_power",),
+    "preset": ("rise_power",),
+}
 CLOCKED_TIMINGS = (("rising_edge", "non_unate"), ("preset", "negative_unate"))
+ENABLE_TIMINGS = (("rising_edge", "non_unate"),)
 CONSTRAINT_TYPES = ("setup_rising", "hold_rising")
 FLIP_FLOP = ("clocked_on", "next_state", "preset")
 SUPPLY_LEVELS = {"primary_power": "vdd", "nwell": "vdd", "primary_ground": "0", "pwell": "0"}
+
+# data pins whose setup and hold are taken against the enable, by family: the block splits the carry pair while
+# CLK is high and before EN rises, and changes the operands only while CLK is low
+ENABLE_TIMED = {"carry2": ("CI", "CI_N")}
 
 
 def header() -> str:
@@ -102,7 +114,7 @@ def templates(library: LibraryFigures) -> list[str]:
     for cell in library.cells:
         for arc in cell.arcs:
             for kind, group in (("delay", "lu_table_template"), ("energy", "power_lut_template")):
-                seen.setdefault(template_name(kind, arc.cell_rise), (group, arc.cell_rise))
+                seen.setdefault(template_name(kind, arc.cell_fall), (group, arc.cell_fall))
     lines = []
     for name, (group, table) in seen.items():
         lines += [f"{INDENT}{group} (\"{name}\") {{",
@@ -139,11 +151,14 @@ def flip_flop_lines(cell: CellFigures, depth: int) -> list[str]:
 
 
 def timing_lines(arc, depth: int) -> list[str]:
-    """One timing group of a combinational arc, or the rising-edge and preset groups of a clocked one."""
+    """One timing group of a combinational arc, the rising-edge and preset groups of a clocked one, or the
+    rising-edge group of an enable arc."""
     pad, inner = INDENT * depth, INDENT * (depth + 1)
-    delay = template_name("delay", arc.cell_rise)
+    delay = template_name("delay", arc.cell_fall)
     if arc.kind == "clocked":
         groups = CLOCKED_TIMINGS
+    elif arc.kind == "enable":
+        groups = ENABLE_TIMINGS
     elif arc.kind == "combinational":
         groups = (("combinational", arc.sense),)
     else:
@@ -207,10 +222,11 @@ def cell_lines(cell: CellFigures) -> list[str]:
         lines += [f"{deep}function : \"{pin.function}\";",
                   f"{deep}max_capacitance : {number(fF_to_pF(pin.max_capacitance))};"]
         for arc in (arc for arc in cell.arcs if arc.pin == pin.name):
-            energy = template_name("energy", arc.cell_rise)
+            energy = template_name("energy", arc.cell_fall)
             lines += timing_lines(arc, 3)
             lines += [f"{deep}internal_power () {{", f"{deep}{INDENT}related_pin : \"{arc.related}\";"]
-            lines += table_lines("rise_power", energy, arc.rise_energy, 4)
+            if arc.rise_energy is not None:
+                lines += table_lines("rise_power", energy, arc.rise_energy, 4)
             lines += table_lines("fall_power", energy, arc.fall_energy, 4)
             lines.append(f"{deep}}}")
         lines.append(f"{inner}}}")
@@ -381,7 +397,7 @@ def read_output_timings(pin, pin_name: str, source: str) -> list[Timing]:
         if related not in powers:
             raise GiselError(f"{source}: the arc {related} to {pin_name} has no internal_power")
         tables = {}
-        for group, names in ((timing, TIMING_TABLES[timing_type]), (powers[related], ENERGY_TABLES)):
+        for group, names in ((timing, TIMING_TABLES[timing_type]), (powers[related], TIMING_ENERGY[timing_type])):
             for table in names:
                 found = group.get_groups(table)
                 if not found:
@@ -410,27 +426,77 @@ def read_constraints(pin, pin_name: str, source: str) -> list[Constraint]:
 
 
 def check_clocked(view: CellView, inputs: list[str], source: str) -> None:
-    """A cell with ff groups needs its clock marked, every output on the state of one group with its rising-edge and
-    preset arcs, and a setup and a hold on every other input."""
-    clock = view.flip_flops[0]["clocked_on"]
-    if clock not in inputs or clock not in view.clocks:
-        raise GiselError(f"{source}: clocked_on names {clock}, which is no input marked clock : true")
+    """A cell with ff groups needs every pin of clocked_on marked clock and every pin marked clock in clocked_on,
+    every output on the state of one group with a rising-edge arc from each clock pin and a preset arc from the
+    preset's pin, and a setup and a hold on every other input, all against one of the clock pins."""
+    flop = view.flip_flops[0]
+    clocks = Expression(flop["clocked_on"]).pins()
+    for pin in clocks:
+        if pin not in inputs or pin not in view.clocks:
+            raise GiselError(f"{source}: clocked_on names {pin}, which is no input marked clock : true")
+    unnamed = [pin for pin in view.clocks if pin not in clocks]
+    if unnamed:
+        raise GiselError(f"{source}: {', '.join(unnamed)} marked clock : true but not in clocked_on "
+                         f"\"{flop['clocked_on']}\"")
+    presets = Expression(flop["preset"]).pins()
+    if len(presets) != 1 or presets[0] not in clocks:
+        raise GiselError(f"{source}: the preset \"{flop['preset']}\" must name one pin of clocked_on")
     variables = [flop["variables"].split()[0] for flop in view.flip_flops]
     for pin, function in view.functions.items():
         if function not in variables:
             raise GiselError(f"{source}: output {pin} has function {function}, which is the state of no ff group")
-        types = {timing.timing_type for timing in view.timings if timing.pin == pin and timing.related == clock}
-        missing = [name for name, _ in CLOCKED_TIMINGS if name not in types]
-        if missing:
-            raise GiselError(f"{source}: output {pin} lacks its {' and '.join(missing)} arc from {clock}")
+        for clock in clocks:
+            types = {timing.timing_type for timing in view.timings if timing.pin == pin and timing.related == clock}
+            needed = CLOCKED_TIMINGS if clock == presets[0] else ENABLE_TIMINGS
+            missing = [name for name, _ in needed if name not in types]
+            if missing:
+                raise GiselError(f"{source}: output {pin} lacks its {' and '.join(missing)} arc from {clock}")
     for pin in inputs:
-        if pin == clock:
+        if pin in clocks:
             continue
-        types = {constraint.timing_type for constraint in view.constraints
-                 if constraint.pin == pin and constraint.related == clock}
+        related = sorted({constraint.related for constraint in view.constraints if constraint.pin == pin})
+        if len(related) > 1:
+            raise GiselError(f"{source}: input {pin} has setup and hold against {' and '.join(related)}, not "
+                             "against one clock pin")
+        if related and related[0] not in clocks:
+            raise GiselError(f"{source}: input {pin} has setup and hold against {related[0]}, which is not in "
+                             f"clocked_on \"{flop['clocked_on']}\"")
+        types = {constraint.timing_type for constraint in view.constraints if constraint.pin == pin}
         missing = [name for name in CONSTRAINT_TYPES if name not in types]
         if missing:
-            raise GiselError(f"{source}: input {pin} lacks its {' and '.join(missing)} against {clock}")
+            against = related[0] if related else " or ".join(clocks)
+            raise GiselError(f"{source}: input {pin} lacks its {' and '.join(missing)} against {against}")
+
+
+def plan_clocks(plan: CellPlan) -> list[str]:
+    """The clock pins of a clocked plan: the clock, and the enable if it has one."""
+    return [plan.clocked.clock] + ([plan.clocked.enable] if plan.clocked.enable else [])
+
+
+def constraint_clock(plan: CellPlan, pin: str) -> str:
+    """The clock pin against which a data pin of a clocked plan has its setup and hold."""
+    if plan.clocked.enable and pin in ENABLE_TIMED.get(plan.family, ()):
+        return plan.clocked.enable
+    return plan.clocked.clock
+
+
+def check_plan(view: CellView, plan: CellPlan, source: str) -> None:
+    """Refuse a clocked cell whose ff groups are not clocked on the plan's clock pins, or whose data pins have setup
+    and hold against a clock pin other than the plan's."""
+    if not view.flip_flops:
+        raise GiselError(f"{source}: {plan.name} has no ff group")
+    expected = plan_clocks(plan)
+    for flop in view.flip_flops:
+        condition = Expression(flop["clocked_on"])
+        if sorted(condition.pins()) != sorted(expected) or not all(
+                condition(levels) == all(levels.values()) for levels in logic.states(expected)):
+            raise GiselError(f"{source}: ff group {flop['variables'].split()[0]} is clocked on "
+                             f"\"{flop['clocked_on']}\", not on {' & '.join(expected)}")
+    for constraint in view.constraints:
+        wanted = constraint_clock(plan, constraint.pin)
+        if constraint.related != wanted:
+            raise GiselError(f"{source}: the {constraint.timing_type} of {constraint.pin} is against "
+                             f"{constraint.related}, not against {wanted}")
 
 
 def load(path: Path) -> LibraryView:

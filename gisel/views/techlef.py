@@ -4,8 +4,6 @@ from gisel import tech, template
 from gisel.tech import GiselError
 from gisel.views import header
 
-# The site is written to the site LEF only; the tech LEF holds layers and vias.
-
 LEF_VERSION = "5.8"
 NM_PER_UM = 1000
 
@@ -168,6 +166,7 @@ def tech_lef() -> str:
         f"MANUFACTURINGGRID {microns(tech.GRID_NM)} ;",
         "",
     ]
+    lines += site_lines()
 
     # wells
     for well in tech.WELL_LAYERS:
@@ -188,19 +187,26 @@ def tech_lef() -> str:
     return "\n".join(lines) + "\n"
 
 
+def site_lines() -> list[str]:
+    """The single- and double-height sites.
+
+    Sign-off reads the site LEF with each cell's LEF and the block flow reads the tech LEF, so both declare them.
+    """
+    lines = []
+    for site in template.SITES:
+        lines += [
+            f"SITE {site.name}",
+            "  CLASS CORE ;",
+            f"  SYMMETRY {site.symmetry} ;",
+            f"  SIZE {number(site.width)} BY {number(site.height)} ;",
+            f"END {site.name}",
+            "",
+        ]
+    return lines
+
+
 def site_lef() -> str:
-    lines = [
-        header("#"),
-        f"VERSION {LEF_VERSION} ;",
-        "",
-        f"SITE {template.SITE_NAME}",
-        "  CLASS CORE ;",
-        f"  SYMMETRY {template.SITE_SYMMETRY} ;",
-        f"  SIZE {number(template.SITE_WIDTH)} BY {number(template.ROW_HEIGHT)} ;",
-        f"END {template.SITE_NAME}",
-        "",
-        "END LIBRARY",
-    ]
+    lines = [header("#"), f"VERSION {LEF_VERSION} ;", "", *site_lines(), "END LIBRARY"]
     return "\n".join(lines) + "\n"
 
 

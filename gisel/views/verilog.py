@@ -46,79 +46,94 @@ def delays(plan: CellPlan, library: liberty.LibraryView) -> tuple[list[tuple[str
     return found, source
 
 
-def clocked_delays(plan: CellPlan, library: liberty.LibraryView) -> tuple[list[tuple[str, str, float, float]], str]:
-    """(clock, pin, rise, fall) in ns of every output of a clocked cell at the stated grid point: the rise from the
-    preset arc at the falling clock, the fall from the rising-edge arc, and a line that names the entries."""
+def clocked_delays(plan: CellPlan, library: liberty.LibraryView
+                   ) -> tuple[list[tuple[str, str, float | None, float]], str]:
+    """(clock pin, pin, rise, fall) in ns of every output of a clocked cell at the stated grid point, and a line that
+    names the entries: from the clock, the rise from the preset arc at the falling clock and the fall from the
+    rising-edge arc; from the enable, the fall from its rising-edge arc and no rise."""
     view = library_cell(plan, library)
-    clock = plan.clocked.clock
     i, j = grids.STATED
     found = []
-    for pin in plan.functions:
-        tables = {}
-        for timing in view.timings:
-            if timing.pin == pin and timing.related == clock:
-                tables.update({name: timing.tables[name] for name in ("cell_rise", "cell_fall") if name in timing.tables
-                               and timing.timing_type in ("preset", "rising_edge")})
-        if set(tables) != {"cell_rise", "cell_fall"}:
-            raise GiselError(f"{library.path}: {plan.name} lacks the rising-edge or preset arc of {pin}")
-        found.append((clock, pin, liberty.stated(tables["cell_rise"], i, j, str(library.path)),
-                      liberty.stated(tables["cell_fall"], i, j, str(library.path))))
+    for related in liberty.plan_clocks(plan):
+        names = {"cell_rise", "cell_fall"} if related == plan.clocked.clock else {"cell_fall"}
+        for pin in plan.functions:
+            tables = {}
+            for timing in view.timings:
+                if timing.pin == pin and timing.related == related:
+                    tables.update({name: timing.tables[name] for name in names if name in timing.tables
+                                   and timing.timing_type in ("preset", "rising_edge")})
+            if set(tables) != names:
+                raise GiselError(f"{library.path}: {plan.name} lacks the rising-edge or preset arc of {pin} from "
+                                 f"{related}")
+            rise = liberty.stated(tables["cell_rise"], i, j, str(library.path)) if "cell_rise" in tables else None
+            found.append((related, pin, rise, liberty.stated(tables["cell_fall"], i, j, str(library.path))))
     table = tables["cell_fall"]
     source = (f"preset cell_rise and rising_edge cell_fall of {library.name} at input slew "
               f"{liberty.number(table.slews[i])} ns and load {liberty.number(table.loads[j])} fF")
     return found, source
 
 
-def checks(plan: CellPlan, library: liberty.LibraryView) -> tuple[list[tuple[str, str, str, float]], str]:
-    """(check, data edge, pin, limit) in ns of every data pin at the stated point of the constraint tables."""
+def checks(plan: CellPlan, library: liberty.LibraryView) -> tuple[list[tuple[str, str, str, float, float]], str]:
+    """(clock pin, data edge, pin, setup, hold) in ns of every data pin at the stated point of the constraint
+    tables, each against the clock pin of the plan."""
     view = library_cell(plan, library)
-    clock = plan.clocked.clock
+    clocks = liberty.plan_clocks(plan)
     i, j = grids.CONSTRAINT_STATED
     found = []
     table = None
     for port in plan.inputs:
-        if port.name == clock:
+        if port.name in clocks:
             continue
-        for timing_type, check in (("setup_rising", "$setup"), ("hold_rising", "$hold")):
+        related = liberty.constraint_clock(plan, port.name)
+        limits = {}
+        for timing_type in liberty.CONSTRAINT_TYPES:
             constraint = [item for item in view.constraints
-                          if item.pin == port.name and item.related == clock and item.timing_type == timing_type]
+                          if item.pin == port.name and item.related == related and item.timing_type == timing_type]
             if len(constraint) != 1:
                 raise GiselError(f"{library.path}: {plan.name} has {len(constraint)} {timing_type} groups on "
-                                 f"{port.name}, not one")
+                                 f"{port.name} against {related}, not one")
             for edge, name in (("posedge", "rise_constraint"), ("negedge", "fall_constraint")):
                 table = constraint[0].tables[name]
-                found.append((check, edge, port.name, liberty.stated(table, i, j, str(library.path))))
-    source = (f"setup_rising and hold_rising rise_constraint and fall_constraint of {library.name} at {clock} "
+                limits.setdefault(edge, []).append(liberty.stated(table, i, j, str(library.path)))
+        found += [(related, edge, port.name, setup, hold) for edge, (setup, hold) in limits.items()]
+    source = (f"setup_rising and hold_rising rise_constraint and fall_constraint of {library.name} at clock pin "
               f"slew {liberty.number(table.related_slews[i])} ns and data slew {liberty.number(table.data_slews[j])} ns")
     return found, source
 
 
 def library_cell(plan: CellPlan, library: liberty.LibraryView) -> liberty.CellView:
+    """The clocked cell in the library, refused if its clock pins differ from the plan's."""
     if plan.name not in library.cells:
         raise GiselError(f"{plan.name} is not in {library.path}; characterise it first (make lib)")
-    return library.cells[plan.name]
+    view = library.cells[plan.name]
+    liberty.check_plan(view, plan, f"{library.path} cell {plan.name}")
+    return view
 
 
 def clocked_body(plan: CellPlan, library: liberty.LibraryView) -> list[str]:
-    """Both outputs high while the clock is low, and the next state and its complement taken at the rising clock."""
-    clock = plan.clocked.clock
+    """Both outputs high while the clock is low, and the next state and its complement taken as the clock rises with
+    the enable high or the enable rises with the clock high."""
+    clock, enable = plan.clocked.clock, plan.clocked.enable
     level = expression(plan.clocked.next_state)
     values = {"IQ": level, "IQN": f"~({level})"}
-    lines = [f"    always @(posedge {clock} or negedge {clock})", f"        if ({clock}) begin"]
-    lines += [f"            {output} <= {values[variable]};" for output, variable in plan.clocked.outputs.items()]
-    lines.append("        end else begin")
+    events = f"posedge {clock} or negedge {clock}" + (f" or posedge {enable}" if enable else "")
+    lines = [f"    always @({events})", f"        if (!{clock}) begin"]
     lines += [f"            {output} <= 1'b1;" for output in plan.clocked.outputs]
+    lines.append(f"        end else if ({enable}) begin" if enable else "        end else begin")
+    lines += [f"            {output} <= {values[variable]};" for output, variable in plan.clocked.outputs.items()]
     lines.append("        end")
     found, source = clocked_delays(plan, library)
-    lines += ["", "    specify", f"        // {source}"]
-    lines += [f"        ({related} => {pin}) = ({rise:.3f}, {fall:.3f});" for related, pin, rise, fall in found]
+    lines += ["", "    specify", f"        // {source}; an output only falls from {enable}" if enable
+              else f"        // {source}"]
+    for related, pin, rise, fall in found:
+        if rise is None:
+            lines.append(f"        ({related} => {pin}) = {fall:.3f};")
+        else:
+            lines.append(f"        ({related} => {pin}) = ({rise:.3f}, {fall:.3f});")
     limits, source = checks(plan, library)
     lines.append(f"        // {source}")
-    for check, edge, pin, limit in limits:
-        if check == "$setup":
-            lines.append(f"        $setup({edge} {pin}, posedge {clock}, {limit:.3f});")
-        else:
-            lines.append(f"        $hold(posedge {clock}, {edge} {pin}, {limit:.3f});")
+    lines += [f"        $setuphold(posedge {related}, {edge} {pin}, {setup:.3f}, {hold:.3f});"
+              for related, edge, pin, setup, hold in limits]
     lines.append("    endspecify")
     return lines
 

@@ -11,7 +11,7 @@ taken from the typical corner, and a one-page datasheet of each cell.
 The cells of this release are the carry stage, the static cells around it and the row template
 cells:
 
-- gisel_carry2_1 (two-bit self-clocked differential carry stage with buffered outputs)
+- gisel_carry2_1 (two-bit self-clocked differential carry stage with a footed tail and buffered outputs, double height)
 - gisel_fa_1 (static mirror full adder)
 - gisel_inv_1, gisel_inv_2, gisel_inv_4 (inverters)
 - gisel_nand2_1, gisel_nand2_2 (two-input NAND)
@@ -71,12 +71,13 @@ the time of each. `make signoff` keeps the run's output in build/signoff.log and
 when `signoff run` exits with a non-zero status, so `make test` fails on FAIL and ERROR. An OPEN
 verdict does not fail `make test`, but it is still not a sign-off.
 
-The sign-off run also runs the benches of the carry stage in benches/ (carry2_lsb, carry2_setup
-and carry2_offset), plain ngspice decks that it simulates on the extracted netlists at every
-corner. `make crosscheck` then compares the figures of that run at the typical corner with a
-second estimate of each: the stage delay with the Liberty tables, the offset margin with the
-deciding unit's current over its transconductance, and the setup margin with a second
-simulation of a lone stage. It also compares the energy per cycle from A of gisel_nand2_1 in the
+The sign-off run also runs the benches of the carry stage in benches/ (carry2_lsb, carry2_setup,
+carry2_offset and carry2_chain), plain ngspice decks that it simulates on the extracted netlists
+at every corner. `make crosscheck` then compares the figures of that run at the typical corner
+with a second estimate of each: the stage delay with the Liberty tables, the offset margin with
+the deciding unit's current over its transconductance and with a lone stage, the setup margin
+with a second simulation of a lone stage, and the chain's shortest CLK low time with one stage's
+precharge and the DONE NAND's fall. It also compares the energy per cycle from A of gisel_nand2_1 in the
 typical Liberty with C V² of its output and inner node, from the extracted netlist.
 
 A test case that fails today stays in the suite and is listed in tests/misses.toml with what
