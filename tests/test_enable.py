@@ -13,7 +13,8 @@ from gisel.corners import SPEC_CORNERS, Corner
 from gisel.figures import LibraryFigures
 from gisel.tech import GiselError
 from gisel.views import liberty, spice, verilog
-from test_clocked import CELL, CORNER, MODELS, PLAN, carry, clocked_cell, drop_group, simulate, synthetic_runs
+from test_clocked import (CELL, CORNER, MODELS, PLAN, carry, clocked_cell, drop_group, leakage_runs, simulate,
+                          synthetic_runs)
 
 OPERANDS = ("A1", "B1", "A0", "B0", "A1_N", "B1_N", "A0_N", "B0_N")
 CARRY_PAIR = ("CI", "CI_N")
@@ -167,18 +168,7 @@ def test_clocked_plan_with_split_pair_refused(monkeypatch):
 # leakage states
 
 def test_leakage_with_enable_low_holds_both_outputs_high(schematic):
-    job = flow.task(PLAN, CORNER, schematic, MODELS)
-    deck, expected = flow.leakage_deck(job)
-    runs = {}
-    for key, names in expected.items():
-        state = dict(deck.states[int(key)])
-        falling = clocked.falling_output(PLAN, state) if state["CLK"] and state["EN"] else None
-        run = {name: 0.0 for name in names}
-        run.update({"v_co": 0.0 if falling == "CO" else CORNER.vdd,
-                    "v_co_n": 0.0 if falling == "CO_N" else CORNER.vdd, "i_vpwr": -1e-11})
-        if state["CLK"]:
-            run.update({"early_vpwr": -1e-11, "early_vpb": 0.0})
-        runs[key] = run
+    job, deck, runs = leakage_runs(schematic)
     flow.check_levels(job, deck, runs)
     index = next(index for index, state in enumerate(deck.states) if dict(state)["CLK"] and not dict(state)["EN"])
     state = dict(deck.states[index])

@@ -127,7 +127,12 @@ def top_contact(row: Row, pfet: layout.Strip, x: int, w_nm: int, net: str, track
     row.box(LAYER.LICON1, x - contact // 2, y, x + contact // 2, y + contact)
     npc = rule("licon.15")
     row.box(LAYER.NPC, x - contact // 2 - npc, y - npc, x + contact // 2 + npc, y + contact + npc)
-    li_column(row, x, y - rule("li.5"), track_y(track) + rule("ct.1") // 2 + rule("m1.4"), net)
+    li_column(row, x, y - rule("li.5"), over(track), net)
+
+
+def over(track: int) -> int:
+    """The top of a li1 column that an mcon on met1 `track` lands on."""
+    return track_y(track) + rule("ct.1") // 2 + rule("m1.4")
 
 
 def grid_sites(low: int, high: int) -> list[int]:
@@ -157,7 +162,7 @@ def gate_pin(row: Row, x: int, net: str, taken: list[int], pin: bool = True) -> 
     taken.append(site)
     half = rule("li.1") // 2
     row.box(LAYER.LI1, min(x, site) - half, JOG_Y[0], max(x, site) + half, JOG_Y[1], net)
-    top = track_y(PIN_TOP_TRACK) + rule("ct.1") // 2 + rule("m1.4")
+    top = over(PIN_TOP_TRACK)
     if pin:
         row.pin(net, site - half, JOG_Y[0], site + half, top)
     else:
@@ -167,7 +172,8 @@ def gate_pin(row: Row, x: int, net: str, taken: list[int], pin: bool = True) -> 
 
 def draw_side(plan: CellPlan, key: str, nets: dict[str, str], pins: list[str]) -> Row:
     """One side in the lower row's frame: tail, input units and latch in one strip, the buffer in another."""
-    l_nm = snap(gate_length(plan))
+    gate_l = gate_length(plan)
+    l_nm = snap(gate_l)
     row = Row(plan.name, l_nm)
     inner, latch, other, middle, out = (nets[name] for name in ("inner", "latch", "other", "middle", "out"))
     units = numbered(plan, f"M{key}")
@@ -212,7 +218,7 @@ def draw_side(plan: CellPlan, key: str, nets: dict[str, str], pins: list[str]) -
         raise GiselError(f"{plan.name}: the tail must end on T and the latch fingers on {inner}")
     left = snap(template.DIFF_KEEPOUT)
     main_gates = place(left + end, gaps)
-    main = layout.strip(row, tech.NFET, units[0].w, plan_l(plan), main_gates, node_nets,
+    main = layout.strip(row, tech.NFET, units[0].w, gate_l, main_gates, node_nets,
                         floating=tuple(f"F{key}{k}" for k in range(pairs)))
 
     # buffer nfets: the first inverter's narrow finger next to the latch, then the output fingers
@@ -221,7 +227,7 @@ def draw_side(plan: CellPlan, key: str, nets: dict[str, str], pins: list[str]) -
     step_gap = max(contacted, ((step + 2 * tech.GRID_NM - 1) // (2 * tech.GRID_NM)) * 2 * tech.GRID_NM)
     buffer_gates = place(buffer_first, [step_gap] + [contacted] * (second_n.fingers - 1))
     buffer_nets = [middle, "VGND"] + [out if k % 2 == 0 else "VGND" for k in range(second_n.fingers)]
-    buffer = layout.strip(row, tech.NFET, [first_n.w] + [second_n.w] * second_n.fingers, plan_l(plan),
+    buffer = layout.strip(row, tech.NFET, [first_n.w] + [second_n.w] * second_n.fingers, gate_l,
                           buffer_gates, buffer_nets)
     right = buffer_gates[-1] + end + snap(template.DIFF_KEEPOUT)
     if right > snap(template.width_of(SITES)):
@@ -237,13 +243,13 @@ def draw_side(plan: CellPlan, key: str, nets: dict[str, str], pins: list[str]) -
 
     # pfets over the latch: inner precharge, latch precharge, cross-coupled, sharing the last gate's poly
     precharge_gates = [cross_gates[0], cross_gates[2], cross_gates[3]]
-    latch_p = layout.strip(row, tech.PFET, [inner_p.w, precharge.w, cross_p.w], plan_l(plan), precharge_gates,
+    latch_p = layout.strip(row, tech.PFET, [inner_p.w, precharge.w, cross_p.w], gate_l, precharge_gates,
                            [inner, "VPWR", latch, "VPWR"])
 
     # pfets over the buffer: three first-inverter fingers, then the output pfet on an output nfet's gate
     buffer_p_gates = [buffer_gates[0], buffer_gates[0] + contacted, buffer_gates[0] + 2 * contacted,
                       buffer_gates[3]]
-    buffer_p = layout.strip(row, tech.PFET, [first_p.w] * 3 + [second_p.w], plan_l(plan), buffer_p_gates,
+    buffer_p = layout.strip(row, tech.PFET, [first_p.w] * 3 + [second_p.w], gate_l, buffer_p_gates,
                             [middle, "VPWR", middle, "VPWR", out])
     layout.rails(row, [main, buffer, latch_p, buffer_p])
 
@@ -268,11 +274,11 @@ def draw_side(plan: CellPlan, key: str, nets: dict[str, str], pins: list[str]) -
         pad(row, a, net)
         (enable_x if net == "EN" else clock_x).append(a)
         if net == "CLK":
-            li_column(row, a, GAP_PAD_Y[0], track_y(CLOCK_TRACK) + rule("ct.1") // 2 + rule("m1.4"), net)
-    for x in (tail_gates[0], tail_gates[-1]):
-        up_to_gap(row, main, x)
-        pad(row, x, gate_nets[tail_gates.index(x)])
-        (enable_x if gate_nets[tail_gates.index(x)] == "EN" else clock_x).append(x)
+            li_column(row, a, GAP_PAD_Y[0], over(CLOCK_TRACK), net)
+    for k in (0, 2 * pairs - 1):
+        up_to_gap(row, main, tail_gates[k])
+        pad(row, tail_gates[k], gate_nets[k])
+        (enable_x if gate_nets[k] == "EN" else clock_x).append(tail_gates[k])
     enable_x.sort()
     clock_x.sort()
     wire(row, "EN", ENABLE_TRACK, enable_x)
@@ -284,7 +290,7 @@ def draw_side(plan: CellPlan, key: str, nets: dict[str, str], pins: list[str]) -
     taken = []
     gate_pin(row, enable_x[1], "EN", taken, pin="EN" in pins)
     clock_pin = gate_pin(row, clock_x[-1], "CLK", taken, pin="CLK" in pins)
-    li_column(row, clock_pin, JOG_Y[0], track_y(PRECHARGE_TRACK) + rule("ct.1") // 2 + rule("m1.4"), "CLK")
+    li_column(row, clock_pin, JOG_Y[0], over(PRECHARGE_TRACK), "CLK")
     for x, w in zip(precharge_gates[:2], (inner_p.w, precharge.w)):
         top_contact(row, latch_p, x, snap(w), "CLK", PRECHARGE_TRACK)
     # the precharge clock runs on past both latch risers, so that each latch wire crosses it the same way
@@ -322,7 +328,7 @@ def draw_side(plan: CellPlan, key: str, nets: dict[str, str], pins: list[str]) -
             raise GiselError(f"{plan.name}: no free pin site for {net}")
         taken.append(spare[0])
         row.pin(net, spare[0] - rule("li.1") // 2, JOG_Y[0], spare[0] + rule("li.1") // 2,
-                track_y(PIN_TOP_TRACK) + rule("ct.1") // 2 + rule("m1.4"))
+                over(PIN_TOP_TRACK))
 
     # cross-coupled gates joined under the nfet row; the last one shares its poly with the cross-coupled pfet
     poly(row, cross_gates[0], BOTTOM_BAR_Y[0], cross_gates[-1], BOTTOM_BAR_Y[1])
@@ -342,7 +348,7 @@ def draw_side(plan: CellPlan, key: str, nets: dict[str, str], pins: list[str]) -
         li_column(row, x, span[0], GAP_PAD_Y[1], latch)
     pfet_latch = latch_p.nodes[2]
     li_column(row, pfet_latch, GAP_PAD_Y[0],
-              max(latch_p.spans[2][1], track_y(LATCH_TRACK) + rule("ct.1") // 2 + rule("m1.4")), latch)
+              max(latch_p.spans[2][1], over(LATCH_TRACK)), latch)
     inner_column = latch_p.nodes[0]
     li_column(row, inner_column, main.spans[main.nodes.index(inner_column)][0], latch_p.spans[0][1], inner)
 
@@ -364,7 +370,7 @@ def draw_side(plan: CellPlan, key: str, nets: dict[str, str], pins: list[str]) -
 
     # latch wires: the nfet columns below the gap, the pfet and the first inverter above it
     wire(row, latch, LATCH_LOW_TRACK, latch_columns)
-    li_column(row, buffer_gates[0], GAP_PAD_Y[0], track_y(LATCH_TRACK) + rule("ct.1") // 2 + rule("m1.4"), latch)
+    li_column(row, buffer_gates[0], GAP_PAD_Y[0], over(LATCH_TRACK), latch)
     wire(row, latch, LATCH_TRACK, [pfet_latch, buffer_gates[0]], reach=far)
     wire(row, latch, LATCH_TRACK, [pfet_latch], reach=near)
 
@@ -392,10 +398,6 @@ def draw_side(plan: CellPlan, key: str, nets: dict[str, str], pins: list[str]) -
     if missing:
         raise GiselError(f"{plan.name}: no pin drawn for {', '.join(missing)}")
     return row
-
-
-def plan_l(plan: CellPlan) -> float:
-    return gate_length(plan)
 
 
 def emit(canvas: Canvas, plan: CellPlan, row: Row, upper: bool) -> None:
@@ -445,7 +447,7 @@ def draw(plan: CellPlan) -> Canvas:
     for name, upper in (("true", False), ("complement", True)):
         nets = SIDE_NETS[name]
         data = [port.name for port in plan.inputs if port.name not in ("CLK", "EN")]
-        pins = [name for name in data if name.endswith("_N") == upper] + [nets["out"]]
+        pins = [pin for pin in data if pin.endswith("_N") == upper] + [nets["out"]]
         if not upper:
             pins += ["CLK", "EN"]
         sides[name] = draw_side(plan, nets["key"], nets, pins)
