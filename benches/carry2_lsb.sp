@@ -109,8 +109,8 @@ while load lt 5
   end
   if load eq 3
     alter cextra_n = 0
-    alter cagg_q = 0.0575f
-    alter cagg_qn = 0.1387f
+    alter cagg_q = 0.0547f
+    alter cagg_qn = 0.1358f
   end
 
   * the arc from CLK with EN tied high, then the arc from EN with CLK high

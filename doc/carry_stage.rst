@@ -1,11 +1,11 @@
 Carry-stage benches
 ===================
 
-The sign-off run judges gisel_carry2_1 against five rows of the specification with four benches
-of its own, plain ngspice decks in benches/. Sign-off runs each deck on the extracted netlists of
-every cell that it instantiates, at every corner, and reads the figures that the deck prints as
-``name = number``. The mismatch row runs the offset bench once more for each of 30 mismatch
-samples at tt_027C_3v00.
+The sign-off run judges gisel_carry2_1 against five rows of the specification and four rows of
+the project's own with five benches, plain ngspice decks in benches/. Sign-off runs each deck on
+the extracted netlists of every cell that it instantiates, at every corner, and reads the
+figures that the deck prints as ``name = number``. The mismatch row runs the offset bench once
+more for each of 30 mismatch samples at tt_027C_3v00.
 
 .. list-table:: Benches
    :header-rows: 1
@@ -35,18 +35,25 @@ samples at tt_027C_3v00.
    * - carry2_chain
      - four stages in the self-clocked chain of gisel_adder8 on three additions, 0x55 + 0xAA,
        0x55 + 0xAB and 0x55 + 0xAA, and the shortest CLK low time after which the next two are
-       right
-     - ``ripple_ns``, ``done_ns``, ``low_ns``, ``en_v``, ``early``
+       right, at each corner and once more at 3.3 V and 85 C with each corner's devices
+     - ``wrong``, ``ripple_ns``, ``done_ns``, ``low_ns``, ``en_v``, ``early``
+   * - carry2_chain_driven
+     - the chain of carry2_chain with each stage's operand pins driven by cells of the library, a
+       gisel_buf_4 on each true pin and a gisel_inv_1 on each complement, and the full adders of
+       the sum on the true operand nets, at each corner and once more at 3.3 V and 85 C with each
+       corner's devices
+     - ``wrong``, ``ripple_ns``, ``done_ns``, ``low_ns``, ``en_v``, ``early``
 
 Test circuit
 ------------
 
 CLK comes from the block CLK, a straight 0.2 ns ramp, through a gisel_buf_4, as in
 gisel_adder8, where that buffer drives CLK of all four stages. The data pins are ideal levels,
-each complement pair in opposite states, set while CLK is low. For the arc from CLK, EN is held
-high by a gisel_tiehi_1 of its own, as stage 0 of the block has it. For the arc from EN, CLK has
-risen first, and EN comes from a gisel_nand2_1 whose input falls in a straight 0.2 ns ramp, as a
-carry output of the stage below falls.
+each complement pair in opposite states, set while CLK is low, except in carry2_chain_driven,
+which drives them from cells. For the arc from CLK, EN is held high by a gisel_tiehi_1 of its
+own, as stage 0 of the block has it. For the arc from EN, CLK has risen first, and EN comes from
+a gisel_nand2_1 whose input falls in a straight 0.2 ns ramp, as a carry output of the stage below
+falls.
 
 Each carry output drives what CO drives in gisel_adder8: the CI pin of the next stage, one input
 of the forwarding gisel_nand2_1, which drives the next stage's EN, the carry input of a gisel_fa_1
@@ -79,9 +86,10 @@ latch tracks, so a router can come closest to a latch node with met1 or met2 on 
 track beside the blocked area, or with met3 over it. ``python -m gisel.coupling`` draws each
 such wire that the LEF leaves free on the stage's own layout and extracts it with Magic and the
 kit's rules. The wire that couples most unequally onto the two latch nodes is met2 at x = 22.8 um
-from y = 0 to 8.14 um, with 0.0575 fF to Q and 0.1387 fF to QN. The last two load sets put these
-capacitances between the two latch nodes and a wire that follows the starting edge, rising with it
-and then falling against it, so that the wire's edge lands on the latch while the stage decides.
+from y = 0 to 8.14 um, with 0.0547 fF to Q and 0.1358 fF to QN. The last two load sets put
+these capacitances between the two latch nodes and a wire that follows the starting edge, rising
+with it and then falling against it, so that the wire's edge lands on the latch while the stage
+decides.
 tests/test_coupling.py repeats the extraction and requires the deck to hold the worst wire's
 figures.
 
@@ -148,9 +156,24 @@ third CLK rises. ``ripple_ns`` is the time from the block CLK at 50 % to the las
 and ``done_ns`` that to DONE at 50 %, each in the slowest addition of the longest trial. ``low_ns``
 is the shortest passing low time, found by bisection to 50 ps, and ``en_v`` is the highest EN of
 stages 1 to 3 at a CLK rise in that trial. ``early`` counts the stages of 1 to 3 that fired before
-their EN rose in any passing trial, which tests/test_bench_figures.py requires to be none. No row
-of the specification reads this bench. The block's own rows adder8_delay and adder8_precharge
-judge the block.
+their EN rose in any passing trial, and ``wrong`` counts the wrong decisions of the longest trial
+(12 at most). The project's row carry2_chain_early requires ``early`` to be 0 at every corner,
+and carry2_chain_hot requires ``wrong`` to be 0 at 3.3 V and 85 C with the devices of each
+corner, the top of the supply and temperature range. No row of the specification reads this
+bench. The block's own rows adder8_delay and adder8_precharge judge the block.
+
+carry2_chain_driven
+~~~~~~~~~~~~~~~~~~~
+
+The chain of carry2_chain, on the same three additions and with the same trials, takes its
+operand pins from cells, as gisel_adder8 does. Each stage has its own drivers, a gisel_buf_4 on
+each true pin and a gisel_inv_1 on each complement, both fed from the ideal level of the true
+bit. The true nets also carry the A and B inputs of the stage's two full adders of the sum (bit
+2k on a0, b0 and the carry into the stage, bit 2k+1 on a1, b1 and the carry out of bit 2k), and
+each sum carries 10 fF. The two nets of a pair therefore differ in drive and load, so the
+kickback of the stage as it decides lands unequally on them. The project's row
+carry2_chain_driven requires ``wrong`` to be 0 at every corner, and carry2_chain_driven_hot
+requires the same at 3.3 V and 85 C with the devices of each corner.
 
 Figures
 -------
@@ -168,24 +191,24 @@ Figures
      - 0
      - 0
    * - carry2_delay (ns)
-     - 0.233
-     - 0.346
-     - 0.563
+     - 0.247
+     - 0.363
+     - 0.588
    * - carry2_setup_margin (ps)
-     - 265
-     - 378
-     - 562
+     - 284
+     - 398
+     - 589
    * - carry2_offset_margin (mV)
-     - 503
-     - 609
-     - 612
+     - 915
+     - 914
+     - 838
 
 The figures are those of the sign-off run on the second form of the stage, as it writes them in
 build/signoff/gisel/spec/values.csv and in each bench's log, and ``make crosscheck`` requires
 every figure of the tables below to agree with the sign-off run that precedes it. Every row holds
 its limit at every corner. carry2_delay meets the specification's 0.6 ns at ss_085C_2v70 but not
 the plan's design target of 0.54 ns, which stands in signoff/pending. carry2_offset_margin is set
-by the tie-cell run at every corner and clears 500 mV by only 3 mV at ff_000C_3v30.
+by the tie-cell run at every corner and is least at ff_000C_3v30.
 
 .. list-table:: Further bench figures
    :header-rows: 1
@@ -196,63 +219,97 @@ by the tie-cell run at every corner and clears 500 mV by only 3 mV at ff_000C_3v
      - tt_027C_3v00
      - ss_085C_2v70
    * - CLK to the falling output, EN high (ns)
-     - 0.233
-     - 0.346
-     - 0.563
+     - 0.247
+     - 0.363
+     - 0.588
    * - EN to the falling output, CLK high (ns)
-     - 0.232
-     - 0.341
-     - 0.560
+     - 0.245
+     - 0.357
+     - 0.585
    * - slower arc with the switching wire (ns)
-     - 0.234
-     - 0.348
-     - 0.566
+     - 0.248
+     - 0.364
+     - 0.590
    * - NAND forwarding lead of EN over the split (ps)
-     - 233
-     - 291
-     - 382
+     - 234
+     - 292
+     - 384
    * - latest split after EN (ps)
-     - 32
-     - 87
-     - 180
+     - 50
+     - 106
+     - 205
    * - offset margin, carry-in 0 (mV)
-     - 574
-     - 697
-     - 707
+     - 993
+     - 1008
+     - 944
    * - offset margin, carry-in 1 (mV)
-     - 683
-     - 826
-     - 860
+     - 1154
+     - 1225
+     - 1197
    * - offset margin, carry-in 0 from the tie cells (mV)
-     - 503
-     - 609
-     - 612
+     - 915
+     - 914
+     - 838
    * - four-stage chain, CLK to the last carry (ns)
-     - 2.113
-     - 2.837
-     - 4.159
+     - 2.175
+     - 2.915
+     - 4.274
    * - four-stage chain, CLK to DONE (ns)
-     - 2.233
-     - 2.991
-     - 4.373
+     - 2.295
+     - 3.071
+     - 4.489
    * - four-stage chain, shortest CLK low time (ns)
-     - 2.05
-     - 2.61
-     - 3.63
+     - 1.88
+     - 2.39
+     - 3.29
    * - four-stage chain, highest EN at the CLK rise (V)
-     - 0.993
-     - 1.034
-     - 1.116
+     - 1.054
+     - 1.090
+     - 1.170
    * - four-stage chain, stages that fire before EN
      - 0
      - 0
      - 0
+   * - four-stage chain, wrong decisions
+     - 0
+     - 0
+     - 0
+   * - four-stage chain at 3.3 V and 85 C, wrong decisions
+     - 0
+     - 0
+     - 0
+   * - four-stage chain at 3.3 V and 85 C, CLK to the last carry (ns)
+     - 2.501
+     - 2.816
+     - 3.182
+   * - chain driven by cells, wrong decisions
+     - 0
+     - 0
+     - 0
+   * - chain driven by cells, CLK to the last carry (ns)
+     - 2.234
+     - 3.003
+     - 4.411
+   * - chain driven by cells at 3.3 V and 85 C, wrong decisions
+     - 0
+     - 0
+     - 0
+   * - chain driven by cells, shortest CLK low time (ns)
+     - 1.88
+     - 2.39
+     - 3.29
 
 At the shortest low time, DONE has fallen below 10 % of the supply before each CLK rise, but EN
-of one of stages 1 to 3 still stands at about a third of the supply (1.12 V at ss_085C_2v70), so
+of one of stages 1 to 3 still stands at about a third of the supply (1.17 V at ss_085C_2v70), so
 DONE below 10 % does not mean that every EN has fallen. No stage fired before its EN rose in any
 passing trial (``early`` is 0 at every corner, the project's row carry2_chain_early), and every
 addition was right. The block's bench adder8_precharge prints every EN at the CLK rise as well.
+
+The chain also decides right at 3.3 V and 85 C with the devices of each corner (row
+carry2_chain_hot), with its operand pins driven by cells (row carry2_chain_driven), and with
+both (row carry2_chain_driven_hot). In the longest trial of each of these runs and of the plain
+chain's, the output that must stay high stayed above 96 % of the supply (the ``m_other``
+measures in each run's log).
 
 Mismatch
 --------
@@ -269,16 +326,18 @@ offset, so the row holds. The margin itself has no row in the samples, but each 
      - Mean
      - Standard deviation
      - Samples with one sense open
-   * - 439
-     - 596
-     - 79
-     - 0
+   * - 621
+     - 832
+     - 129
+     - 14
 
 Each sample's margin is the smaller of its ideal-source and tie-cell runs, as the nominal
-``margin_mv`` is. The least of the 30 samples lies 61 mV below the 500 mV to which the nominal
-stage is held, and the mean less three standard deviations (359 mV) lies further below, so a
-stage with an unlucky draw still decides right with no offset, but with less offset margin than
-the nominal stage. No sample favours one side so strongly that its tied trial decides right.
+``margin_mv`` is. The least of the 30 samples lies 121 mV above the 500 mV to which the nominal
+stage is held, but the mean less three standard deviations (445 mV) lies below it, so a stage
+with an unlucky draw still decides right with no offset, but can have less offset margin than
+the nominal stage. In 14 samples the draw favours one side so strongly that its tied trial
+still decides right in one sense. That sense stays open and is printed as the supply, and the
+other sense and the tie-cell run set the sample's margin.
 
 Second estimates
 ----------------
@@ -298,27 +357,27 @@ made apart from the bench.
      - the typical Liberty tables: the clock buffer's rise into the stage's CLK pin and the
        NAND's rise into its EN pin, then each to the slower falling output at the sum of the
        Liberty pin capacitances and the wire, the larger of the two arcs
-     - 353 ps
-     - 346 ps
+     - 370 ps
+     - 363 ps
    * - carry2_offset_margin
      - the deciding unit's current over its transconductance, at the tail node where the tail
        carries the seven units of a one-LSB vector
      - 1286 mV
-     - 697 mV
+     - 1008 mV
    * - carry2_offset_margin on a lone stage
      - the same offset search on a lone stage with ideal loads, apart from the bench's deck
-     - 775 mV
-     - 697 mV
+     - 1100 mV
+     - 1008 mV
    * - carry2_setup_margin
      - the latest split on a lone second stage, driven by ramps that copy the first stage's
        split and the NAND's rise, plus the NAND's lead from a run of the first stage
-     - 406 ps
-     - 378 ps
+     - 422 ps
+     - 398 ps
    * - four-stage chain, shortest CLK low time
      - one stage's precharge (CLK fall to both outputs above 90 %) plus the DONE NAND's fall,
        from separate runs
-     - 2.69 ns
-     - 2.61 ns
+     - 2.47 ns
+     - 2.39 ns
 
 The offset margins are those from ideal levels, since the estimates drive the carry pair ideally.
 The linear estimate of the offset margin no longer holds for the second form: the bench's margin
@@ -332,11 +391,11 @@ Delay against the design target
 -------------------------------
 
 carry2_delay meets the specification's 0.6 ns at every corner, but at ss_085C_2v70 it misses by
-23 ps the plan's design target of 0.54 ns, which was to leave 10 % of the limit for the stage's
+48 ps the plan's design target of 0.54 ns, which was to leave 10 % of the limit for the stage's
 own wiring. The figure above is on the extracted stage, so that wiring is already in it. The
-stage was sized in three steps, each measured with a probe deck of the stage under test with the
+stage was sized in steps, each measured with a probe deck of the stage under test with the
 block's loads at ss_085C_2v70 (24 fF on each output, CLK through a gisel_buf_4 loaded with three
-more stages):
+more stages), except the last, which is carry2_lsb of the sign-off run:
 
 .. list-table:: Sizing of the second form at ss_085C_2v70
    :header-rows: 1
@@ -369,19 +428,27 @@ more stages):
      - extracted
      - 557
      - 553
+   * - first-inverter nfets widened from 0.42 um to 0.75 um and pfets narrowed to 0.84 um, and
+       cross-coupled pfets and latch precharge widened to 1.0 um, so that the losing output of a
+       stage in the chain stays high
+     - extracted
+     - 588
+     - 585
 
 The schematic rows carry estimated wiring capacitance and junction areas. Narrowing the first
 inverter's pfets cost about 13 ps, but with 1.5 um the characteriser's setup search of CI
 against EN found no bracket at ff_000C_3v30, because the losing output dipped below 90 % of the
-supply whatever the setup. The target stands in signoff/pending. carry2_lsb on the final stage
-gives 563 ps, a little more than the probe's 557 ps, because it lumps the other stages' CLK and
-CI pins as capacitance.
+supply whatever the setup. The last step keeps the dip of the losing latch node off the losing
+output, which the rows carry2_chain_hot, carry2_chain_driven and carry2_chain_driven_hot require.
+carry2_lsb lumps the other stages' CLK and CI pins as capacitance, so its figures lie a little
+above those of the probe deck. The target stands in signoff/pending.
 
 Run time
 --------
 
-In the run of ``signoff run signoff/gisel.toml --only spec`` on 8 cores that made the figures above,
-the spec check took 692 s of wall time while other jobs shared the machine. With the other
+In the run of ``signoff run signoff/gisel.toml`` on 8 cores that made the figures above, the
+spec check took 263 s of wall time while other jobs shared the machine. With the other
 stages lumped, a transient of carry2_lsb takes about 0.7 s at ss_085C_2v70, and the bench runs
-240 of them at each corner. carry2_chain, with four whole stages, is the longest bench. The fault
+240 of them at each corner. carry2_chain and carry2_chain_driven, with four whole stages, are
+the longest benches. The fault
 entry on carry2_errors runs carry2_lsb once more on the faulty stage at each corner.

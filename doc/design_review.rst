@@ -312,11 +312,10 @@ also concern comes with the part *Routed 8-bit block gisel_adder8*.
      - medium
      - adder8_energy includes the CLK net and its buffer, the CLK buffer is a gisel_buf_4, and
        the foot is sized with its clock energy counted.
-     - An estimate on a four-stage schematic chain at ff_000C_3v30 before the layout was fixed,
-       and once more on the extracted stage: see the user guide's carry-stage section. The
-       estimate does not close the block under 10.0 pJ, so adder8_energy stays in
-       signoff/pending with the estimate. adder8_energy on the extracted block comes with the
-       block.
+     - An estimate on a four-stage chain of the extracted stage at ff_000C_3v30: see the user
+       guide's carry-stage section. The estimate does not close the block under 10.0 pJ, so
+       adder8_energy stays in signoff/pending with the estimate. adder8_energy on the extracted
+       block comes with the block.
    * - R22
      - A second clock pin would double the costliest characterisation if every data pin were
        searched against both CLK and EN.
@@ -335,3 +334,9 @@ also concern comes with the part *Routed 8-bit block gisel_adder8*.
        rise, as the block does, but sign-off does not simulate it.
      - carry2_setup at every corner (row carry2_setup_margin), and tests/test_clocked.py, which
        compares one CI setup against EN with a plain ngspice run of the same sequence.
+   * - R24
+     - On the built stage, the four-stage chain decided wrong at ff with 3.3 V and 85 C, and at
+       ff_000C_3v30 with cell-driven operands.
+     - high
+     - Wider first-inverter nfets and cross-coupled pfets, narrower first-inverter pfets.
+     - Rows carry2_chain_hot, carry2_chain_driven and carry2_chain_driven_hot.

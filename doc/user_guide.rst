@@ -675,11 +675,11 @@ two-stage chain at every corner.
      - 4 each
    * - cross-coupled pfets (MPQ, MPQN)
      - pfet
-     - 0.75
+     - 1.0
      - 1 each
    * - latch precharge (MRQ, MRQN)
      - pfet
-     - 0.75
+     - 1.0
      - 1 each
    * - inner precharge (MRXN, MRXP)
      - pfet
@@ -687,11 +687,11 @@ two-stage chain at every corner.
      - 1 each
    * - first buffer inverters (MNQB, MNQNB)
      - nfet
-     - 0.42
+     - 0.75
      - 1 each
    * - first buffer inverters (MPQB, MPQNB)
      - pfet
-     - 1.0
+     - 0.84
      - 3 each
    * - output inverters (MNCO, MNCO_N)
      - nfet
@@ -704,14 +704,13 @@ two-stage chain at every corner.
 
 Every gate length is 0.5 um. Each upper tail finger and its foot finger form a series pair with
 its own foot node (FT0 to FT7 and FC0 to FC7) and no contact between the two gates, so a pair
-takes 0.71 um of gate pitch instead of 0.78 um. The first inverter of each buffer has a strong
-pfet and a weak nfet, so that it switches early on a falling latch node. Its pfet is 3.0 um in
-all, not more, because a wider one passes the dip of the losing latch node on to the losing output. In probes
-at ff_000C_3v30 on the extracted stage with 8 fF on each output, one pin of the carry pair fell
-while CLK was high and EN low, as in a chain, and when EN rose the losing output dipped to 82 %
-of the supply with 4.5 um of first pfet (CI_N falling), to 88 % with 3.6 um (CI falling), and to
-no less than 95 % with the drawn 3.0 um (either pin falling).
-The characteriser's setup and hold trials require the losing output to stay within 10 % of the
+takes 0.71 um of gate pitch instead of 0.78 um. The first inverter of each buffer has a
+2.52 um pfet over a 0.75 um nfet, so that it switches early on a falling latch node but not on
+the dip of the losing latch node while the latch decides, and the 1.0 um cross-coupled pfets
+pull that node back up. A wider first pfet, a narrower first nfet or weaker cross-coupled pfets
+pass the dip on to the losing output. In a chain the next stage then starts from a carry pair
+that has not fully split, and the error grows from stage to stage. Every bench of the stage and the
+characteriser's setup and hold trials require the losing output to stay within 10 % of the
 supply.
 
 The stage is drawn double height on gisel_site_dbl, 54 sites wide (25.92 um by 8.14 um, 211 um2),
@@ -731,21 +730,23 @@ blocks met1 tracks 2 to 8 of each row over the latch and the first inverter, and
 them, so that no routed net runs beside one latch node only.
 
 The block CLK drives the foot and precharge gates of every stage through a gisel_buf_4, so the
-foot's width costs clock energy in every addition. Before the layout was fixed, a four-stage
-chain of the stage's schematic (with estimated wiring) was run at ff_000C_3v30 on 0x55 + 0xAA,
-with the forwarding gisel_nand2_1 cells, a gisel_fa_1 carry input and 5 fF of wire on each carry
-line, and CLK driven through a gisel_buf_4 from an ideal ramp. One evaluation and one precharge
-drew 1.73 pJ through the clock buffer and 6.09 pJ through the stages and NANDs. The same chain
-on the extracted stage as drawn drew 1.89 pJ and 6.19 pJ. With the review's figures for the rest
-of gisel_adder8 (2.7 pJ in the full adders, 0.9 pJ in the output buffers and 0.5 pJ in the
-routing), the block would take about 12.2 pJ an addition against the 10.0 pJ of adder8_energy,
-so that row stays open until the block is built and measured.
+foot's width costs clock energy in every addition. A probe deck ran a four-stage chain of the
+extracted stage at ff_000C_3v30 on 0x55 + 0xAA, with the forwarding gisel_nand2_1 cells, a
+gisel_fa_1 carry input and 5 fF of wire on each carry line, and CLK driven through a gisel_buf_4
+from an ideal ramp, the clock buffer and the stages with their NANDs each on a supply of its own.
+One evaluation and one precharge drew 1.93 pJ through the clock buffer and 6.25 pJ through the
+stages and NANDs. With the review's figures for the rest of gisel_adder8 (2.7 pJ in the full
+adders, 0.9 pJ in the output buffers and 0.5 pJ in the routing), the block would take about
+12.3 pJ an addition against the 10.0 pJ of adder8_energy, so that row stays open until the block
+is built and measured.
 
 Sign-off judges the stage against the rows carry2_errors, carry2_delay, carry2_setup_margin,
-carry2_offset_margin and carry2_offset_yield of the specification with three ngspice benches of
-its own (benches/carry2_lsb.sp, benches/carry2_setup.sp and benches/carry2_offset.sp), which run
-on the extracted netlists with the loads that the stage drives in gisel_adder8. The report
-*Carry-stage benches* describes them and gives their figures at each corner.
+carry2_offset_margin and carry2_offset_yield of the specification, and against the project's rows
+carry2_chain_early, carry2_chain_hot, carry2_chain_driven and carry2_chain_driven_hot on the
+four-stage chain, with five ngspice benches in benches/ (carry2_lsb, carry2_setup, carry2_offset,
+carry2_chain and carry2_chain_driven). They run on the extracted netlists with the loads that
+the stage drives in gisel_adder8. The report *Carry-stage benches* describes them and gives their
+figures at each corner.
 
 Timing and power views
 ----------------------
@@ -979,7 +980,10 @@ and is searched in full only when that trial fails, so each entry is the bound o
 state. A deck holds one pin pair at up to two grid points of one CLK slew and stops at 150
 transients. A search that finds no bracket within 24 trials and within 10 ns of the CLK edge, a
 failed measure, a bracket that did not close or a deck that ran out of transients stops the
-characterisation with an error.
+characterisation with an error. The one exception is a setup of CI or CI_N against EN that passes
+at every trial out to 10 ns. The stage has then decided right from the tied pair by its own
+offset, which mismatch can reverse, so that entry takes the setup of the pair's other edge at
+the same grid point. Both edges open at one point stop the characterisation.
 
 The capacitance of a data pin is the charge over swing of a pair edge while CLK is low, because
 a pair may only switch during precharge (one of its pins falls). The capacitance of CLK comes

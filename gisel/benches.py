@@ -18,7 +18,8 @@ FIGURES = {
     "carry2_lsb": ("errors", "delay_ns", "delay_clk_ns", "delay_en_ns"),
     "carry2_setup": ("margin_ps",),
     "carry2_offset": ("margin_mv", "correct", "margin_ideal_mv", "margin_tie_mv"),
-    "carry2_chain": ("ripple_ns", "done_ns", "low_ns", "en_v", "early"),
+    "carry2_chain": ("wrong", "ripple_ns", "done_ns", "low_ns", "en_v", "early"),
+    "carry2_chain_driven": ("wrong", "ripple_ns", "done_ns", "low_ns", "en_v", "early"),
 }
 
 INCLUDE = re.compile(r"^(\.include\s+)(\S+)\s*$", re.IGNORECASE)

@@ -100,7 +100,7 @@ MACRO gisel_carry2_1
     END
   END CI_N
   PIN CLK
-    ANTENNAGATEAREA 7.170000 ;
+    ANTENNAGATEAREA 7.420000 ;
     DIRECTION INPUT ;
     USE CLOCK ;
     PORT
@@ -177,7 +177,7 @@ MACRO gisel_carry2_1
       RECT 4.660 0.085 4.830 1.450 ;
       RECT 7.640 0.085 7.810 1.450 ;
       RECT 10.620 0.085 10.790 1.450 ;
-      RECT 22.050 0.085 22.220 1.115 ;
+      RECT 22.050 0.085 22.220 1.450 ;
       RECT 23.640 0.085 23.810 1.450 ;
       RECT 25.200 0.085 25.370 1.450 ;
       RECT 0.190 0.440 0.360 1.450 ;
@@ -194,10 +194,10 @@ MACRO gisel_carry2_1
       RECT 17.570 0.780 17.740 2.625 ;
       RECT 18.350 0.780 18.520 2.120 ;
       RECT 19.130 0.780 19.300 1.450 ;
-      RECT 19.910 0.780 20.080 2.960 ;
+      RECT 19.910 0.780 20.080 3.255 ;
       RECT 20.690 0.780 20.860 1.450 ;
+      RECT 21.240 0.780 21.410 3.005 ;
       RECT 22.860 0.780 23.030 1.450 ;
-      RECT 21.240 0.785 21.410 3.255 ;
       RECT 0.580 1.580 0.750 2.120 ;
       RECT 1.290 1.580 1.460 2.520 ;
       RECT 2.780 1.580 2.950 1.780 ;
@@ -222,26 +222,26 @@ MACRO gisel_carry2_1
       RECT 15.685 1.780 15.790 2.120 ;
       RECT 16.400 1.780 16.475 2.120 ;
       RECT 17.125 1.780 17.350 2.120 ;
-      RECT 22.800 1.865 22.970 3.255 ;
-      RECT 22.020 2.245 22.190 3.985 ;
-      RECT 20.690 2.290 20.860 3.985 ;
+      RECT 22.800 1.865 22.970 3.005 ;
+      RECT 20.690 2.245 20.860 3.985 ;
       RECT 18.740 2.295 18.910 3.985 ;
+      RECT 22.020 2.335 22.190 3.985 ;
       RECT 23.610 2.335 23.780 5.805 ;
-      RECT 17.960 3.155 18.130 3.630 ;
-      RECT 19.520 3.155 19.690 3.630 ;
       RECT 10.235 3.260 10.405 3.630 ;
+      RECT 17.960 3.405 18.130 3.735 ;
+      RECT 19.520 3.405 19.690 3.735 ;
       RECT 0.000 3.985 23.610 4.155 ;
       RECT 23.780 3.985 25.920 4.155 ;
       RECT 18.740 4.155 18.910 5.845 ;
-      RECT 20.690 4.155 20.860 5.850 ;
-      RECT 22.020 4.155 22.190 5.895 ;
+      RECT 20.690 4.155 20.860 5.895 ;
+      RECT 22.020 4.155 22.190 5.805 ;
+      RECT 17.960 4.405 18.130 4.735 ;
+      RECT 19.520 4.405 19.690 4.735 ;
       RECT 10.235 4.510 10.405 5.620 ;
-      RECT 17.960 4.510 18.130 4.985 ;
-      RECT 19.520 4.510 19.690 4.985 ;
       RECT 2.555 4.880 2.725 6.020 ;
-      RECT 21.240 4.885 21.410 7.355 ;
-      RECT 22.800 4.885 22.970 6.275 ;
-      RECT 19.910 5.180 20.080 7.360 ;
+      RECT 19.910 4.885 20.080 7.360 ;
+      RECT 21.240 5.135 21.410 7.360 ;
+      RECT 22.800 5.135 22.970 6.275 ;
       RECT 21.630 5.250 21.800 6.560 ;
       RECT 17.570 5.515 17.740 7.360 ;
       RECT 1.290 5.620 1.460 6.560 ;
@@ -285,10 +285,10 @@ MACRO gisel_carry2_1
       RECT 16.790 6.690 16.960 7.700 ;
       RECT 19.130 6.690 19.300 7.360 ;
       RECT 20.690 6.690 20.860 7.360 ;
+      RECT 22.050 6.690 22.220 8.055 ;
       RECT 22.860 6.690 23.030 7.360 ;
       RECT 23.640 6.690 23.810 8.055 ;
       RECT 25.200 6.690 25.370 8.055 ;
-      RECT 22.050 7.025 22.220 8.055 ;
       RECT 0.000 8.055 25.920 8.225 ;
     LAYER met1 ;
       RECT 3.095 0.425 3.415 0.685 ;

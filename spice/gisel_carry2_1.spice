@@ -28,13 +28,13 @@ XMNQN0 QN Q XP VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
 XMNQN1 QN Q XP VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
 XMNQN2 QN Q XP VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
 XMNQN3 QN Q XP VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
-XMPQN0 QN Q VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=0.75 l=0.5
-XMRQN0 QN CLK VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=0.75 l=0.5
+XMPQN0 QN Q VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5
+XMRQN0 QN CLK VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5
 XMRXP0 XP CLK VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5
-XMNQNB0 QNB QN VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5
-XMPQNB0 QNB QN VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5
-XMPQNB1 QNB QN VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5
-XMPQNB2 QNB QN VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5
+XMNQNB0 QNB QN VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMPQNB0 QNB QN VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5
+XMPQNB1 QNB QN VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5
+XMPQNB2 QNB QN VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5
 XMNCO_N0 CO_N QNB VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
 XMNCO_N1 CO_N QNB VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
 XMNCO_N2 CO_N QNB VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
@@ -67,13 +67,13 @@ XMNQ0 Q QN XN VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
 XMNQ1 Q QN XN VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
 XMNQ2 Q QN XN VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
 XMNQ3 Q QN XN VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
-XMPQ0 Q QN VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=0.75 l=0.5
-XMRQ0 Q CLK VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=0.75 l=0.5
+XMPQ0 Q QN VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5
+XMRQ0 Q CLK VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5
 XMRXN0 XN CLK VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5
-XMNQB0 QB Q VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5
-XMPQB0 QB Q VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5
-XMPQB1 QB Q VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5
-XMPQB2 QB Q VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5
+XMNQB0 QB Q VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMPQB0 QB Q VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5
+XMPQB1 QB Q VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5
+XMPQB2 QB Q VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5
 XMNCO0 CO QB VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
 XMNCO1 CO QB VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
 XMNCO2 CO QB VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5

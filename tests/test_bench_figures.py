@@ -424,6 +424,9 @@ ROWS = {
     "carry2_setup_margin (ps)": ("carry2_setup_margin", 0),
     "carry2_offset_margin (mV)": ("carry2_offset_margin", 0),
 }
+# the run of the row carry2_chain_hot beside each corner's own
+HOT = "_temp_85_vdd_3.3"
+
 FURTHER = {
     "CLK to the falling output, EN high (ns)": ("carry2_lsb", "delay_clk_ns", 3),
     "EN to the falling output, CLK high (ns)": ("carry2_lsb", "delay_en_ns", 3),
@@ -438,6 +441,13 @@ FURTHER = {
     "four-stage chain, shortest CLK low time (ns)": ("carry2_chain", "low_ns", 2),
     "four-stage chain, highest EN at the CLK rise (V)": ("carry2_chain", "en_v", 3),
     "four-stage chain, stages that fire before EN": ("carry2_chain", "early", 0),
+    "four-stage chain, wrong decisions": ("carry2_chain", "wrong", 0),
+    "four-stage chain at 3.3 V and 85 C, wrong decisions": ("carry2_chain", "wrong", 0, HOT),
+    "four-stage chain at 3.3 V and 85 C, CLK to the last carry (ns)": ("carry2_chain", "ripple_ns", 3, HOT),
+    "chain driven by cells, wrong decisions": ("carry2_chain_driven", "wrong", 0),
+    "chain driven by cells, CLK to the last carry (ns)": ("carry2_chain_driven", "ripple_ns", 3),
+    "chain driven by cells, shortest CLK low time (ns)": ("carry2_chain_driven", "low_ns", 2),
+    "chain driven by cells at 3.3 V and 85 C, wrong decisions": ("carry2_chain_driven", "wrong", 0, HOT),
 }
 
 
@@ -459,9 +469,10 @@ def test_report_figures_are_the_sign_off_run(values):
 def test_report_further_figures_are_the_sign_off_run():
     table = report_table("Further bench figures", 4)
     assert set(table) == set(FURTHER)
-    for label, (bench, name, digits) in FURTHER.items():
+    for label, (bench, name, digits, *point) in FURTHER.items():
         for column, corner in enumerate(CORNERS):
-            found = benches.figures(run_log(bench, corner), (name,), f"{bench} at {corner}")[name]
+            where = corner + "".join(point)
+            found = benches.figures(run_log(bench, where), (name,), f"{bench} at {where}")[name]
             print(f"  {name} at {corner}: report {table[label][column]}, sign-off {found:g}")
             assert numbers(table[label][column]) == [rounded(found, digits)], (name, corner)
 

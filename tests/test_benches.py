@@ -70,9 +70,14 @@ RUNS = {
     "chain_done_settles_over": ("carry2_chain", {"fake_nand_floor": 0.11}, None),
     "chain_short_end_passes": ("carry2_chain", {"fake_precharge": 0.05, "fake_nand_tau": 50e-12}, None),
     "chain_wrong": ("carry2_chain", {"fake_bias": 1.5}, None),
+    "chain_dips_under": ("carry2_chain", {"fake_dip": 0.09}, None),
+    "chain_dips_over": ("carry2_chain", {"fake_dip": 0.11}, None),
+    "chain_driven": ("carry2_chain_driven", {}, None),
+    "chain_driven_wrong": ("carry2_chain_driven", {"fake_bias": 1.5}, None),
     "chain_stuck": ("carry2_chain", {"fake_stuck": 1}, None),
     "chain_fires_early": ("carry2_chain", {"fake_ignore_en": 1, "fake_late": 5}, None),
     "chain_lost_measure": ("carry2_chain", {}, CASES / "chain_done_misread.patch"),
+    "chain_driven_lost_measure": ("carry2_chain_driven", {}, CASES / "chain_done_misread.patch"),
 }
 
 
@@ -333,6 +338,7 @@ def test_chain_finds_the_low_time_where_done_falls(outputs):
     found = figures(outputs, "chain")
     print(f"  limit {CHAIN_LIMIT_NS:.4f} ns")
     assert CHAIN_LIMIT_NS - 0.01 <= found["low_ns"] <= CHAIN_LIMIT_NS + 0.05
+    assert found["wrong"] == 0
 
     # Each later stage starts once the NAND below it has risen to half the supply, 0.693 time constants after
     # the stage below fell, and takes 0.3 ns; DONE rises the same way after the last stage.
@@ -385,6 +391,28 @@ def test_chain_fails_when_the_bracket_does_not_hold(outputs, key, status):
             figures(outputs, key, ("ripple_ns",))
 
 
+def test_chain_counts_the_wrong_decisions_of_the_long_end(outputs):
+    # a stand-in biased to carry decides wrong in every stage of the two additions whose carries are 0
+    assert figures(outputs, "chain_wrong", ("wrong",))["wrong"] == 8
+    assert [trial["passed"] for trial in trials(outputs, "chain_wrong")] == [0]
+
+
+def test_chain_losing_output_just_either_side_of_ninety_percent(outputs):
+    # the output that must stay high dips to 91 % of the supply in one run and to 89 % in the other
+    assert figures(outputs, "chain_dips_under", ("wrong", "low_ns"))["wrong"] == 0
+    assert figures(outputs, "chain_dips_over", ("wrong",))["wrong"] == 12
+    assert searches(output(outputs, "chain_dips_over"))[0]["status"] == 2
+
+
+def test_driven_chain_matches_the_chain_on_ideal_drivers(outputs):
+    # the stand-in buffers and inverters follow their inputs at once, so the driven chain is the chain
+    chain = figures(outputs, "chain")
+    driven = figures(outputs, "chain_driven")
+    for name, value in chain.items():
+        assert driven[name] == pytest.approx(value, abs=0.002), name
+    assert figures(outputs, "chain_driven_wrong", ("wrong",))["wrong"] == 8
+
+
 def test_chain_counts_stages_that_fire_before_en(outputs):
     # a stand-in that starts on CLK alone, and waits for its carry pair, follows the pair before the NAND
     # below it has risen
@@ -392,9 +420,10 @@ def test_chain_counts_stages_that_fire_before_en(outputs):
     assert found["early"] == 3
 
 
-def test_chain_fails_on_a_lost_measure(outputs):
+@pytest.mark.parametrize("key", ["chain_lost_measure", "chain_driven_lost_measure"])
+def test_chain_fails_on_a_lost_measure(outputs, key):
     with pytest.raises(GiselError, match="done_lost"):
-        output(outputs, "chain_lost_measure")
+        output(outputs, key)
 
 
 # reading figures and running decks
@@ -414,9 +443,11 @@ def test_garbled_or_missing_figures_fail(text, words):
 
 
 @pytest.mark.parametrize("text, words", [
-    ("ripple_ns = 2\ndone_ns = 2.1\nearly = 0\nen_v = 0.1\n", "low_ns is printed 0 times"),
-    ("ripple_ns = 2\ndone_ns = 2.1\nearly = 0\nlow_ns = 1.9e\nen_v = 0.1\n", "low_ns is '1.9e', not a number"),
-    ("ripple_ns = 2\ndone_ns = 2.1\nearly = 0\nlow_ns = 1.9\nlow_ns = 2.0\nen_v = 0.1\n", "printed 2 times"),
+    ("wrong = 0\nripple_ns = 2\ndone_ns = 2.1\nearly = 0\nen_v = 0.1\n", "low_ns is printed 0 times"),
+    ("ripple_ns = 2\ndone_ns = 2.1\nearly = 0\nlow_ns = 1.9\nen_v = 0.1\n", "wrong is printed 0 times"),
+    ("wrong = 1x\nripple_ns = 2\ndone_ns = 2.1\nearly = 0\nlow_ns = 1.9\nen_v = 0.1\n", "wrong is '1x', not a number"),
+    ("wrong = 0\nripple_ns = 2\ndone_ns = 2.1\nearly = 0\nlow_ns = 1.9e\nen_v = 0.1\n", "low_ns is '1.9e', not a number"),
+    ("wrong = 0\nripple_ns = 2\ndone_ns = 2.1\nearly = 0\nlow_ns = 1.9\nlow_ns = 2.0\nen_v = 0.1\n", "printed 2 times"),
 ])
 def test_garbled_or_missing_chain_figures_fail(text, words):
     print(f"refusing {text!r}")

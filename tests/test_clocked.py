@@ -217,12 +217,31 @@ def test_bound_of_a_closed_search():
     (closed(100.0, 95.0, trials=0), "trials is outside"),
     (closed(100.0, 95.0, trials=25), "trials is outside"),
     (closed(100.0, 100.0, trials=1, status=bisection.NOT_SLOWER), "status 5"),
+    (closed(-6350.0, 0.0, trials=8, status=bisection.ALL_PASSED), "passed at every trial out to 10 ns"),
 ])
 def test_bad_search_result_refused(run, words):
     print(f"refusing {run}")
     deck = constraint_deck([search()])
     with pytest.raises(GiselError, match=words):
         bisection.bound(deck, deck.searches[0], run)
+
+
+@pytest.mark.parametrize("high, trials, accepted", [
+    (-6350.0, 8, True), (-5000.0, 8, True), (-4999.0, 8, False), (-6350.0, 0, False), (-6350.0, 25, False),
+])
+def test_split_setup_that_always_passes_is_open(high, trials, accepted):
+    # the last pass of a search that widened past the span lies in the span's far half
+    deck = constraint_deck([search(), search("hold_fall_0_0_1", "hold", "fall")], split=True)
+    run = closed(high, 0.0, trials=trials, status=bisection.ALL_PASSED)
+    print(f"{'accepting' if accepted else 'refusing'} a split setup that passed out to {high} ps in {trials} trials")
+    if accepted:
+        assert bisection.bound(deck, deck.searches[0], run) == bisection.OPEN
+    else:
+        with pytest.raises(GiselError, match="passed at every trial"):
+            bisection.bound(deck, deck.searches[0], run)
+    print("  and refusing a hold that passed at every trial")
+    with pytest.raises(GiselError, match="passed at every trial out to 10 ns"):
+        bisection.bound(deck, deck.searches[1], closed(-6350.0, 0.0, trials=8, status=bisection.ALL_PASSED))
 
 
 def test_state_no_slower_than_its_guess():
@@ -329,6 +348,44 @@ def test_table_takes_the_slowest_state_in_both_orders(schematic, slower):
     assert set(charges) == {name for pair in clocked.pairs(PLAN) for name in pair}
 
 
+def open_runs(results: list[tuple], pin: str, edge: str, point: tuple[int, int]) -> None:
+    """Every setup search of `pin` on `edge` at `point` passed at every trial out to the span."""
+    for deck, runs in results:
+        for item in deck.searches:
+            if deck.pin == pin and item.kind == "setup" and item.edge == edge and \
+                    tuple(int(part) for part in item.key.split("_")[2:4]) == point:
+                runs["totals"]["total"] += 8 - runs[item.key]["s_trials"]
+                runs[item.key] = closed(-6350.0, 0.0, trials=8, status=bisection.ALL_PASSED)
+
+
+@pytest.mark.parametrize("open_edge", ["rise", "fall"])
+def test_open_split_setup_takes_the_other_edge(schematic, open_edge):
+    # one edge of CI against EN passes at every trial at one point; the other edge's bound there is 250 ps
+    job = flow.task(PLAN, CORNER, schematic, MODELS, constraint_slews=(0.05, 2.0))
+    items = flow.constraint_decks(job)
+    other = "fall" if open_edge == "rise" else "rise"
+    states = {int(item.key.split("_")[4]) for deck, _ in items for item in deck.searches if deck.pin == "CI"}
+    results = synthetic_runs(items, {("CI", "setup", other, state): 250.0 for state in states})
+    open_runs(results, "CI", open_edge, (1, 0))
+    print(f"CI setup {open_edge} open at point (1, 0), {other} at 250 ps")
+    figures, _, _ = flow.constraint_tables(job, results)
+    setup = {(item.pin, item.timing_type): item for item in figures}[("CI", "setup_rising")]
+    opened = setup.rise_constraint if open_edge == "rise" else setup.fall_constraint
+    closed_edge = setup.fall_constraint if open_edge == "rise" else setup.rise_constraint
+    assert opened.values == ((0.105, 0.105), (0.255, 0.105))
+    assert closed_edge.values == ((0.255,) * 2,) * 2
+
+
+def test_split_setup_open_on_both_edges_refused(schematic):
+    job = flow.task(PLAN, CORNER, schematic, MODELS, constraint_slews=(0.05, 2.0))
+    results = synthetic_runs(flow.constraint_decks(job), {})
+    open_runs(results, "CI", "rise", (1, 1))
+    open_runs(results, "CI", "fall", (1, 1))
+    print("refusing a CI setup that passed at every trial on both edges at point (1, 1)")
+    with pytest.raises(GiselError, match="both edges at grid point"):
+        flow.constraint_tables(job, results)
+
+
 def test_table_lacking_a_point_refused(schematic):
     print("refusing tables when one deck's runs are missing")
     job = flow.task(PLAN, CORNER, schematic, MODELS, constraint_slews=(0.05, 2.0))
@@ -364,6 +421,7 @@ FAKE_CASES = {
     "fallen just outside": ({"fake_low": 0.1001}, [search()], [(bisection.NO_BRACKET, None)]),
     "other just inside": ({"fake_high": 0.9001}, [search()], [(bisection.CLOSED, 37.3)]),
     "other just outside": ({"fake_high": 0.8999}, [search()], [(bisection.NO_BRACKET, None)]),
+    "passes everywhere": ({"fake_bound": -20000}, [search()], [(bisection.ALL_PASSED, None)]),
 }
 
 
@@ -402,6 +460,11 @@ def test_search_in_ngspice(fake_runs, name):
                 run["s_hi"] + bisection.tolerance(run["s_hi"]))
         elif status == bisection.NOT_SLOWER:
             assert run["s_trials"] == 1 and bisection.bound(deck, item, run) is None
+        elif status == bisection.ALL_PASSED:
+            # the eighth trial at -6350 ps passes and the next would lie past the span; the deck is not split
+            assert run["s_trials"] == 8 and run["s_hi"] == pytest.approx(-6350.0)
+            with pytest.raises(GiselError, match="passed at every trial"):
+                bisection.bound(deck, item, run)
         else:
             # from 0 ps by 50, 100, 200 ps and so on, the eighth trial at 6350 ps is the last within the span
             assert run["s_trials"] == 8 and run["s_lo"] == pytest.approx(6350.0)

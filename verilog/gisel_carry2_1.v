@@ -33,31 +33,31 @@ module gisel_carry2_1 (
 
     specify
         // preset cell_rise and rising_edge cell_fall of gisel__tt_027C_3v00 at input slew 0.2 ns and load 8 fF; an output only falls from EN
-        (CLK => CO) = (1.497, 0.331);
-        (CLK => CO_N) = (1.496, 0.326);
-        (EN => CO) = 0.326;
-        (EN => CO_N) = 0.322;
+        (CLK => CO) = (1.192, 0.346);
+        (CLK => CO_N) = (1.191, 0.342);
+        (EN => CO) = 0.342;
+        (EN => CO_N) = 0.338;
         // setup_rising and hold_rising rise_constraint and fall_constraint of gisel__tt_027C_3v00 at clock pin slew 0.5 ns and data slew 0.5 ns
-        $setuphold(posedge CLK, posedge A1, 0.327, 0.366);
-        $setuphold(posedge CLK, negedge A1, 0.337, 0.356);
-        $setuphold(posedge CLK, posedge B1, 0.325, 0.364);
-        $setuphold(posedge CLK, negedge B1, 0.340, 0.354);
-        $setuphold(posedge CLK, posedge A0, 0.195, 0.263);
-        $setuphold(posedge CLK, negedge A0, 0.230, 0.228);
-        $setuphold(posedge CLK, posedge B0, 0.195, 0.263);
-        $setuphold(posedge CLK, negedge B0, 0.230, 0.228);
-        $setuphold(posedge EN, posedge CI, -0.364, 0.258);
-        $setuphold(posedge EN, negedge CI, -0.339, 0.207);
-        $setuphold(posedge CLK, posedge A1_N, 0.337, 0.356);
-        $setuphold(posedge CLK, negedge A1_N, 0.327, 0.366);
-        $setuphold(posedge CLK, posedge B1_N, 0.340, 0.354);
-        $setuphold(posedge CLK, negedge B1_N, 0.325, 0.364);
-        $setuphold(posedge CLK, posedge A0_N, 0.230, 0.228);
-        $setuphold(posedge CLK, negedge A0_N, 0.195, 0.263);
-        $setuphold(posedge CLK, posedge B0_N, 0.230, 0.228);
-        $setuphold(posedge CLK, negedge B0_N, 0.195, 0.263);
-        $setuphold(posedge EN, posedge CI_N, -0.339, 0.207);
-        $setuphold(posedge EN, negedge CI_N, -0.364, 0.258);
+        $setuphold(posedge CLK, posedge A1, 0.300, 0.349);
+        $setuphold(posedge CLK, negedge A1, 0.310, 0.339);
+        $setuphold(posedge CLK, posedge B1, 0.302, 0.347);
+        $setuphold(posedge CLK, negedge B1, 0.312, 0.338);
+        $setuphold(posedge CLK, posedge A0, 0.097, 0.180);
+        $setuphold(posedge CLK, negedge A0, 0.142, 0.110);
+        $setuphold(posedge CLK, posedge B0, 0.097, 0.180);
+        $setuphold(posedge CLK, negedge B0, 0.142, 0.110);
+        $setuphold(posedge EN, posedge CI, -0.411, 0.152);
+        $setuphold(posedge EN, negedge CI, -0.381, -0.107);
+        $setuphold(posedge CLK, posedge A1_N, 0.310, 0.339);
+        $setuphold(posedge CLK, negedge A1_N, 0.300, 0.349);
+        $setuphold(posedge CLK, posedge B1_N, 0.312, 0.338);
+        $setuphold(posedge CLK, negedge B1_N, 0.302, 0.347);
+        $setuphold(posedge CLK, posedge A0_N, 0.142, 0.110);
+        $setuphold(posedge CLK, negedge A0_N, 0.097, 0.180);
+        $setuphold(posedge CLK, posedge B0_N, 0.142, 0.110);
+        $setuphold(posedge CLK, negedge B0_N, 0.097, 0.180);
+        $setuphold(posedge EN, posedge CI_N, -0.381, -0.107);
+        $setuphold(posedge EN, negedge CI_N, -0.411, 0.152);
     endspecify
 endmodule
 `endcelldefine

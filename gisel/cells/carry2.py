@@ -16,13 +16,15 @@ COMPLEMENT_UNITS = tuple(f"{gate}_N" for gate in TRUE_UNITS)
 TAIL_PAIRS = 8
 TAIL_W = UNIT_W
 CROSS_NFET_FINGERS = 4
-CROSS_PFET_W = 0.75
-PRECHARGE_LATCH_W = 0.75
+CROSS_PFET_W = 1.0
+PRECHARGE_LATCH_W = 1.0
 PRECHARGE_INNER_W = 0.42
 
-# the buffer's first inverter is skewed to switch early on a falling latch node
-FIRST_NFET_W = 0.42
-FIRST_PFET_W = 1.0
+# The buffer's first inverter is skewed to switch early on a falling latch node, but not so far that
+# it passes the dip of the losing latch node, which the cross-coupled pfets pull back up, to the
+# losing output.
+FIRST_NFET_W = 0.75
+FIRST_PFET_W = 0.84
 FIRST_PFET_FINGERS = 3
 SECOND_NFET_W = 0.75
 SECOND_NFET_FINGERS = 4

@@ -127,7 +127,9 @@ def top_contact(row: Row, pfet: layout.Strip, x: int, w_nm: int, net: str, track
     row.box(LAYER.LICON1, x - contact // 2, y, x + contact // 2, y + contact)
     npc = rule("licon.15")
     row.box(LAYER.NPC, x - contact // 2 - npc, y - npc, x + contact // 2 + npc, y + contact + npc)
-    li_column(row, x, y - rule("li.5"), over(track), net)
+
+    # a wide pfet puts its contact above the track's landing, so the li1 column then reaches past the contact
+    li_column(row, x, y - rule("li.5"), max(over(track), y + contact + rule("li.5")), net)
 
 
 def over(track: int) -> int:

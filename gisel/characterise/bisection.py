@@ -1,5 +1,6 @@
 """Setup and hold searches of clocked cells"""
 
+import math
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -33,16 +34,21 @@ CHARGE_GAP_NS = 1.0
 CHARGE_TAIL_NS = 0.5
 
 # status of a finished search as the control script prints it
-CLOSED, NO_BRACKET, OUT_OF_TRANSIENTS, FAILED_MEASURE, NOT_SLOWER = 1, 2, 3, 4, 5
+CLOSED, NO_BRACKET, OUT_OF_TRANSIENTS, FAILED_MEASURE, NOT_SLOWER, ALL_PASSED = 1, 2, 3, 4, 5, 6
 REASONS = {
     0: "never started",
     NO_BRACKET: f"found no bracket within {MAX_TRIALS} trials and {SPAN_PS / 1000:g} ns of the clock edge",
+    ALL_PASSED: f"passed at every trial out to {SPAN_PS / 1000:g} ns of the clock edge",
     OUT_OF_TRANSIENTS: f"stopped when its deck reached {decks.MAX_TRANSIENTS} transients",
     FAILED_MEASURE: "had a trial whose measure failed",
 }
 SEARCH_NAMES = ("s_hi", "s_lo", "s_trials", "s_status")
 CHARGE_NAMES = ("q_pin", "q_companion")
 TOTALS = "totals"
+
+# The bound of a split setup that passed at every trial: the stage decided right from the tied pair, by its own
+# offset, which mismatch can reverse, so the table takes the bound of the pair's other edge there.
+OPEN = -math.inf
 
 
 def tolerance(bound_ps: float) -> float:
@@ -358,7 +364,11 @@ def search_lines(deck: ConstraintDeck, index: int, search: Search, vdd: float) -
               "    end",
               "    let s_step = s_step * 2",
               f"    if abs(s_trial) > {number(SPAN_PS)}",
-              f"      let s_status = {NO_BRACKET}",
+              "      if s_hashi",
+              f"        let s_status = {ALL_PASSED}",
+              "      else",
+              f"        let s_status = {NO_BRACKET}",
+              "      end",
               "    end",
               "  end",
               "end",
@@ -384,8 +394,9 @@ def text(deck: ConstraintDeck) -> str:
 
 
 def bound(deck: ConstraintDeck, search: Search, run: dict[str, float]) -> float | None:
-    """The constraint in ns of one finished search: the least passing time plus one tolerance, or None for a state
-    that passed at its guess and so is no slower than an earlier one.
+    """The constraint in ns of one finished search: the least passing time plus one tolerance, None for a state
+    that passed at its guess and so is no slower than an earlier one, or OPEN for a split setup that passed at
+    every trial out to the span.
 
     The tolerance covers the solver's time step, which moved the bound by up to 5 ps against a 1 ps step on slow
     data edges in probes of the stage, and keeps the bound well inside the 30 % by which a shorter time must fail.
@@ -394,6 +405,11 @@ def bound(deck: ConstraintDeck, search: Search, run: dict[str, float]) -> float 
     status = round(run["s_status"])
     if status == NOT_SLOWER and search.below and round(run["s_trials"]) == 1:
         return None
+    if status == ALL_PASSED and deck.split and search.kind == "setup":
+        if not (run["s_hi"] <= -SPAN_PS / 2 and 1 <= run["s_trials"] <= MAX_TRIALS):
+            raise GiselError(f"{where}: passed at every trial, but its last pass at {run['s_hi']:g} ps in "
+                             f"{run['s_trials']:g} trials does not reach the far half of the span")
+        return OPEN
     if status != CLOSED:
         raise GiselError(f"{where} {REASONS.get(status, f'ended with status {status}')}; see its ngspice.log")
     high, low = run["s_hi"], run["s_lo"]

@@ -283,6 +283,16 @@ def constraint_tables(job: Task, results: list[tuple[bisection.ConstraintDeck, d
     slews = job.constraint_slews
     points = [(i, j) for i in range(len(slews)) for j in range(len(slews))]
 
+    # an open split setup takes the bound of the pair's other edge at the same point
+    for (pin, kind, edge), entry in worst.items():
+        other = worst.get((pin, kind, "fall" if edge == "rise" else "rise"), {})
+        for point, value in entry.items():
+            if value == bisection.OPEN:
+                if other.get(point, bisection.OPEN) == bisection.OPEN:
+                    raise GiselError(f"{job.plan.name}: the {kind} of {pin} passed at every trial on both edges "
+                                     f"at grid point {point}, so it has no bound")
+                entry[point] = other[point]
+
     def table(pin: str, kind: str, edge: str) -> ConstraintTable:
         entry = worst.get((pin, kind, edge), {})
         missing = [point for point in points if point not in entry]

@@ -7,15 +7,17 @@
 * than fake_setup ns before it started, and on a difference of fewer than 0.25 units. The output that
 * falls crosses half the supply fake_delay ns (CO) or fake_delay_n ns (CO_N) after the start, fake_en_lag
 * ns more when EN rose more than 50 ps after CLK, or as soon as the stage decides, if that is later. It
-* holds that output low until fake_precharge ns after CLK fell. fake_bias adds units to the true side,
+* holds that output low until fake_precharge ns after CLK fell, and while it is low the other output
+* stands fake_dip times the supply below the supply. fake_bias adds units to the true side,
 * and so does fake_kick for each volt by which the latch node qn stands above q. fake_stuck = 1 keeps
 * both outputs high, and fake_pin_r loads CI and CI_N. The NAND's output lags its inputs by an RC of
-* fake_nand_tau and falls no lower than fake_nand_floor times the supply, the buffer and the inverter
+* fake_nand_tau and falls no lower than fake_nand_floor times the supply, the buffer and the inverters
 * follow their input at once, and the tie cells hold their outputs through 2 kohm.
 
 .param fake_delay=0.3 fake_delay_n=0.3 fake_en_lag=0 fake_bias=0 fake_offset=1.5 fake_ci_shift=0
 .param fake_late=0.2 fake_late_a1=0 fake_setup=-1 fake_tie=0.5 fake_stuck=0 fake_ignore_en=0 fake_precharge=1
 .param fake_nand_tau=144p fake_nand_floor=0 fake_ci_cap=10f fake_kick=0 fake_latch_r=1k fake_pin_r=1e15
+.param fake_dip=0
 
 .subckt gisel_carry2_1 A1 B1 A0 B0 CI A1_N B1_N A0_N B0_N CI_N CLK EN VGND VNB VPB VPWR CO CO_N
 * CLK high, and started: CLK and EN high
@@ -86,8 +88,8 @@ cfell_n fell_n 0 1p
 rfell_n fell_n 0 1e12
 
 * outputs
-bco CO VGND v = {vdd * (1 - v(fell))}
-bco_n CO_N VGND v = {vdd * (1 - v(fell_n))}
+bco CO VGND v = {vdd * (1 - v(fell) - fake_dip * v(fell_n))}
+bco_n CO_N VGND v = {vdd * (1 - v(fell_n) - fake_dip * v(fell))}
 .ends gisel_carry2_1
 
 .subckt gisel_nand2_1 A B VGND VNB VPB VPWR Y
@@ -101,6 +103,10 @@ by Y VGND v = {v(lag)}
 .subckt gisel_buf_4 A VGND VNB VPB VPWR X
 bx X VGND v = {v(A)}
 .ends gisel_buf_4
+
+.subckt gisel_inv_1 A VGND VNB VPB VPWR Y
+by Y VGND v = {vdd - v(A)}
+.ends gisel_inv_1
 
 .subckt gisel_inv_2 A VGND VNB VPB VPWR Y
 by Y VGND v = {vdd - v(A)}
