@@ -208,7 +208,7 @@ build/signoff/gisel/spec/values.csv and in each bench's log, and ``make crossche
 every figure of the tables below to agree with the sign-off run that precedes it. Every row holds
 its limit at every corner. carry2_delay meets the specification's 0.6 ns at ss_085C_2v70 but not
 the plan's design target of 0.54 ns, which stands in signoff/pending. carry2_offset_margin is set
-by the tie-cell run at every corner and is least at ff_000C_3v30.
+by the tie-cell run at every corner and is least at ss_085C_2v70.
 
 .. list-table:: Further bench figures
    :header-rows: 1
@@ -300,7 +300,7 @@ by the tie-cell run at every corner and is least at ff_000C_3v30.
      - 3.29
 
 At the shortest low time, DONE has fallen below 10 % of the supply before each CLK rise, but EN
-of one of stages 1 to 3 still stands at about a third of the supply (1.17 V at ss_085C_2v70), so
+of one of stages 1 to 3 still stands at up to 43 % of the supply (1.17 V at ss_085C_2v70), so
 DONE below 10 % does not mean that every EN has fallen. No stage fired before its EN rose in any
 passing trial (``early`` is 0 at every corner, the project's row carry2_chain_early), and every
 addition was right. The block's bench adder8_precharge prints every EN at the CLK rise as well.
@@ -447,7 +447,7 @@ Run time
 --------
 
 In the run of ``signoff run signoff/gisel.toml`` on 8 cores that made the figures above, the
-spec check took 263 s of wall time while other jobs shared the machine. With the other
+spec check took 301 s of wall time while other jobs shared the machine. With the other
 stages lumped, a transient of carry2_lsb takes about 0.7 s at ss_085C_2v70, and the bench runs
 240 of them at each corner. carry2_chain and carry2_chain_driven, with four whole stages, are
 the longest benches. The fault
