@@ -340,3 +340,10 @@ also concern comes with the part *Routed 8-bit block gisel_adder8*.
      - high
      - Wider first-inverter nfets and cross-coupled pfets, narrower first-inverter pfets.
      - Rows carry2_chain_hot, carry2_chain_driven and carry2_chain_driven_hot.
+   * - R25
+     - gisel_fa_1's SUM transition, the EN tables and the carry stage's Verilog model disagreed
+       with the extracted cells.
+     - low
+     - Probes keep the slowest transition state, CLK rises sharply before EN arcs, the model
+       keeps its decision.
+     - tests/test_fa_side_states.py, tests/test_carry2_arcs.py, tests/test_clocked.py.

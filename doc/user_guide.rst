@@ -581,8 +581,8 @@ with a full adder.
      - 1125.8 / 1135.3
 
 The delays are entries of the committed Liberty files, which the ``make lib`` run on 8 cores that
-added the full adder wrote for every cell. The SUM arcs are non-unate, and each of their tables
-holds the slowest side state at every point.
+added the full adder wrote for every cell. The SUM arcs are non-unate, and each entry of their
+tables holds the slowest of the side states that the probes keep (see Timing and power views).
 
 Carry stage
 -----------
@@ -627,6 +627,8 @@ leave the cell, so the two latch nodes carry the same load whatever is routed ou
      - input
      - starts the evaluation at its rise while CLK is high. In a chain it is the NAND of the
        stage below's outputs, and the first stage ties it high with a gisel_tiehi_1 of its own.
+       A second rise of EN while CLK stays high is ignored, because the stage keeps its first
+       decision until CLK falls. The Liberty ff groups, clocked on CLK & EN, cannot show this.
    * - CO, CO_N
      - output
      - carry pair c(2k+2), both high while CLK is low, and one falls in evaluation
@@ -816,8 +818,9 @@ drive-2 cell is given as 5. A library written on such a grid is not the one that
    * - Side states
      - every state of the other inputs in which the input switches the output. Each arc is run
        in every such state at the four corner points and the centre point (0.2 ns, 8 fF times
-       the drive) of the grid. The full grid is then run in the states that were slowest at any
-       of those points, and each table entry holds the slowest of them.
+       the drive) of the grid. The full grid is then run in every state that was the slowest in
+       delay or in output transition, for either output edge, at any of those points. Each delay,
+       transition and energy entry holds the largest over those states.
    * - Pin capacitance
      - the charge that the input source delivers over a full edge, divided by the supply, with
        the output switching (rise_capacitance and fall_capacitance, the larger over all side
@@ -930,7 +933,11 @@ groups it checks them all.
 Each CLK arc is run in the 16 legal states in which its output falls, with the side-state search
 described above, so the precharge arc also holds the slowest state. Each EN arc is run the same
 way after CLK has risen with EN low. Both outputs carry the table's load, and the data pins are
-held at the state's levels.
+held at the state's levels. Before an EN arc, CLK rises at the fastest slew of the delay grid
+(50 ps) and settles for 0.5 ns. The rising CLK lifts the precharged nodes above the supply
+through the gate overlap of the precharge pfets, by less the slower its edge, so a slower CLK
+edge makes the EN delays slightly later than the tables. The setup and hold searches against
+EN start from a CLK edge of 1 ns slew.
 
 The setup time is the time from the data pin crossing 50 % of the supply to its clock pin
 crossing 50 %, the least for which the stage still decides on the new data. The hold time is the
@@ -994,12 +1001,15 @@ after it, where they must agree within 2 % with those at 15 ns. In every state t
 be at the levels that the ff group gives.
 
 The Verilog model of a clocked cell sets both outputs to 1 on the falling CLK and takes the
-carry and its complement when CLK rises with EN high or EN rises with CLK high
-(``always @(posedge CLK or negedge CLK or posedge EN)``). Its ``specify`` block gives each output
-the preset cell_rise as rise delay and the rising_edge cell_fall as fall delay from CLK, and the
-rising_edge cell_fall from EN, at the centre point of the delay grid, and a ``$setuphold`` for
-both edges of every data pin against its clock pin at the centre of the constraint grid (0.5 ns
-clock slew, 0.5 ns data slew), all from the typical corner. Comments name the table entries.
+carry and its complement when CLK rises with EN high or EN first rises with CLK high
+(``always @(posedge CLK or negedge CLK or posedge EN)``). A register of the model, ``decided``,
+is set by that decision and cleared by the falling CLK, so that a later rise of EN in the same
+CLK-high phase leaves the outputs as they are, as in the cell. The model's ``specify`` block
+gives each output the preset cell_rise as rise delay and the rising_edge cell_fall as fall
+delay from CLK, and the rising_edge cell_fall from EN, at the centre point of the delay grid,
+and a ``$setuphold`` for both edges of every data pin against its clock pin at the centre of
+the constraint grid (0.5 ns clock slew, 0.5 ns data slew), all from the typical corner.
+Comments name the table entries.
 
 The datasheet of a clocked cell shows the ff group, the CLK-to-output figures (the rise at the
 falling CLK and the fall at the rising CLK), the EN-to-output fall, and the setup and hold of

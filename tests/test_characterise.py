@@ -116,10 +116,15 @@ OAI21_STATES = ((("B", 0), ("C", 1)), (("B", 1), ("C", 0)))
 
 
 def probe_run(rise_ns: float, fall_ns: float) -> dict[str, float]:
-    """A settled run of a probe deck whose input rises (output falls) then falls (output rises)."""
+    """A settled run of a probe deck whose input rises (output falls) then falls (output rises).
+
+    Slew, supply charge and input charge grow with the delays, so that a state slower on both edges is also the
+    greatest in every other figure.
+    """
     run = {name: 0.0 for name in FIGURES}
-    run.update(delay0=fall_ns * 1e-9, delay1=rise_ns * 1e-9, vout0=0.0, vout1=TYPICAL.vdd, slew0=0.1e-9,
-               slew1=0.1e-9)
+    run.update(delay0=fall_ns * 1e-9, delay1=rise_ns * 1e-9, vout0=0.0, vout1=TYPICAL.vdd, slew0=fall_ns * 1e-9,
+               slew1=rise_ns * 1e-9, qvpwr0=-fall_ns * 1e-15, qvpwr1=-rise_ns * 1e-15,
+               qin0=-(rise_ns + fall_ns) * 1e-15, qin1=(rise_ns + fall_ns) * 1e-15)
     return run
 
 

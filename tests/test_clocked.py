@@ -751,6 +751,33 @@ def test_verilog_truth_table(clocked_text, tmp_path):
         assert (int(co), int(co_n)) == (carry(state), 1 - carry(state)), state
 
 
+def test_verilog_keeps_its_decision_over_a_second_enable_rise(clocked_text, tmp_path):
+    model = verilog.model(PLAN, clocked_view(tmp_path, clocked_text))
+    first = {"A1": 0, "B1": 1, "A0": 1, "B0": 0, "CI": 1}
+    second = {**first, "CI": 0}
+    assert (carry(first), carry(second)) == (1, 0)
+    inputs = [port.name for port in PLAN.inputs if port.name not in ("CLK", "EN")]
+
+    def levels(state: dict[str, int]) -> list[str]:
+        return [f"        {name} = 1'b{state[name] if name in state else 1 - state[name[:-2]]};" for name in inputs]
+
+    # decide on the first EN rise, split the carry pair the other way, then pulse EN with CLK still high
+    print("CLK rises with EN low, EN rises, CI falls, EN falls and rises again, then a new CLK phase")
+    lines = ["`timescale 1ns / 1ps", "module bench;", f"    reg {', '.join(inputs)}, CLK, EN;", "    wire CO, CO_N;",
+             f"    {CELL} dut ({', '.join(f'.{name}({name})' for name in inputs + ['CLK', 'EN', 'CO', 'CO_N'])});",
+             "    initial begin", "        CLK = 0;", "        EN = 0;", *levels(first),
+             "        #5 CLK = 1;", "        #20 EN = 1;", "        #1 $display(\"first %b %b\", CO, CO_N);",
+             "        #2;", *[line for line in levels(second) if " CI" in line],
+             "        #2 EN = 0;", "        #2 EN = 1;", "        #1 $display(\"second %b %b\", CO, CO_N);",
+             "        #5 CLK = 0;", "        EN = 0;", "        #1 $display(\"low %b %b\", CO, CO_N);",
+             "        #5 CLK = 1;", "        #5 EN = 1;", "        #1 $display(\"next %b %b\", CO, CO_N);",
+             "        $finish;", "    end", "endmodule"]
+    output = simulate(model, lines, tmp_path)
+    found = dict((name, (co, co_n)) for name, co, co_n in re.findall(r"^(\w+) ([01x]) ([01x])$", output, re.M))
+    print(found)
+    assert found == {"first": ("1", "0"), "second": ("1", "0"), "low": ("1", "1"), "next": ("0", "1")}
+
+
 # datasheet of a clocked cell
 
 @pytest.fixture(scope="module")

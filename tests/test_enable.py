@@ -57,7 +57,7 @@ def test_enable_arc_deck_ramps_the_clock_first(job):
     arc = next(arc for arc in job.arcs if arc.related == "EN")
     ((deck, expected),) = flow.arc_decks(job, arc, [0], [(0, 0)], "test")
     (transient,) = deck.transients
-    ramp_end = decks.START_NS + decks.ramp_ns(decks.CLOCK_SLEW_NS)
+    ramp_end = decks.START_NS + decks.ramp_ns(decks.HELD_CLOCK_SLEW_NS)
     print(f"EN to {arc.pin}: CLK ramps up by {ramp_end:.3f} ns, EN rises at {transient.edges_ns[0]:.3f} ns and "
           f"falls at {transient.edges_ns[1]:.3f} ns, edges {deck.edges}")
     assert deck.clock == "CLK" and deck.edges == clocked.ENABLE_EDGES

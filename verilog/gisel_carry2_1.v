@@ -22,21 +22,25 @@ module gisel_carry2_1 (
     , inout VGND, inout VNB, inout VPB, inout VPWR
 `endif
 );
+    reg decided;
+
     always @(posedge CLK or negedge CLK or posedge EN)
         if (!CLK) begin
             CO <= 1'b1;
             CO_N <= 1'b1;
-        end else if (EN) begin
+            decided <= 1'b0;
+        end else if (EN && !decided) begin
             CO <= A1&B1 | (A1|B1)&(A0&B0 | A0&CI | B0&CI);
             CO_N <= ~(A1&B1 | (A1|B1)&(A0&B0 | A0&CI | B0&CI));
+            decided <= 1'b1;
         end
 
     specify
         // preset cell_rise and rising_edge cell_fall of gisel__tt_027C_3v00 at input slew 0.2 ns and load 8 fF; an output only falls from EN
         (CLK => CO) = (1.192, 0.346);
         (CLK => CO_N) = (1.191, 0.342);
-        (EN => CO) = 0.342;
-        (EN => CO_N) = 0.338;
+        (EN => CO) = 0.339;
+        (EN => CO_N) = 0.333;
         // setup_rising and hold_rising rise_constraint and fall_constraint of gisel__tt_027C_3v00 at clock pin slew 0.5 ns and data slew 0.5 ns
         $setuphold(posedge CLK, posedge A1, 0.300, 0.349);
         $setuphold(posedge CLK, negedge A1, 0.310, 0.339);

@@ -170,7 +170,7 @@ class ConstraintDeck:
     @property
     def origin_ns(self) -> float:
         """The earliest time of a search's edges."""
-        return decks.START_NS + (decks.held_lead_ns() if self.ramped else 0.0)
+        return decks.START_NS + (decks.held_lead_ns(decks.CLOCK_SLEW_NS) if self.ramped else 0.0)
 
     @property
     def folder(self) -> str:

@@ -19,10 +19,14 @@ POWER = ("VPWR", "VPB")
 SETTLE_NS = 3.0
 SETTLE_NS_PER_FF = 0.1
 
-# a clocked cell's clock rises to its level in leakage states at this slew
+# a clocked cell's clock rises to its level at this slew in leakage states and before a search against the enable
 CLOCK_SLEW_NS = 1.0
 
-# a clock pin held high while the enable switches rises at that slew and settles this long before the first edge
+# A clock pin held high while the enable switches settles this long before the first edge. Before an arc from the
+# enable it rises at the fastest slew of the delay grid. The rise lifts the precharged nodes above the supply
+# through the gate overlap of the precharge pfets, by less the slower the edge, so a slower clock edge makes the
+# enable's delays slightly later.
+HELD_CLOCK_SLEW_NS = grids.SLEWS_NS[0]
 HELD_SETTLE_NS = 0.5
 
 # an input edge after which the output holds its level
@@ -130,9 +134,10 @@ def window_ns(slew_ns: float, load_ff: float, drive: int) -> float:
     return round(ramp_ns(slew_ns) + SETTLE_NS + SETTLE_NS_PER_FF * load_ff / drive, 4)
 
 
-def held_lead_ns() -> float:
-    """Time from the start to the first edge of a pin that switches while a clock pin, ramped up first, is high."""
-    return round(ramp_ns(CLOCK_SLEW_NS) + HELD_SETTLE_NS, 4)
+def held_lead_ns(clock_slew_ns: float) -> float:
+    """Time from the start to the first edge of a pin that switches while a clock pin, ramped up first at the given
+    slew, is high."""
+    return round(ramp_ns(clock_slew_ns) + HELD_SETTLE_NS, 4)
 
 
 def split(transients: list[Transient], limit: int = MAX_TRANSIENTS) -> list[list[Transient]]:
@@ -219,14 +224,14 @@ def hold(name: str, volts: float) -> str:
     return f"alter @v{name.lower()}[dc] = {number(volts)}"
 
 
-def set_state(deck: Deck, state: tuple[tuple[str, int], ...]) -> list[str]:
-    """Hold each pin of `state` at its level; a clock ramps to its level from START_NS at the default slew."""
+def set_state(deck: Deck, state: tuple[tuple[str, int], ...], clock_slew_ns: float) -> list[str]:
+    """Hold each pin of `state` at its level; a clock ramps to its level from START_NS at the given slew."""
     vdd = deck.corner.vdd
     lines = []
     for name, value in state:
         if name == deck.clock:
             lines.append(drive(name, [("0", "0"), (seconds(START_NS), "0"),
-                                      (seconds(START_NS + ramp_ns(CLOCK_SLEW_NS)), number(value * vdd))]))
+                                      (seconds(START_NS + ramp_ns(clock_slew_ns)), number(value * vdd))]))
         else:
             lines.append(hold(name, value * vdd))
     return lines
@@ -237,7 +242,7 @@ def set_transient(deck: Deck, transient: Transient) -> list[str]:
     vdd = number(deck.corner.vdd)
     ramp = ramp_ns(transient.slew_ns)
     rise, fall = transient.edges_ns
-    lines = set_state(deck, transient.state)
+    lines = set_state(deck, transient.state, HELD_CLOCK_SLEW_NS)
     lines.append(drive(deck.related, [("0", "0"), (seconds(rise), "0"), (seconds(rise + ramp), vdd),
                                       (seconds(fall), vdd), (seconds(fall + ramp), "0")]))
     for port in deck.outputs:
@@ -337,13 +342,13 @@ def control(deck: Deck) -> list[str]:
                       "destroy all"]
     elif deck.clock:
         for index, state in enumerate(deck.states):
-            lines += set_state(deck, state)
+            lines += set_state(deck, state, CLOCK_SLEW_NS)
             lines += clocked_state_lines(deck, state)
             names = run_names(deck) + (settled_names() if dict(state)[deck.clock] else [])
             lines += [f"echo run {index} >> {RESULTS}", f"print {' '.join(names)} >> {RESULTS}", "destroy all"]
     else:
         for index, state in enumerate(deck.states):
-            lines += set_state(deck, state)
+            lines += set_state(deck, state, CLOCK_SLEW_NS)
             lines += ["op", f"echo run {index} >> {RESULTS}", f"print {' '.join(run_names(deck))} >> {RESULTS}",
                       "destroy all"]
     lines += ["quit", ".endc", ".end"]

@@ -32,6 +32,11 @@ CLOCKED_ARC_TRANSIENTS = 20
 # grid points of one clock slew in one setup and hold deck
 CONSTRAINT_POINTS = 2
 
+# Figures whose slowest state at a probe point is swept over the full grid. The energy and input charge tables
+# take the largest over those states too; a state that is greatest only in energy is not swept, because on the
+# carry stage that would nearly double the sweeps for differences of a few tenths of a percent.
+KEPT_FIGURES = ("delay", "slew")
+
 # the order in which the pool takes the first decks, by kind
 FIRST_ORDER = ("probe", "constraint", "sweep", "leakage")
 
@@ -91,7 +96,7 @@ def arc_decks(job: Task, arc: logic.Arc, states: list[int], points: list[tuple[i
               stage: str) -> list[tuple[decks.Deck, dict[str, list[str]]]]:
     """Decks for `arc` in the given side states at the given grid points, one deck per edge pattern and part."""
     ramped = clocked.ramped_clock(job.plan, arc.related) if job.plan.clocked else ""
-    lead = decks.held_lead_ns() if ramped else 0.0
+    lead = decks.held_lead_ns(decks.HELD_CLOCK_SLEW_NS) if ramped else 0.0
     groups: dict[tuple, list[decks.Transient]] = {}
     for index in states:
         state = arc.states[index]
@@ -354,47 +359,72 @@ def edges(deck: decks.Deck, transient: decks.Transient, run: dict[str, float]) -
     return found
 
 
-def slowest(delays: dict[int, float]) -> int:
-    """The side state with the greatest delay; of equal delays, the first state."""
-    if not delays:
+def largest(i: int, j: int, edge: Edge) -> list[tuple[str, float]]:
+    """The figures of one edge at grid point (i, j) whose tables and charges take the largest over the swept states.
+
+    Delay, slew and internal energy come from an edge after which the output switches, and the input charge, signed
+    to be positive, from every edge at (0, 0).
+    """
+    found = []
+    if edge.output_edge != decks.HOLD:
+        found += [(f"{figure}_{edge.output_edge}", value) for figure, value in
+                  (("delay", edge.delay_ns), ("slew", edge.slew_ns), ("energy", edge.energy_pj))]
+    if (i, j) == (0, 0):
+        found.append((f"charge_{edge.input_edge}", -edge.charge_fc if edge.input_edge == "rise" else edge.charge_fc))
+    return found
+
+
+def slowest(values: dict[int, float]) -> int:
+    """The side state with the greatest value of one figure; of equal values, the first state."""
+    if not values:
         raise GiselError("no side state to compare")
-    return max(sorted(delays), key=lambda index: delays[index])
+    return max(sorted(values), key=lambda index: values[index])
 
 
 def keep_states(arc: logic.Arc, probe: list[tuple[decks.Deck, dict]]) -> list[int]:
-    """The side states that are slowest at any probe point for either output edge."""
-    delays: dict[tuple[str, str], dict[int, float]] = {}
+    """The side states that give the greatest delay or output slew of either output edge at any probe point.
+
+    Each delay and transition entry is the largest over the swept states, so a state that is slowest in transition
+    at a probe point is swept even where another state is slower in delay.
+    """
+    values: dict[tuple[int, int, str], dict[int, float]] = {}
+    probed = set()
     for deck, runs in probe:
         for transient in deck.transients:
             i, j, index = (int(part) for part in transient.key.split("_"))
+            probed.add(index)
             for edge in edges(deck, transient, runs[transient.key]):
-                if edge.output_edge != decks.HOLD:
-                    delays.setdefault((f"{i}_{j}", edge.output_edge), {})[index] = edge.delay_ns
-    return sorted({slowest(by_state) for by_state in delays.values()})
+                for name, value in largest(i, j, edge):
+                    if name.split("_")[0] in KEPT_FIGURES:
+                        values.setdefault((i, j, name), {})[index] = value
+    if not values:
+        raise GiselError(f"{arc_label(arc)}: no probe run to compare side states by")
+
+    # every state must give every figure that another state gives at the same point
+    for (i, j, name), by_state in values.items():
+        if set(by_state) != probed:
+            absent = ", ".join(logic.when(arc.states[index]) for index in sorted(probed - set(by_state)))
+            raise GiselError(f"{arc_label(arc)}: {name} at grid point ({i}, {j}) is missing in {absent}")
+    return sorted({slowest(by_state) for by_state in values.values()})
 
 
 def tables(job: Task, arc: logic.Arc, sweep: list[tuple[decks.Deck, dict]]) -> tuple[ArcFigures, dict]:
-    """Tables of an arc, each point taking the slowest of the swept states, and the input charges at (0, 0).
+    """Tables of an arc, each entry the largest over the swept states, and the input charges at (0, 0).
 
     An arc from the enable has falling tables only, and its falling edge, after which the output holds, gives
     only the pin's charge.
     """
     worst: dict[str, dict[tuple[int, int], float]] = {}
-    charges: dict[str, float] = {}
     kept = set()
     for deck, runs in sweep:
         for transient in deck.transients:
             i, j, index = (int(part) for part in transient.key.split("_"))
             kept.add(index)
             for edge in edges(deck, transient, runs[transient.key]):
-                if edge.output_edge != decks.HOLD:
-                    for figure, value in (("delay", edge.delay_ns), ("slew", edge.slew_ns),
-                                          ("energy", edge.energy_pj)):
-                        entry = worst.setdefault(f"{figure}_{edge.output_edge}", {})
-                        entry[(i, j)] = max(value, entry.get((i, j), value))
-                if (i, j) == (0, 0):
-                    signed = -edge.charge_fc if edge.input_edge == "rise" else edge.charge_fc
-                    charges[edge.input_edge] = max(signed, charges.get(edge.input_edge, signed))
+                for name, value in largest(i, j, edge):
+                    entry = worst.setdefault(name, {})
+                    entry[(i, j)] = max(value, entry.get((i, j), value))
+    charges = {edge: worst[f"charge_{edge}"][(0, 0)] for edge in ("rise", "fall") if f"charge_{edge}" in worst}
 
     def table(name: str) -> Table:
         entry = worst.get(name, {})
@@ -500,7 +530,7 @@ def characterise(plans: list[CellPlan], corners: list[Corner], extracted: Path, 
     print(f"characterise {names}: leakage, sweeps, side-state probes and constraint searches, {len(first)} decks",
           flush=True)
 
-    # sweep the full grid in the slowest side states as soon as an arc's probes are in
+    # sweep the full grid in the kept side states as soon as an arc's probes are in
     waiting = {}
     for number, kind, arc in owners:
         if kind == "probe":

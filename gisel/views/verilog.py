@@ -16,6 +16,9 @@ from gisel.views import liberty
 SUPPLY_USES = ("power", "ground")
 GENERATOR = "gisel verilog (make lib)"
 
+# the model's own state: set once a clock-high phase has decided, cleared when the clock falls
+DECIDED = "decided"
+
 
 def header() -> str:
     return views.header("//", GENERATOR)
@@ -112,15 +115,21 @@ def library_cell(plan: CellPlan, library: liberty.LibraryView) -> liberty.CellVi
 
 def clocked_body(plan: CellPlan, library: liberty.LibraryView) -> list[str]:
     """Both outputs high while the clock is low, and the next state and its complement taken as the clock rises with
-    the enable high or the enable rises with the clock high."""
+    the enable high or the enable first rises with the clock high.
+
+    The latch keeps its first decision until the clock falls, so a later rise of the enable in the same clock-high
+    phase leaves the outputs as they are.
+    """
     clock, enable = plan.clocked.clock, plan.clocked.enable
     level = expression(plan.clocked.next_state)
     values = {"IQ": level, "IQN": f"~({level})"}
     events = f"posedge {clock} or negedge {clock}" + (f" or posedge {enable}" if enable else "")
-    lines = [f"    always @({events})", f"        if (!{clock}) begin"]
+    lines = [f"    reg {DECIDED};", "", f"    always @({events})", f"        if (!{clock}) begin"]
     lines += [f"            {output} <= 1'b1;" for output in plan.clocked.outputs]
-    lines.append(f"        end else if ({enable}) begin" if enable else "        end else begin")
+    lines.append(f"            {DECIDED} <= 1'b0;")
+    lines.append(f"        end else if ({enable + ' && ' if enable else ''}!{DECIDED}) begin")
     lines += [f"            {output} <= {values[variable]};" for output, variable in plan.clocked.outputs.items()]
+    lines.append(f"            {DECIDED} <= 1'b1;")
     lines.append("        end")
     found, source = clocked_delays(plan, library)
     lines += ["", "    specify", f"        // {source}; an output only falls from {enable}" if enable

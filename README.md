@@ -77,8 +77,17 @@ at every corner. `make crosscheck` then compares the figures of that run at the 
 with a second estimate of each: the stage delay with the Liberty tables, the offset margin with
 the deciding unit's current over its transconductance and with a lone stage, the setup margin
 with a second simulation of a lone stage, and the chain's shortest CLK low time with one stage's
-precharge and the DONE NAND's fall. It also compares the energy per cycle from A of gisel_nand2_1 in the
-typical Liberty with C V² of its output and inner node, from the extracted netlist.
+precharge and the DONE NAND's fall. It also compares the energy per cycle from A of gisel_nand2_1 in
+the typical Liberty with C V² of its output and inner node, from the extracted netlist.
+
+Two more tests of `make crosscheck` hold Liberty tables in build/lib against runs in every side
+state at each corner. Each SUM arc of gisel_fa_1 is run at 0.2 ns and 8 fF and at two grid points
+that the side-state probes skip, with the characteriser's own decks. Its delay and transition
+entries must lie within 5 % or 2 ps of the greatest state, and its energy entries within 5 %.
+The arcs of gisel_carry2_1 from the rising CLK and the rising EN are run from plain decks of
+their own at the four corners of the delay grid and at two more points, with the load on the
+falling output alone. Their cell_fall and fall_transition entries must lie within 5 % or 2 ps of
+the slowest state.
 
 A test case that fails today stays in the suite and is listed in tests/misses.toml with what
 was seen and why. pytest marks a listed test as an expected failure and prints the list at the
@@ -95,7 +104,7 @@ end of every run, and CI prints the file before the tests.
 | `make datasheets` | writes build/datasheets/CELL.pdf, one page per cell |
 | `make views` | rewrites the committed views in lef/, spice/, verilog/ and lib/ and the track set flow/tracks.tcl from the build. Each written file starts with a line naming the command that wrote it. |
 | `make signoff` | runs the whole sign-off, `signoff run signoff/gisel.toml` |
-| `make crosscheck` | checks the carry-stage figures of the last sign-off run and the NAND2 energy against second estimates |
+| `make crosscheck` | checks the carry-stage figures of the last sign-off run, the NAND2 energy, the full adder's SUM tables and the carry stage's rising-edge tables against second estimates |
 | `make clean` | removes build/ |
 
 To characterise at a corner of your own, give its process, supply in V and temperature in C:
