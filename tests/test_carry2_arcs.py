@@ -11,6 +11,7 @@ from gisel import cells, grid
 from gisel.characterise import clocked, include
 from gisel.corners import SPEC_CORNERS, Corner
 from gisel.views import liberty
+from test_fa_side_states import time_bound
 
 ROOT = Path(__file__).resolve().parents[1]
 EXTRACTED = ROOT / "build" / "extracted"
@@ -20,10 +21,6 @@ PLAN = cells.get(CELL)
 
 # the corners of the delay grid, and two points where the EN tables once lay beyond their bound
 POINTS = ((0, 0), (0, 5), (5, 0), (5, 5), (4, 0), (5, 1))
-
-# a table entry may differ from the slowest state by 5 % or 2 ps, whichever is larger
-SHARE = 0.05
-FLOOR_NS = 0.002
 
 # CLK rises 1 ns into a run, sharply, and EN, for an arc from EN, 5 ns after that
 CLOCK_NS = 1.0
@@ -97,7 +94,7 @@ def outside(entry: float, values: list[float]) -> float | None:
     if not values:
         raise AssertionError("no state to compare")
     slowest = max(values)
-    excess = abs(entry - slowest) - max(SHARE * abs(slowest), FLOOR_NS)
+    excess = abs(entry - slowest) - time_bound(slowest)
     return excess if excess > 0 else None
 
 

@@ -56,6 +56,11 @@ def every_state(related: str, corner: Corner, work: Path) -> tuple[dict[tuple, d
     return found, len(arc.states)
 
 
+def time_bound(slowest: float) -> float:
+    """The bound in ns of a delay or transition entry around the slowest state's figure."""
+    return max(SHARE * abs(slowest), FLOOR_NS)
+
+
 def judged(name: str, entry: float, by_state: dict[str, float], count: int) -> tuple[str, bool]:
     """A line on one table entry against the greatest figure of `count` states, and whether it is within bound."""
     if len(by_state) != count:
@@ -64,7 +69,7 @@ def judged(name: str, entry: float, by_state: dict[str, float], count: int) -> t
         raise AssertionError(f"{name}: table {entry} or a state's figure is not a finite number")
     state = max(sorted(by_state), key=lambda when: by_state[when])
     greatest = by_state[state]
-    bound = SHARE * abs(greatest) if TABLES[name][0] == "energy" else max(SHARE * greatest, FLOOR_NS)
+    bound = SHARE * abs(greatest) if TABLES[name][0] == "energy" else time_bound(greatest)
     line = (f"{name}: table {entry:.5f}, greatest {greatest:.5f} in {state}, bound {bound:.5f}; "
             + ", ".join(f"{when} {value:.5f}" for when, value in sorted(by_state.items())))
     return line, abs(entry - greatest) <= bound
