@@ -347,3 +347,8 @@ also concern comes with the part *Routed 8-bit block gisel_adder8*.
      - Probes keep the slowest transition state, CLK rises sharply before EN arcs, the model
        keeps its decision.
      - tests/test_fa_side_states.py, tests/test_carry2_arcs.py, tests/test_clocked.py.
+   * - R26
+     - With CLK high and EN low both latch nodes float, so a waiting stage decides by leakage.
+     - low
+     - The user guide says to raise EN soon after CLK, and names the operand drivers.
+     - The user guide, Carry stage.
