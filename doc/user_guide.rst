@@ -634,21 +634,21 @@ leave the cell, so the two latch nodes carry the same load whatever is routed ou
      - carry pair c(2k+2), both high while CLK is low, and one falls in evaluation
 
 The stage samples its inputs when CLK and EN are both high, at the later of their rises, and
-holds its decision until CLK falls. While CLK is high and EN is low, both latch nodes float,
-and leakage makes a waiting stage decide by itself within microseconds, which the Liberty and
+holds its decision until CLK falls. While CLK is high and EN is low, both latch nodes float, and
+leakage makes a waiting stage decide by itself within microseconds, which the Liberty and
 Verilog models do not show. Raise EN within nanoseconds of CLK, as a chain does, and keep CLK
 low while a stage waits. The Liberty and Verilog models are those of a clocked cell, clocked on
-CLK & EN. Both outputs are high while CLK is low, and when CLK & EN rises, CO takes
-A1&B1 | (A1|B1)&(A0&B0 | A0&CI | B0&CI) and CO_N its complement. Each complement pair must be in
-opposite states when the stage samples. The chain is proved with a
-gisel_buf_4 on each true operand pin and a gisel_inv_1 on each complement, both fed from the
-true bit, and in the block the true nets also carry the A and B inputs of the full adders of
-the sum (bench carry2_chain_driven, rows carry2_chain_driven and carry2_chain_driven_hot). The
-operand pins (A1, B1, A0, B0 and their complements) may change only while CLK is low, and their
-setup and hold in the Liberty file are taken against CLK with EN high. CI and CI_N carry setup
-and hold against EN with CLK high, because in a chain they split after CLK has risen and before
-EN rises. A change of a data pin after the stage has sampled is not seen, because a latch node
-that has fallen has no pull-up left.
+CLK & EN. Both outputs are high while CLK is low, and when CLK & EN rises, CO takes A1&B1 |
+(A1|B1)&(A0&B0 | A0&CI | B0&CI) and CO_N its complement. Each complement pair must be in
+opposite states when the stage samples. The chain is proved with a gisel_buf_4 on each true
+operand pin and a gisel_inv_1 on each complement, both fed from the true bit, and in the block
+the true nets also carry the A and B inputs of the full adders of the sum (bench
+carry2_chain_driven, rows carry2_chain_driven and carry2_chain_driven_hot). The operand pins
+(A1, B1, A0, B0 and their complements) may change only while CLK is low, and their setup and
+hold in the Liberty file are taken against CLK with EN high. CI and CI_N carry setup and hold
+against EN with CLK high, because in a chain they split after CLK has risen and before EN rises.
+A change of a data pin after the stage has sampled is not seen, because a latch node that has
+fallen has no pull-up left.
 
 In a chain, a later stage sees CLK rise with CI and CI_N both high, then one of them falls, and
 then EN rises. Sign-off's logic check allows the pair only in opposite states, and its arcs
