@@ -62,8 +62,9 @@ is the cell width.
    * - pfet row
      - diffusion from 2.25 um to 3.75 um, which limits a pfet finger to 1.5 um
    * - Tap strips
-     - in gisel_tap_1 only, a p-tap from y = 0.135 um to 0.37 um and an n-tap from y = 3.33 um
-       to 3.565 um, both from x = 0.135 um to W - 0.135 um. Around the n-tap, nsdm replaces psdm
+     - in gisel_tap_1 only, a p-tap from y = 0.18 um to 0.37 um and an n-tap from y = 3.33 um
+       to 3.565 um, both from x = 0.135 um to W - 0.135 um. Around the p-tap, psdm runs from
+       y = 0 um to 0.495 um and nsdm from there to 1.92 um. Around the n-tap, nsdm replaces psdm
        from y = 3.205 um to 3.69 um, so psdm still runs along the top edge.
    * - Tap pitch
      - at most 56 sites (26.88 um) from the start of one tap to the start of the next

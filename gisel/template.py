@@ -138,7 +138,10 @@ NFET_FINGER_MAX = NFET_DIFF_Y[1] - NFET_DIFF_Y[0]
 PFET_FINGER_MAX = PFET_DIFF_Y[1] - PFET_DIFF_Y[0]
 
 # tap strips of gisel_tap_1
-PTAP_Y = (TAP_KEEPOUT, 0.37)
+# The p-tap keeps 0.18 um inside the row's own hvi (difftap.22), because a row at the edge of a block has
+# no hvi below it, and 0.185 um under hvntm (hvntm.6a). Its psdm is raised to enclose it by 0.125 um (psd.5a).
+PTAP_Y = (0.18, 0.37)
+TAP_PSDM_Y = (0.0, 0.495)
 # the n-tap's nsdm keeps off the top edge, so that psdm runs along every VPWR rail line and two taps
 # meeting corner to corner across that line leave no checkerboard of implants
 NTAP_Y = (3.33, 3.565)

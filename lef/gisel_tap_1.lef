@@ -30,7 +30,7 @@ MACRO gisel_tap_1
   OBS
     LAYER li1 ;
       RECT 0.000 -0.085 0.960 0.085 ;
-      RECT 0.395 0.085 0.565 0.415 ;
+      RECT 0.395 0.085 0.565 0.440 ;
       RECT 0.395 3.280 0.565 3.985 ;
       RECT 0.000 3.985 0.960 4.155 ;
   END

@@ -148,6 +148,25 @@ def test_tap_rule_refuses_impossible_rows():
         template.tap_starts(100, pitch_sites=1)
 
 
+def test_tap_strips_keep_their_enclosures_and_spacings():
+    print("checking the tap strips of gisel_tap_1 against hvi, hvntm and their implants")
+    ptap = [snap(y) for y in template.PTAP_Y]
+    ntap = [snap(y) for y in template.NTAP_Y]
+    psdm = [snap(y) for y in template.TAP_PSDM_Y]
+    nsdm = [snap(y) for y in template.TAP_NSDM_Y]
+    enclosure = tech.rule("psd.5a")
+    # the p-tap: the row's own hvi below it, hvntm above it, and its psdm around it
+    assert ptap[0] - snap(template.HVI_Y[0]) >= tech.rule("difftap.22")
+    assert snap(template.HVNTM_Y[0]) - ptap[1] >= tech.rule("hvntm.6a")
+    assert ptap[0] - psdm[0] >= enclosure and psdm[1] - ptap[1] >= enclosure
+    assert psdm[0] == 0 and snap(template.NSDM_Y[1]) - psdm[1] >= tech.rule("nsdm.2")
+    assert ptap[1] - ptap[0] >= tech.rule("licon.1")
+    # the n-tap: hvi above it, nsdm around it, psdm left along the VPWR rail line
+    assert snap(template.HVI_Y[1]) - ntap[1] >= tech.rule("difftap.22")
+    assert ntap[0] - nsdm[0] >= enclosure and nsdm[1] - ntap[1] >= enclosure
+    assert snap(template.ROW_HEIGHT) - nsdm[1] >= tech.rule("psdm.2")
+
+
 def test_tap_cell_is_template_width():
     print("checking gisel_tap_1 against the template's tap width")
     assert cells.get("gisel_tap_1").sites == template.TAP_SITES

@@ -106,7 +106,7 @@ def expected() -> dict[str, tuple[list[float], list[str]]]:
         "nfet row": ([*template.NFET_DIFF_Y, template.NFET_FINGER_MAX], []),
         "pfet row": ([*template.PFET_DIFF_Y, template.PFET_FINGER_MAX], []),
         "Tap strips": ([*template.PTAP_Y, *template.NTAP_Y, template.TAP_KEEPOUT, template.TAP_KEEPOUT,
-                        *template.TAP_NSDM_Y], ["W - "]),
+                        *template.TAP_PSDM_Y, template.NSDM_Y[1], *template.TAP_NSDM_Y], ["W - "]),
         "Tap pitch": ([template.TAP_PITCH_SITES, template.TAP_PITCH], ["start"]),
         "Row ends": ([template.TAP_END_SITES], ["each end of every row"]),
         "Cell width": ([], ["whole number of sites"]),

@@ -191,11 +191,12 @@ def draw_row(canvas: Canvas, plan: CellPlan, tap: bool = False) -> None:
     for low, high in frame.hvntm:
         box(canvas.component, LAYER.HVNTM, 0, snap(low), width, snap(high))
 
-    # implants, with nsdm around the n-tap of a tap cell
+    # implants, with psdm raised around the p-tap and nsdm around the n-tap of a tap cell
     implants = list(frame.implants)
     if tap:
-        implants[-1:] = [("psdm", (template.PSDM_TOP_Y[0], template.TAP_NSDM_Y[0])), ("nsdm", template.TAP_NSDM_Y),
-                         ("psdm", (template.TAP_NSDM_Y[1], template.PSDM_TOP_Y[1]))]
+        implants = [("psdm", template.TAP_PSDM_Y), ("nsdm", (template.TAP_PSDM_Y[1], template.NSDM_Y[1])),
+                    ("psdm", (template.PSDM_TOP_Y[0], template.TAP_NSDM_Y[0])), ("nsdm", template.TAP_NSDM_Y),
+                    ("psdm", (template.TAP_NSDM_Y[1], template.PSDM_TOP_Y[1]))]
     for layer, (low, high) in implants:
         box(canvas.component, IMPLANT_LAYERS[layer], 0, snap(low), width, snap(high))
 
